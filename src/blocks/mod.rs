@@ -1,0 +1,3 @@
+// Blocks built from their sizing
+
+pub mod vm;

@@ -1,0 +1,5 @@
+// Layout foundations
+
+pub mod geom;
+pub mod leaf;
+pub mod rules;

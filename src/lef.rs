@@ -1,0 +1,89 @@
+// LEF writer
+
+// Each port's pin is its labelled metal. Every other metal shape of the cell,
+// including the rest of a port's own net, goes under OBS, so that no metal is
+// left out of the abstract.
+
+use crate::layout::rules::{Layer, Purpose};
+use crate::place::{Direction, Placement};
+use lef21::{
+    LefDbuPerMicron, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
+    LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefUnits,
+};
+
+fn um(nm: i64) -> LefDecimal {
+    LefDecimal::new(nm, 3)
+}
+
+fn rect(r: &crate::layout::geom::Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
+}
+
+/// Abstract of the placed cell as a LEF block
+pub fn library(placement: &Placement) -> LefLibrary {
+    let outline = placement.boundary();
+    assert!(outline.x0 == 0 && outline.y0 == 0, "place the cell at the origin before writing LEF");
+    let shapes = placement.shapes();
+
+    // collect pins in port order
+    let mut pins = Vec::new();
+    for port in &placement.ports {
+        let mut layers: Vec<LefLayerGeometries> = Vec::new();
+        for pin in placement.pins.iter().filter(|p| p.net == port.name) {
+            let name = pin.layer.lef_name().expect("pins are on metal");
+            layers.push(LefLayerGeometries {
+                layer_name: name.to_string(),
+                geometries: vec![rect(&pin.rect)],
+                ..Default::default()
+            });
+        }
+        let (direction, use_) = match port.direction {
+            Direction::Input => (LefPinDirection::Input, LefPinUse::Analog),
+            Direction::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Analog),
+            Direction::Power => (LefPinDirection::Inout, LefPinUse::Power),
+            Direction::Ground => (LefPinDirection::Inout, LefPinUse::Ground),
+        };
+        pins.push(LefPin {
+            name: port.name.clone(),
+            ports: vec![LefPort { class: None, layers }],
+            direction: Some(direction),
+            use_: Some(use_),
+            ..Default::default()
+        });
+    }
+
+    // cover every other metal shape as an obstruction
+    let mut obs = Vec::new();
+    for layer in [Layer::Metal1, Layer::Metal2] {
+        let geometries: Vec<LefGeometry> = shapes
+            .iter()
+            .filter(|s| s.layer == layer && s.purpose == Purpose::Drawing)
+            .filter(|s| !placement.pins.iter().any(|p| p.layer == layer && p.rect == s.rect))
+            .map(|s| rect(&s.rect))
+            .collect();
+        if !geometries.is_empty() {
+            obs.push(LefLayerGeometries {
+                layer_name: layer.lef_name().unwrap().to_string(),
+                geometries,
+                ..Default::default()
+            });
+        }
+    }
+
+    let mut mac = LefMacro::new(&placement.cell);
+    mac.class = Some(LefMacroClass::Block { tp: None });
+    mac.foreign = Some(LefForeign { cell_name: placement.cell.clone(), pt: None, orient: Default::default() });
+    mac.origin = Some(LefPoint::new(um(0), um(0)));
+    mac.size = Some((um(outline.x1), um(outline.y1)));
+    mac.pins = pins;
+    mac.obs = obs;
+
+    let mut lib = LefLibrary::new();
+    lib.version = Some(LefDecimal::new(58, 1));
+    lib.units = Some(LefUnits {
+        database_microns: Some(LefDbuPerMicron::try_new(LefDecimal::new(1000, 0)).expect("1000 dbu per micron")),
+        ..Default::default()
+    });
+    lib.macros.push(mac);
+    lib
+}

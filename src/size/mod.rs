@@ -1,0 +1,3 @@
+// Sizing files and procedures
+
+pub mod vm;

@@ -1,0 +1,91 @@
+// Phase shifter sizing file
+
+use crate::layout::leaf::Nmos;
+use serde::Deserialize;
+use std::path::Path;
+
+/// The only kit quevra draws for
+pub const KIT: &str = "ihp-sg13g2";
+
+/// One transistor of the unit cell: total width, length and finger count
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct DeviceSize {
+    pub w_um: f64,
+    pub l_um: f64,
+    pub fingers: i64,
+}
+
+/// The four parts of a VGA unit cell
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct UnitSizing {
+    pub tail: DeviceSize,
+    pub pair: DeviceSize,
+    pub quad: DeviceSize,
+    pub switch: DeviceSize,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct VmSizing {
+    pub kit: String,
+    pub unit: UnitSizing,
+}
+
+/// The unit cell's devices, checked against the grid and the kit's minimums
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct UnitDevices {
+    pub tail: Nmos,
+    pub pair: Nmos,
+    pub quad: Nmos,
+    pub switch: Nmos,
+}
+
+/// Micrometres to whole nanometres, refusing anything finer than 1 nm
+fn nanometres(um: f64, key: &str) -> Result<i64, String> {
+    if !um.is_finite() || um <= 0.0 {
+        return Err(format!("{key} = {um} must be a positive size"));
+    }
+    let nm = um * 1000.0;
+    if (nm - nm.round()).abs() > 1e-6 {
+        return Err(format!("{key} = {um} is not a whole number of nanometres"));
+    }
+    Ok(nm.round() as i64)
+}
+
+fn device(size: &DeviceSize, part: &str) -> Result<Nmos, String> {
+    let key = |field: &str| format!("unit.{part}.{field}");
+    if size.fingers < 1 {
+        return Err(format!("{} = {} must be a positive count", key("fingers"), size.fingers));
+    }
+    let w = nanometres(size.w_um, &key("w_um"))?;
+    let l = nanometres(size.l_um, &key("l_um"))?;
+    if w % size.fingers != 0 {
+        return Err(format!("{} = {} does not split into {} equal whole-nanometre fingers", key("w_um"), size.w_um, size.fingers));
+    }
+    Nmos::new(w / size.fingers, l, size.fingers).map_err(|e| format!("unit.{part}: {e}"))
+}
+
+impl VmSizing {
+    /// Read and check a sizing file; every message names the file and the key
+    pub fn read(path: &Path) -> Result<VmSizing, String> {
+        let shown = path.display();
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{shown}: cannot read the sizing file: {e}"))?;
+        let sizing: VmSizing = toml::from_str(&text).map_err(|e| format!("{shown}: {}", e.to_string().trim_end()))?;
+        if sizing.kit != KIT {
+            return Err(format!("{shown}: kit = \"{}\" is not a kit quevra draws for (use \"{KIT}\")", sizing.kit));
+        }
+        sizing.unit_devices().map_err(|e| format!("{shown}: {e}"))?;
+        Ok(sizing)
+    }
+
+    pub fn unit_devices(&self) -> Result<UnitDevices, String> {
+        Ok(UnitDevices {
+            tail: device(&self.unit.tail, "tail")?,
+            pair: device(&self.unit.pair, "pair")?,
+            quad: device(&self.unit.quad, "quad")?,
+            switch: device(&self.unit.switch, "switch")?,
+        })
+    }
+}
