@@ -196,6 +196,16 @@ const CHANNEL_CLEARANCE: i64 = 300;
 const RING_CLEARANCE: i64 = 500;
 const MIN_TRACK_LENGTH: i64 = 600;
 
+// Keep the fixed spacings inside the rules they rely on
+const _: () = {
+    use crate::layout::rules::*;
+    assert!(DEVICE_GAP >= ACT_B && DEVICE_GAP >= GAT_B);
+    assert!(TRACK_WIDTH >= M2_A && TRACK_WIDTH < M2_E_WIDTH);
+    assert!(TRACK_PITCH - TRACK_WIDTH >= M2_B);
+    assert!(TRACK_WIDTH * MIN_TRACK_LENGTH >= M2_D);
+    assert!(RING_CLEARANCE >= PSD_J && RING_CLEARANCE >= PSD_D + PSD_C1);
+};
+
 impl RowCell<'_> {
     pub fn place(&self) -> Result<Placement, String> {
         use crate::layout::rules::{V1_A, V1_C1, M2_C1};

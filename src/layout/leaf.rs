@@ -46,6 +46,14 @@ pub const STRIP_WIDTH: i64 = V1_A + 2 * V1_C;
 /// Narrowest finger that holds one contacted source and drain
 pub const MIN_FINGER_WIDTH: i64 = CNT_A + 2 * CNT_C;
 
+// Keep the fixed pieces inside the rules they rely on
+const _: () = assert!(MIN_FINGER_WIDTH >= ACT_A);
+const _: () = assert!(STRIP_WIDTH >= M1_A && STRIP_WIDTH < M1_E_WIDTH);
+const _: () = assert!(GAT_A1 + INNER_DIFFUSION - STRIP_WIDTH >= M1_B);
+const _: () = assert!(GAT_A1 + INNER_DIFFUSION - V1_A >= V1_B);
+const _: () = assert!(BAR_GAP >= GAT_D && BAR_GAP + CNT_D >= CNT_E);
+const _: () = assert!(BAR_GAP + CNT_D - M1_C1 >= M1_B);
+
 /// NMOS finger device: `fingers` gates of length `l`, each `finger_w` wide
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize)]
 pub struct Nmos {

@@ -55,9 +55,6 @@ pub const M2_C1: i64 = 50;
 pub const M2_D: i64 = 144_000;
 pub const M2_E_WIDTH: i64 = 390;
 
-// Latch-up: substrate tie Activ beyond its last contact
-pub const LU_D1: i64 = 6000;
-
 /// Drawn layers and their GDS numbers
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize)]
 pub enum Layer {
@@ -169,9 +166,7 @@ mod tests {
             ("V1_c1", V1_C1),
             ("Mn_a", M2_A),
             ("Mn_b", M2_B),
-            ("Mn_c1", M2_C1),
             ("Mn_e_w", M2_E_WIDTH),
-            ("LU_d1", LU_D1),
         ];
         for (name, nm) in lengths {
             println!("rule {name}: {nm} nm");
@@ -184,5 +179,17 @@ mod tests {
             let um2 = kit[name].as_f64().unwrap_or_else(|| panic!("kit deck has no {name}"));
             assert_eq!((um2 * 1e6).round() as i64, nm2, "rule {name}");
         }
+    }
+
+    // M2.c1 is written into the maximal deck's text, not the technology file
+    #[test]
+    fn metal2_endcap_matches_the_maximal_deck() {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kits' folder");
+        let path = format!("{root}/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc");
+        let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));
+        let line = text.lines().find(|l| l.contains("output(\"M2.c1\"")).expect("deck states M2.c1");
+        let um: f64 = line.rsplit("= ").next().unwrap().trim_end_matches(|c| c == '"' || c == ')').parse().unwrap();
+        println!("rule M2.c1: {um} um");
+        assert_eq!((um * 1000.0).round() as i64, M2_C1);
     }
 }
