@@ -54,6 +54,20 @@ const _: () = assert!(GAT_A1 + INNER_DIFFUSION - V1_A >= V1_B);
 const _: () = assert!(BAR_GAP >= GAT_D && BAR_GAP + CNT_D >= CNT_E);
 const _: () = assert!(BAR_GAP + CNT_D - M1_C1 >= M1_B);
 
+/// Size that a device refused
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum SizeField {
+    Width,
+    Length,
+    Fingers,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct SizeError {
+    pub field: SizeField,
+    pub message: String,
+}
+
 /// NMOS finger device: `fingers` gates of length `l`, each `finger_w` wide
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize)]
 pub struct Nmos {
@@ -64,22 +78,25 @@ pub struct Nmos {
 
 impl Nmos {
     /// Check a device against the grid and the kit's minimum sizes
-    pub fn new(finger_w: i64, l: i64, fingers: i64) -> Result<Nmos, String> {
+    pub fn new(finger_w: i64, l: i64, fingers: i64) -> Result<Nmos, SizeError> {
+        let refuse = |field, message| Err(SizeError { field, message });
         if fingers < 1 {
-            return Err(format!("finger count {fingers} must be 1 or more"));
+            return refuse(SizeField::Fingers, format!("finger count {fingers} must be 1 or more"));
         }
-        for (what, v) in [("finger width", finger_w), ("gate length", l)] {
-            if v % GRID != 0 {
-                return Err(format!("{what} {v} nm is off the {GRID} nm grid"));
-            }
+        if l % GRID != 0 {
+            return refuse(SizeField::Length, format!("gate length {l} nm is off the {GRID} nm grid"));
+        }
+        if finger_w % GRID != 0 {
+            return refuse(SizeField::Width, format!("finger width {finger_w} nm is off the {GRID} nm grid"));
         }
         if l < GAT_A1 {
-            return Err(format!("gate length {l} nm is below Gat.a1 ({GAT_A1} nm)"));
+            return refuse(SizeField::Length, format!("gate length {l} nm is below Gat.a1 ({GAT_A1} nm)"));
         }
         if finger_w < MIN_FINGER_WIDTH {
-            return Err(format!(
-                "finger width {finger_w} nm is below {MIN_FINGER_WIDTH} nm, the least that holds a contact (Cnt.a, Cnt.c)"
-            ));
+            return refuse(
+                SizeField::Width,
+                format!("finger width {finger_w} nm is below {MIN_FINGER_WIDTH} nm, the least that holds a contact (Cnt.a, Cnt.c)"),
+            );
         }
         Ok(Nmos { finger_w, l, fingers })
     }
@@ -291,7 +308,7 @@ mod tests {
             (295, 130, 2, "holds a contact"),
             (2000, 130, 0, "1 or more"),
         ] {
-            let err = Nmos::new(w, l, nf).unwrap_err();
+            let err = Nmos::new(w, l, nf).unwrap_err().message;
             println!("w {w} l {l} nf {nf}: {err}");
             assert!(err.contains(says), "{err}");
         }

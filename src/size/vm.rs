@@ -1,6 +1,6 @@
 // Phase shifter sizing file
 
-use crate::layout::leaf::Nmos;
+use crate::layout::leaf::{Nmos, SizeField};
 use serde::Deserialize;
 use std::path::Path;
 
@@ -64,7 +64,41 @@ fn device(size: &DeviceSize, part: &str) -> Result<Nmos, String> {
     if w % size.fingers != 0 {
         return Err(format!("{} = {} does not split into {} equal whole-nanometre fingers", key("w_um"), size.w_um, size.fingers));
     }
-    Nmos::new(w / size.fingers, l, size.fingers).map_err(|e| format!("unit.{part}: {e}"))
+    Nmos::new(w / size.fingers, l, size.fingers).map_err(|e| {
+        let field = match e.field {
+            SizeField::Width => "w_um",
+            SizeField::Length => "l_um",
+            SizeField::Fingers => "fingers",
+        };
+        format!("{}: {}", key(field), e.message)
+    })
+}
+
+// Keys of the sizing file, by table
+const TOP_KEYS: [&str; 2] = ["kit", "unit"];
+const UNIT_KEYS: [&str; 4] = ["tail", "pair", "quad", "switch"];
+const DEVICE_KEYS: [&str; 3] = ["w_um", "l_um", "fingers"];
+
+/// Refuse a key that the sizing file does not know, naming its whole path
+fn check_keys(table: &toml::Table) -> Result<(), String> {
+    let unknown = |path: String, allowed: &[&str]| format!("unknown key {path} (expected one of {})", allowed.join(", "));
+    for (key, value) in table {
+        if !TOP_KEYS.contains(&key.as_str()) {
+            return Err(unknown(key.clone(), &TOP_KEYS));
+        }
+        let Some(unit) = value.as_table().filter(|_| key == "unit") else { continue };
+        for (part, device) in unit {
+            if !UNIT_KEYS.contains(&part.as_str()) {
+                return Err(unknown(format!("unit.{part}"), &UNIT_KEYS));
+            }
+            for field in device.as_table().into_iter().flat_map(|t| t.keys()) {
+                if !DEVICE_KEYS.contains(&field.as_str()) {
+                    return Err(unknown(format!("unit.{part}.{field}"), &DEVICE_KEYS));
+                }
+            }
+        }
+    }
+    Ok(())
 }
 
 impl VmSizing {
@@ -72,7 +106,10 @@ impl VmSizing {
     pub fn read(path: &Path) -> Result<VmSizing, String> {
         let shown = path.display();
         let text = std::fs::read_to_string(path).map_err(|e| format!("{shown}: cannot read the sizing file: {e}"))?;
-        let sizing: VmSizing = toml::from_str(&text).map_err(|e| format!("{shown}: {}", e.to_string().trim_end()))?;
+        let parse_error = |e: toml::de::Error| format!("{shown}: {}", e.to_string().trim_end());
+        let table: toml::Table = toml::from_str(&text).map_err(parse_error)?;
+        check_keys(&table).map_err(|e| format!("{shown}: {e}"))?;
+        let sizing: VmSizing = toml::from_str(&text).map_err(parse_error)?;
         if sizing.kit != KIT {
             return Err(format!("{shown}: kit = \"{}\" is not a kit quevra draws for (use \"{KIT}\")", sizing.kit));
         }

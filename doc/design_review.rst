@@ -1,0 +1,241 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any design work began, and it was changed wherever the
+review found a fault. The table below records each finding with its failing case and
+severity, the fix that now stands in the plan, and the test or run of this project that
+covers it. Where that test or run does not exist yet, the table says so, and you will
+find there the pending row that keeps the item open.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - R1
+     - A fixed 0.70 V gate bias on the pairs leaves the tail 0.09 to 0.12 V of VDS at
+       ss_cold (code 15, 15, 50 uA per side). An L = 0.5 um tail then carries 0.62 to
+       0.78 of its current, about 1.3 to 2 dB of gain is lost, and opcheck exceeds its
+       10 percent bias limit. A wider pair would recover headroom but puts up to 1.9 pF
+       on each polyphase node.
+     - serious
+     - A replica sets the gate bias of the polyphase filter and the pairs, and it keeps
+       the tail VDS at 0.20 V or more at every corner (about 0.80 to 0.85 V of gate bias
+       at ss_cold). See the plan, section Phase shifter, Topology and Budgets.
+     - Not covered yet. ``quevra opcheck vm`` and the supply bench will print the tail
+       VDS and the unit current at ss_cold, and neither exists yet. The pending rows
+       ``quevra:size:vm``, ``quevra:opcheck:vm`` and ``vm:spec:idd`` hold it open.
+   * - R2
+     - ``quevra char`` swept three MOS corners at one temperature and had no VSB axis.
+       The sizing could not see ss_cold, ff_hot, sf or fs, and it predicted 0.16 V where
+       0.12 V is reached.
+     - serious
+     - ``quevra char`` sweeps the tt, ss, ff, sf and fs models at -40, 27 and 85 C, with
+       VSB as one of its axes. See the plan, section Flow.
+     - Not covered yet. ``quevra char`` does not exist. A test of it will look up one
+       point at ss, -40 C and VSB 0.2 V and compare it with a direct .op. The pending
+       rows ``quevra:char`` and ``quevra:char:cross_check`` hold it open.
+   * - R3
+     - A commutating quad on the output nodes loads each output with all 30 units, on
+       and off (about 290 fF, or 380 to 410 fF with the bus and the load). With R_L near
+       270 ohm the output pole falls to 1.5 GHz and gain_fs is -3.1 to -4.1 dB at tt.
+     - serious
+     - The quad sits at the pair drains, below the cascode steering switches, so each
+       output sees one switch drain per unit. A schematic model of this stack with 2 pF
+       of coupling gave -1.5 dB at tt and -2.8 dB at ss_hot. A selector at the gates
+       lost about 2 dB more in the same model. See the plan, section Phase shifter,
+       Topology.
+     - Topology only. The drawn unit cell vm_unit has its quad at the pair drains under
+       the steering switches, and the LVS of vm_unit in ``signoff run
+       signoff/vm.toml`` holds the layout to that netlist. gain_fs and the output-node
+       capacitance are not measured yet, because the states bench, the .ac of the
+       output node and the full array do not exist. The pending rows
+       ``vm:spec:gain_fs``, ``quevra:size:vm`` and ``quevra:tile:vm`` hold that part
+       open.
+   * - R4
+     - gain_fs keeps little margin. The model of R3 is only 0.2 dB inside the -3 dB
+       limit at ss_hot, where gm/ID falls about 1.3 dB at 85 C and rppd bcs takes
+       0.9 dB.
+     - serious
+     - A constant-gm reference in rppd sets the tail currents, so gm times R_L holds over
+       process and temperature. The sizing trades coupling and polyphase capacitance
+       against gain (4 pF of coupling gave 0 dB at tt in the model) and aims for 1.5 dB
+       of margin at every corner. See the plan, section Phase shifter, Budgets.
+     - Not covered yet. The sizing report of ``quevra size vm`` and the states bench at
+       ss_hot will show the margin, and neither exists yet. The pending rows
+       ``quevra:size:vm`` and ``vm:spec:gain_fs`` hold it open.
+   * - R5
+     - The first wake bench (150 ns, a one-period DFT at 4 ps steps, about 480 PSP
+       devices, 47 runs) needs 26 to 108 minutes on 2 cores by itself, against
+       60 minutes for all of CI. The three phase faults add 18 to 36 minutes.
+     - serious
+     - The wake transient starts ``en`` at 2 ns and stops at 70 ns with a 10 ps maximum
+       step. Its final value is the mean of the last 5 ns and must agree with the .ac
+       result at the same code. One extracted run is timed before the CI budget is
+       fixed, and the measured figures replace the estimate. See the plan, sections
+       Benches and CI.
+     - Not covered yet. A timed ``signoff sim`` of the wake bench at tt on the extracted
+       netlist, scaled to 47 runs, will cover it. The wake bench and the full block do
+       not exist. No run has been timed, and the CI budget is still the plan's
+       estimate. The pending rows ``vm:spec:wake`` and ``quevra:tile:vm`` hold it open.
+   * - R6
+     - The TIA loop closes inside the cell, where the OTA, R_F and C_F all meet at
+       ``inp``, ``inn``, ``outp`` and ``outn``. No loop-gain probe can be inserted on the
+       signed-off cell, and an ideal source drawn inside fails LVS. pm_deg would never
+       print.
+     - serious
+     - The outer ends of the two feedback networks are the pins ``fbp`` and ``fbn``. The
+       next level and every bench except the loop bench strap ``fbp`` to ``outn`` and
+       ``fbn`` to ``outp``. The loop bench joins them through the probe. See the plan,
+       section Transimpedance amplifier, Topology.
+     - Not covered yet. A ``signoff sim`` of the loop bench on the extracted TIA will
+       print pm_deg, and the check against a second method must agree within 2 deg.
+       The TIA, its bench and that check do not exist. The pending rows
+       ``quevra:tile:tia``, ``quevra:loopcheck:tia`` and ``tia:spec:pm`` hold it open.
+   * - R7
+     - The TIA phase margin as budgeted is about 10 deg. C_F (0.8 to 1.2 pF) is the
+       compensation itself and not a trim. ss_hot with rppd bcs is the worst case for
+       the margin, while ff_hot sets the bandwidth.
+     - serious
+     - ``quevra size tia`` sizes C_F for 55 deg of phase margin or more at ss_hot and
+       checks the
+       bandwidth at ff_hot and ss_cold. See the plan, section Transimpedance amplifier,
+       Budgets.
+     - Not covered yet. The loop bench at ss_hot and the ac bench at ff_hot and ss_cold
+       will cover it, and neither bench exists yet. The pending rows
+       ``quevra:size:tia``, ``tia:spec:pm`` and ``tia:spec:bw`` hold it open.
+   * - R8
+     - With the bias off, the TIA outputs float. If they sit below the pair threshold
+       when ``en`` rises, the pair carries no current and the common mode can only rise
+       by leakage (about 50 us). An .op started from zero can settle in the same state.
+     - serious
+     - While the TIA is disabled, small switches hold its inputs and outputs near the
+       common-mode reference, and the bias has a start-up path. See the plan, section
+       Transimpedance amplifier, Topology.
+     - Not covered yet. The TIA wake bench from .ic of 0 V and of 1.2 V on all four
+       signal nodes, and an .op with .nodeset 0, will cover it. The pending rows
+       ``tia:spec:wake`` and ``quevra:opcheck:tia`` hold it open.
+   * - R9
+     - The NMOS input pair of the TIA at a 0.70 V common mode leaves its tail the same
+       0.09 to 0.15 V at ss_cold as in R1.
+     - serious
+     - The CMFB reference sets the TIA common mode near 0.85 V, which leaves the tail
+       0.20 V or more at ss_cold. See the plan, section Transimpedance amplifier,
+       Topology.
+     - Not covered yet. ``quevra opcheck tia`` at ss_cold will print the tail VDS, and
+       it does not exist yet. The pending rows ``quevra:size:tia`` and
+       ``quevra:opcheck:tia`` hold it open.
+   * - R10
+     - An open first-stage polyphase capacitor leaves the RMS phase error at 0.8 to
+       1.5 deg, because the second stage rejects the image. Only an open second-stage
+       capacitor raises it to 3.6 to 9.4 deg, past the 3 deg limit.
+     - serious
+     - The planted fault opens one named second-stage capacitor, and its patch gives the
+       reason for that stage. See the plan, section Proofs.
+     - Not covered yet. The polyphase filter and both fault entries (one must fail LVS,
+       the other the phase row) do not exist. The study with each of the eight
+       capacitors opened is not a gate and has not been run. The pending rows
+       ``quevra:fault:open_ppf_cap_lvs`` and ``quevra:fault:open_ppf_cap_phase`` hold it
+       open.
+   * - R11
+     - The layout check took its list of dummies from the same placement that the fault
+       edits. Dropping the dummies in ``place`` removes them from every view, and the
+       check still passes.
+     - serious
+     - The check derives the dummy ring and the guard ring that must be there from the
+       grid size in the sizing, not from the placement's list of dummies. See the plan,
+       section Phase shifter, Layout.
+     - Not covered yet. The layout check does not exist, and neither do its two fault
+       patches (one in ``place`` and one in the GDS writer), each of which must fail it.
+       The pending rows ``quevra:layoutcheck`` and ``quevra:fault:drop_dummies`` hold it
+       open.
+   * - R12
+     - rppd moves -0.97 to +0.90 dB over the corners with temperature, because its
+       contacts have -950 ppm/K. That leaves only 0.03 to 0.12 dB of the +-1 dB window
+       for finite loop gain.
+     - minor
+     - R_F is centred on the middle of its corner spread and drawn about 1 um wide, and
+       the OTA keeps 46 dB of loop gain or more. See the plan, section Transimpedance
+       amplifier, Budgets.
+     - Not covered yet. The TIA ac bench at ff_cold and ff_hot will cover it, and it
+       does not exist yet. The pending rows ``quevra:size:tia`` and ``tia:spec:zt`` hold
+       it open.
+   * - R13
+     - A group of one unit (I0 or Q0) cannot have its centroid at the centre of a 4 by 8
+       grid. A placer that enforces the rule for every group therefore finds no
+       solution.
+     - minor
+     - Groups of two or more units are common-centroid. I0 and Q0 are placed
+       point-symmetric to each other about the centre. See the plan, section Phase
+       shifter, Layout.
+     - Not covered yet. A unit test of the centroid routine on the 4 by 8 grid will
+       cover it. Only the unit cell is drawn, and the array placement and its centroid
+       routine do not exist. The pending row ``quevra:tile:vm`` holds it open.
+   * - R14
+     - With the magnitude bits switching tails off, the gate capacitance of an off pair
+       collapses and the load on the polyphase filter follows the code. In the schematic
+       model at I = 15, Q = 0 the I and Q phases came out 2.4 dB apart (0.27 dB with
+       every tail off), enough for several degrees of phase error at the diagonal
+       states. A simulation of the first fix of R3 showed it.
+     - serious
+     - Every pair conducts at every code, and the magnitude bit steers the unit's current
+       to the outputs or to VDD through cascode switches. The model then gave 0.02 dB of
+       I/Q imbalance at I = 15, Q = 0 and 0.19 dB at 15, 15. See the plan, section Phase
+       shifter, Topology.
+     - Topology only. The tail of the drawn unit cell vm_unit takes its gate from the
+       bias line and from no control bit, which keeps it on at every code, and the
+       magnitude switches send the current to the outputs or to vdd. The LVS of vm_unit in ``signoff run
+       signoff/vm.toml`` holds the layout to that netlist. The I/Q balance and the phase
+       error are not measured yet, because the states bench and the study of I/Q balance
+       against the code do not exist. The pending rows ``vm:spec:phase_rms``,
+       ``vm:spec:gain_rms`` and ``quevra:tile:vm`` hold that part open.
+   * - R15
+     - A full-size replica trickling at 1/15 of its current draws 6.6 uA at ff_hot and
+       8.2 uA at ss_hot. With the 4 uA reference core and 3.0 to 3.4 uA of tail leakage,
+       the disabled current is 12.4 to 13.8 uA against the 10 uA limit.
+     - serious
+     - The replica is scaled to 1/8 of a unit or less, which brings its trickle to
+       1 uA or less.
+       Tail leakage is budgeted from the drawn tail width (5 um tails leak about
+       1.3 uA). See the plan, section Phase shifter, Budgets.
+     - Not covered yet. The supply bench at ff_hot and ss_hot and a disabled .op that
+       prints the gate-bias droop will cover it, and neither exists yet. The pending
+       rows ``quevra:size:vm``, ``quevra:opcheck:vm`` and ``vm:spec:idd_off`` hold it
+       open.
+   * - R16
+     - With constant gm the load drop at code 15, 15 grows at hot corners (0.49 V at
+       ff_hot, 0.50 V at ss_hot) while the switch VGS falls. An 8 um steering switch
+       then keeps only 0.056 V of VDS at ff_hot. No binding row fails, since the table
+       codes steer 14 to 22 units, but the stack had been checked only at ss_cold and
+       tt.
+     - minor
+     - The sizing checks every device of the stack at every corner. It narrows the
+       switch or lowers the drop until the switch keeps 0.1 V or more at ff_hot. See the
+       plan, section Phase shifter, Budgets.
+     - Not covered yet. ``quevra opcheck vm`` at ff_hot and ss_hot will print the VDS of
+       every stack device at code 15, 15, and it does not exist yet. The pending rows
+       ``quevra:size:vm`` and ``quevra:opcheck:vm`` hold it open.
+   * - R17
+     - A replica of pair and tail alone has its drain near VDD. DIBL then lowers its VGS
+       by 35 to 50 mV against the array, and the array tails sit at 0.15 to 0.165 V
+       instead of 0.20 V.
+     - minor
+     - The replica stacks a quad device and a steering switch with their gates at VDD
+       over its pair, so its pair drain sits where the array's do. See the plan, section
+       Phase shifter, Topology.
+     - Not covered yet. The replica is not drawn. ``quevra opcheck vm`` at tt, ss_cold
+       and ff_hot will print the tail VDS of the replica and of an array unit. The
+       pending rows ``quevra:size:vm``, ``quevra:tile:vm`` and ``quevra:opcheck:vm``
+       hold it open.
+
+Second review
+-------------
+
+Cases from a second review of the plan follow in the table below.
