@@ -238,4 +238,126 @@ Findings
 Second review
 -------------
 
-Cases from a second review of the plan follow in the table below.
+A second review of the plan raised four cases. Nothing was simulated for them, and none
+of the parts that they concern is built yet: the TIA, its benches and the wake bench of
+the phase shifter. Each case holds for the plan as written, so each one adds a rule for
+the part, and a row of ``signoff/pending`` keeps it open until the part is built and the
+rule is shown to hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 34 20
+
+   * - case
+     - finding and failing case
+     - severity
+     - rule for the part
+     - covered by
+   * - S1
+     - Each OTA stage closes its own common-mode loop inside the cell, so a probe on the
+       ``fbp``/``fbn`` straps driven in common mode sees a path of little gain with both
+       loops closed. An output-stage loop with 10 degrees of margin can still pass a
+       cm_pm limit of 45 degrees there.
+     - serious
+     - Each stage's common-mode control line is brought out as a pair of pins that the
+       next level straps, as ``fbp`` and ``fbn`` are. The loop bench breaks each strap
+       in turn with the others closed. cm_pm_deg is the smallest phase margin over the
+       breaks whose loop gain crosses unity. A break that never crosses unity must keep
+       its loop gain 10 dB or more below unity at every frequency (finding D3 below).
+     - Not built yet. Open as ``quevra:review:tia_cm_loops``.
+   * - S2
+     - The switches that hold the TIA's inputs and outputs near the common-mode reference
+       act only while ``en`` is low. If ``en`` is high as ``vdd`` rises from 0 V, the
+       input pair stays off, the first-stage outputs rise to ``vdd``, the output stage is
+       off, and the feedback resistors hold the inputs at 0 V. The TIA stays dead until
+       ``en`` next falls.
+     - serious
+     - A start-up pull-up, active while ``en`` is high, lifts the input common mode
+       whenever it is too low for the pair to conduct. The ac bench first ramps ``vdd``
+       from 0 to 1.2 V in 1 us with ``en`` tied to ``vdd``, holds for 200 ns, and prints
+       zt_dbohm only when the tail current then lies within 10 percent of the sizing and
+       the input common mode within 20 mV of it (findings D1 and D2 below).
+     - Not built yet. Open as ``quevra:review:tia_power_up``.
+   * - S3
+     - The wake runs start from every signal node at 0 V or at 1.2 V. Either start turns
+       on half of the bias devices at once, and both start the Miller capacitors
+       uncharged, while a disabled TIA holds them near 0.35 V. A TIA that needs 100 ns
+       after a normal gap between bursts can report under 50 ns.
+     - serious
+     - The wake bench adds a run that starts from the enabled operating point, takes
+       ``en`` low for 1 us, then raises it. The node voltages at the end of the gap are
+       compared, within 50 mV, with the off-state values that the sizing lists.
+       t_wake_ns is the slowest of all runs (finding D4 below).
+     - Not built yet. Open as ``quevra:review:tia_wake_from_off``.
+   * - S4
+     - The wake bench takes its final value from the mean over the last 5 ns, which may
+       sit up to 1 degree from the .ac result. With an 18 ns time constant and 0.95
+       degrees left at 65.5 ns, the true error reaches 2 degrees at
+       65.5 - 18 ln(2/0.95) = 52.1 ns, while the bench sees 2 degrees at
+       65.5 - 18 ln(2.95/0.95) = 45.1 ns and passes. The 0.2 dB allowance does the same
+       to the amplitude.
+     - serious
+     - The wake limits are measured from the small-signal result at the same code, in
+       the same ngspice session so that a Monte Carlo sample sees one mismatch draw (vm:
+       the .ac amplitude and phase at 2.4 GHz). The check that the last 5 ns agree with
+       it within 0.2 dB and 1 degree stays. The TIA's wake is driven by a 50 uA DC input
+       and judged against 1 percent of the enabled .op's differential output, with
+       0.3 mV allowed over the last 5 ns (finding D5 below).
+     - Not built yet. Open as ``quevra:review:wake_reference``. The arithmetic of the
+       case is in the first column.
+
+The four rules change the plan, so one reviewer with only the specification and the plan
+tried to break them before they were adopted. The reviewer worked by hand calculation and
+small ngspice decks with the kit's models. The rules above already carry the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix in the rule
+   * - D1
+     - No binding TIA row depends on the power-up ramp, so a TIA that latches dead on the
+       ramp but finds its good state in the .op still passes. "The same operating point"
+       had no tolerance and no hold after the ramp.
+     - serious
+     - The ramp runs in the ac bench, and zt_dbohm is printed only when the bias after a
+       200 ns hold agrees with the sizing (tail current within 10 percent, input common
+       mode within 20 mV). ``en`` is tied to ``vdd``.
+   * - D2
+     - The plan's CI estimate already sums to 60 minutes. A 1.2 us ramp at the 10 ps
+       maximum step of the wake bench took about 155 s per corner in a 120-device PSP
+       chain (simulated, one thread), about 9 minutes for seven corners on 2 cores. The
+       same ramp with no maximum step took about 2 s.
+     - serious
+     - The ramp runs with no maximum step. Each rule gets its own line in the measured CI
+       budget when its bench is built.
+   * - D3
+     - With both common-mode loops closed, the strap loop gain is about +0.03 (-30 dB,
+       both stages invert), computed by hand. It never crosses unity, so a phase margin
+       is undefined there.
+     - serious
+     - cm_pm_deg takes only the breaks that cross unity, and a break that does not must
+       stay 10 dB below unity at every frequency. The start-up pull-up of S2 is a
+       common-mode loop too, and gets a break of its own.
+   * - D4
+     - At ss_cold an off NMOS leaks 1.2 pA and an off PMOS 0.66 pA (simulated), so a
+       floating 100 fF node needs about 40 ms to move 0.5 V. A run from the disabled .op
+       stands for an off time of 0.1 s or more, and "near 0 V" fails a gate held at
+       0.21 V by an off switch.
+     - serious
+     - The third run turns the TIA off for 1 us from its enabled state and then wakes it,
+       and its off state is compared with per-net values in the sizing within 50 mV.
+   * - D5
+     - The TIA's wake bench as planned drives a tone, for which an .op predicts nothing,
+       and "1 percent" named no quantity (1 percent of the differential output at 10 uA
+       is 0.2 mV, of the single-ended level 8.5 mV).
+     - serious
+     - A 50 uA DC input current, a band of 1 percent of the enabled .op's differential
+       output, and 0.3 mV of agreement over the last 5 ns.
+
+The reviewer also tried whether the .ac reference of S4 is biased by the time step: an
+ideal two-stage polyphase filter at 2.4 GHz with a 10 ps step differed from .ac by
+0.065 degrees and 0.001 dB with trapezoidal integration, which is negligible.
