@@ -2,8 +2,11 @@
 
 use clap::{Parser, Subcommand, ValueEnum};
 use quevra::blocks;
+use quevra::gmid::sweep::{self, Plan};
+use quevra::gmid::{Corner, Device, table};
+use quevra::spice::Runner;
 use quevra::size::vm::VmSizing;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 #[derive(Parser)]
@@ -15,6 +18,27 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
+    /// Characterise a kit device into gm/ID tables, one per corner and temperature
+    Char {
+        /// sg13_lv_nmos or sg13_lv_pmos
+        #[arg(long)]
+        device: String,
+        /// MOS corners, from mos_tt, mos_ss, mos_ff, mos_sf and mos_fs
+        #[arg(long, value_delimiter = ',', default_value = "mos_tt,mos_ss,mos_ff,mos_sf,mos_fs")]
+        corners: Vec<String>,
+        /// Temperatures in C
+        #[arg(long, value_delimiter = ',', allow_hyphen_values = true, default_value = "-40,27,85")]
+        temps: Vec<f64>,
+        /// Gate lengths in um
+        #[arg(long, value_delimiter = ',', default_value = "0.13,0.18,0.25,0.35,0.5,0.7,1.0")]
+        lengths: Vec<f64>,
+        /// Folder for the tables
+        #[arg(long)]
+        out: PathBuf,
+        /// Parallel ngspice runs (default: one per core)
+        #[arg(long)]
+        workers: Option<usize>,
+    },
     /// Draw a block's cells and write their netlist, GDS, LEF and placement
     Tile {
         #[command(subcommand)]
@@ -44,8 +68,60 @@ enum VmCell {
     Unit,
 }
 
+/// Refuse an output folder that cannot be written, before any run starts
+fn writable_folder(out: &Path) -> Result<(), String> {
+    let shown = out.display();
+    std::fs::create_dir_all(out).map_err(|e| format!("{shown}: cannot create the output folder: {e}"))?;
+    let probe = out.join(".quevra_write_probe");
+    std::fs::write(&probe, b"").map_err(|e| format!("{shown}: cannot write into the output folder: {e}"))?;
+    std::fs::remove_file(&probe).map_err(|e| format!("{shown}: {e}"))
+}
+
+fn characterise(device: &str, corners: &[String], temps: Vec<f64>, lengths: Vec<f64>, out: &Path, workers: Option<usize>) -> Result<(), String> {
+    let plan = Plan {
+        device: Device::parse(device)?,
+        corners: corners.iter().map(|c| Corner::parse(c)).collect::<Result<_, _>>()?,
+        temps_c: temps,
+        lengths_um: lengths,
+    };
+    plan.check()?;
+    writable_folder(out)?;
+    let runs = out.join("runs");
+    let runner = match workers {
+        Some(n) => Runner::new(runs, n),
+        None => Runner::per_core(runs),
+    };
+    println!(
+        "quevra: characterising {} at {} corners, {} temperatures and {} lengths on {} workers",
+        plan.device.name(),
+        plan.corners.len(),
+        plan.temps_c.len(),
+        plan.lengths_um.len(),
+        runner.workers
+    );
+    let (tables, stats) = sweep::characterise(&plan, &runner)?;
+    for t in &tables {
+        let path = out.join(table::file_name(t.device, t.corner, t.temp_c));
+        t.write(&path)?;
+        println!("quevra: wrote {}", path.display());
+    }
+    let ideal = stats.ngspice_cpu_s / stats.workers as f64;
+    println!(
+        "quevra: {} ngspice runs on {} workers: {:.1} s wall, {:.1} s ngspice CPU, wall over CPU per worker {:.3}",
+        stats.runs,
+        stats.workers,
+        stats.wall_s,
+        stats.ngspice_cpu_s,
+        stats.wall_s / ideal
+    );
+    Ok(())
+}
+
 fn run(cli: Cli) -> Result<(), String> {
     match cli.command {
+        Command::Char { device, corners, temps, lengths, out, workers } => {
+            characterise(&device, &corners, temps, lengths, &out, workers)
+        }
         Command::Tile { block: TileBlock::Vm { cell: VmCell::Unit, sizing, out } } => {
             let sizing = VmSizing::read(&sizing)?;
             let placement = blocks::vm::unit_cell(&sizing)?;
