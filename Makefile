@@ -7,9 +7,23 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 # Provisional unit-cell sizes until quevra size vm writes build/vm/sizing.toml
 VM_SIZING := tests/cases/vm_sizing_provisional.toml
 
-.PHONY: all check test views signoff clean
+# Every MOS corner at the default temperatures and lengths
+CORNERS := mos_tt,mos_ss,mos_ff,mos_sf,mos_fs
+TABLES := build/gmid/tables.stamp
 
-all: build/vm/vm_unit.gds
+.PHONY: all check test tables views signoff clean
+
+all: $(TABLES) build/vm/vm_unit.gds
+
+$(TABLES): $(QUEVRA)
+	$(QUEVRA) char --device sg13_lv_nmos --corners $(CORNERS) --out build/gmid
+	$(QUEVRA) char --device sg13_lv_pmos --corners $(CORNERS) --out build/gmid
+	touch $@
+
+# characterise again, whatever is in build/
+tables: $(QUEVRA)
+	rm -rf build/gmid
+	$(MAKE) $(TABLES)
 
 $(QUEVRA): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -33,7 +47,7 @@ signoff: views
 	done; \
 	exit $$status
 
-check: test signoff
+check: test tables signoff
 
 clean:
 	rm -rf build target

@@ -99,20 +99,30 @@ fn characterise(device: &str, corners: &[String], temps: Vec<f64>, lengths: Vec<
         plan.lengths_um.len(),
         runner.workers
     );
+    let start = std::time::Instant::now();
     let (tables, stats) = sweep::characterise(&plan, &runner)?;
-    for t in &tables {
-        let path = out.join(table::file_name(t.device, t.corner, t.temp_c));
-        t.write(&path)?;
+
+    // write the tables in parallel, one thread per worker
+    let paths: Vec<PathBuf> = tables.iter().map(|t| out.join(table::file_name(t.device, t.corner, t.temp_c))).collect();
+    let chunk = tables.len().div_ceil(runner.workers);
+    std::thread::scope(|scope| {
+        let writers: Vec<_> = tables
+            .chunks(chunk)
+            .zip(paths.chunks(chunk))
+            .map(|(group, group_paths)| scope.spawn(move || group.iter().zip(group_paths).try_for_each(|(t, path)| t.write(path))))
+            .collect();
+        writers.into_iter().try_for_each(|w| w.join().expect("table writer panicked"))
+    })?;
+    for path in &paths {
         println!("quevra: wrote {}", path.display());
     }
+
+    // compare the whole command with ngspice's own CPU time
+    let wall_s = start.elapsed().as_secs_f64();
     let ideal = stats.ngspice_cpu_s / stats.workers as f64;
     println!(
-        "quevra: {} ngspice runs on {} workers: {:.1} s wall, {:.1} s ngspice CPU, wall over CPU per worker {:.3}",
-        stats.runs,
-        stats.workers,
-        stats.wall_s,
-        stats.ngspice_cpu_s,
-        stats.wall_s / ideal
+        "quevra: {} ngspice runs on {} workers: {:.1} s wall, {:.1} s ngspice CPU, wall over ngspice CPU per worker {:.3}",
+        stats.runs, stats.workers, wall_s, stats.ngspice_cpu_s, wall_s / ideal
     );
     Ok(())
 }

@@ -258,12 +258,12 @@ fn parse_raw(text: &str) -> Result<Vec<Plot>, String> {
 
         // read points, each an index then one value per variable
         let mut values = vec![Vec::with_capacity(points); variables.len()];
-        let mut tokens = Vec::new();
+        let mut tokens: Vec<&str> = Vec::with_capacity(points * (variables.len() + 1));
         while tokens.len() < points * (variables.len() + 1) {
             let Some((_, line)) = lines.next() else {
                 return Err(format!("plot '{name}' is cut short: {points} points were announced"));
             };
-            tokens.extend(line.split_whitespace().map(str::to_string));
+            tokens.extend(line.split_whitespace());
         }
         for point in 0..points {
             let base = point * (variables.len() + 1);
@@ -271,7 +271,7 @@ fn parse_raw(text: &str) -> Result<Vec<Plot>, String> {
                 return Err(format!("plot '{name}': point {point} is out of order"));
             }
             for (k, column) in values.iter_mut().enumerate() {
-                let token = &tokens[base + 1 + k];
+                let token = tokens[base + 1 + k];
                 column.push(parse_value(token, complex).ok_or_else(|| format!("plot '{name}': bad value {token} at point {point}"))?);
             }
         }

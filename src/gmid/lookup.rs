@@ -43,8 +43,8 @@ fn logged(row: &Row) -> [f64; 4] {
 
 /// One grid curve at the target gm/ID
 ///
-/// Cdd is interpolated as it is, because the model's intrinsic Cdd can come
-/// out slightly negative where the device is off.
+/// Cdd, mostly overlap and junction, moves little with bias and is
+/// interpolated linearly.
 struct Sample {
     vgs_v: f64,
     logs: [f64; 4],

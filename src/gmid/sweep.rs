@@ -99,6 +99,7 @@ pub fn deck(device: Device, corner: Corner, temp_c: f64, l_um: f64) -> String {
     writeln!(d, ".control").unwrap();
     writeln!(d, "set num_threads=1\nset filetype=ascii").unwrap();
     writeln!(d, "save {model}[ids] {model}[gm] {model}[gds] {model}[cgg] {model}[cdd]").unwrap();
+    writeln!(d, "save {model}[cgsol] {model}[cgdol] {model}[cjd]").unwrap();
     for (k, vsb) in VSB_V.iter().enumerate() {
         writeln!(d, "* bulk {vsb} V behind the source").unwrap();
         writeln!(d, "alter vb dc={}", -sign * vsb).unwrap();
@@ -119,6 +120,10 @@ pub fn deck(device: Device, corner: Corner, temp_c: f64, l_um: f64) -> String {
 }
 
 /// Rows of one run, read from its raw files
+///
+/// PSP's cgg and cdd are intrinsic only. The table adds the gate overlaps to
+/// Cgg, and the drain overlap and junction to Cdd, so that both hold what a
+/// node really sees with the other terminals at AC ground.
 fn read_run(device: Device, l_um: f64, folder: &Path) -> Result<Vec<Row>, String> {
     let mut rows = Vec::new();
     for (k, &vsb) in VSB_V.iter().enumerate() {
@@ -133,7 +138,9 @@ fn read_run(device: Device, l_um: f64, folder: &Path) -> Result<Vec<Row>, String
                 .ok_or_else(|| format!("{}: no {suffix} of {}", path.display(), device.name()))?;
             plot.real(name)
         };
-        let (ids, gm, gds, cgg, cdd) = (column("[ids]")?, column("[gm]")?, column("[gds]")?, column("[cgg]")?, column("[cdd]")?);
+        let (ids, gm, gds) = (column("[ids]")?, column("[gm]")?, column("[gds]")?);
+        let (cgg, cdd) = (column("[cgg]")?, column("[cdd]")?);
+        let (gate_overlap_source, gate_overlap_drain, drain_junction) = (column("[cgsol]")?, column("[cgdol]")?, column("[cjd]")?);
         let expected = (VGS_STEPS + 1) * VDS_STEPS;
         if plot.points() != expected {
             return Err(format!("{}: {} points where the sweep gives {expected}", path.display(), plot.points()));
@@ -142,7 +149,9 @@ fn read_run(device: Device, l_um: f64, folder: &Path) -> Result<Vec<Row>, String
         // order is VDS outer, VGS inner, both rising in magnitude
         for point in 0..expected {
             let (i, j) = (point / (VGS_STEPS + 1), point % (VGS_STEPS + 1));
-            let (id, gm, gds, cgg) = (ids[point].abs(), gm[point].abs(), gds[point].abs(), cgg[point]);
+            let (id, gm, gds) = (ids[point].abs(), gm[point].abs(), gds[point].abs());
+            let cgg = cgg[point] + gate_overlap_source[point] + gate_overlap_drain[point];
+            let cdd = cdd[point] + gate_overlap_drain[point] + drain_junction[point];
             let row = Row {
                 l_um,
                 vsb_v: vsb,
@@ -153,7 +162,7 @@ fn read_run(device: Device, l_um: f64, folder: &Path) -> Result<Vec<Row>, String
                 gm_gds: gm / gds,
                 ft_ghz: gm / (2.0 * std::f64::consts::PI * cgg) * 1e-9,
                 cgg_w_ff_um: cgg * 1e15 / WIDTH_UM,
-                cdd_w_ff_um: cdd[point] * 1e15 / WIDTH_UM,
+                cdd_w_ff_um: cdd * 1e15 / WIDTH_UM,
             };
             let values = [row.id_w_ua_um, row.gm_id_v, row.gm_gds, row.ft_ghz, row.cgg_w_ff_um];
             if values.iter().any(|v| !v.is_finite() || *v <= 0.0) || !row.cdd_w_ff_um.is_finite() {

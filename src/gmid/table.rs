@@ -146,18 +146,20 @@ impl Table {
 
         // write the header and rows
         writeln!(text, "{}", COLUMNS.join(" ")).unwrap();
+        text.reserve(self.rows.len() * 100);
         for row in &self.rows {
-            let grid = [row.l_um, row.vsb_v, row.vds_v, row.vgs_v].map(grid_text);
-            let values = [
-                row.id_w_ua_um,
-                row.gm_id_v,
-                row.gm_gds,
-                row.ft_ghz,
-                row.cgg_w_ff_um,
-                row.cdd_w_ff_um,
-            ]
-            .map(|value| format!("{value:.6e}"));
-            writeln!(text, "{} {}", grid.join(" "), values.join(" ")).unwrap();
+            let grid = [row.l_um, row.vsb_v, row.vds_v, row.vgs_v];
+            let values = [row.id_w_ua_um, row.gm_id_v, row.gm_gds, row.ft_ghz, row.cgg_w_ff_um, row.cdd_w_ff_um];
+            for (k, value) in grid.into_iter().enumerate() {
+                if k > 0 {
+                    text.push(' ');
+                }
+                text.push_str(&grid_text(value));
+            }
+            for value in values {
+                write!(text, " {value:.6e}").unwrap();
+            }
+            text.push('\n');
         }
         text
     }
@@ -176,10 +178,7 @@ impl Table {
             .to_string_lossy();
         let temporary = path.with_file_name(format!("{name}.{}.tmp", std::process::id()));
         let written = fs::File::create(&temporary)
-            .and_then(|mut file| {
-                file.write_all(text.as_bytes())?;
-                file.sync_all()
-            })
+            .and_then(|mut file| file.write_all(text.as_bytes()))
             .and_then(|()| fs::rename(&temporary, path));
         if let Err(error) = written {
             let _ = fs::remove_file(&temporary);

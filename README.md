@@ -2,7 +2,7 @@
 
 quevra sizes and lays out inductorless receive blocks for phased-array elements on IHP SG13G2 1.2 V CMOS. It draws every cell itself from the kit's layout rules, using only `sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`, and writes each cell's SPICE netlist, GDS and LEF from one placement. Two blocks are planned: a 10-bit Cartesian vector-modulator phase shifter at 2.4 GHz (`vm`) and the baseband transimpedance amplifier behind a passive mixer (`tia`).
 
-This release draws the first cell of the phase shifter, the VGA unit cell `vm_unit`. Sizing, characterisation and the whole blocks are not built yet. What is still open is listed in `signoff/pending`.
+This release characterises the kit's 1.2 V transistors into gm/ID tables and draws the first cell of the phase shifter, the VGA unit cell `vm_unit`. Sizing and the whole blocks are not built yet. What is still open is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -20,11 +20,42 @@ You need the following on the machine:
 On a fresh clone, two commands do everything:
 
 ```
-make          # build quevra and draw the cells from the committed inputs
+make          # build quevra, characterise the kit and draw the cells from the committed inputs
 make check    # run the tests, rebuild every view from source and sign off both blocks
 ```
 
 `make check` is the project's test command, and CI runs it through `.ci/run`. Only a last line of `SIGNOFF PASS` from `signoff` means that a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so the block is not signed off yet.
+
+## Characterising the kit
+
+```
+quevra char --device sg13_lv_nmos --corners mos_tt,mos_ss,mos_ff --out build/gmid
+```
+
+The command sweeps one device of fixed width (4 um in two fingers) in ngspice and writes one table for each corner and temperature, such as `build/gmid/sg13_lv_nmos.mos_ss.-40C.txt`. `make` characterises both devices at all five corners and the three default temperatures.
+
+| option | meaning | default |
+|---|---|---|
+| `--device` | `sg13_lv_nmos` or `sg13_lv_pmos` | required |
+| `--corners` | any of `mos_tt`, `mos_ss`, `mos_ff`, `mos_sf`, `mos_fs` | all five |
+| `--temps` | temperatures in C, -55 to 150 (write `--temps=-40,27` when the list starts with a minus sign) | -40,27,85 |
+| `--lengths` | gate lengths in um, rising | 0.13,0.18,0.25,0.35,0.5,0.7,1.0 |
+| `--out` | folder for the tables | required |
+| `--workers` | parallel ngspice runs | one per core |
+
+Each table holds every combination of L, VSB (0, 0.2 and 0.4 V), VDS (0.1 to 1.2 V in 0.1 V steps) and VGS (0 to 1.2 V in 25 mV steps). Voltages are magnitudes, so the PMOS table reads VSG, VSD and VBS in the same columns. The operating-point values come from the PSP model's own outputs.
+
+| column | meaning |
+|---|---|
+| `id_w_ua_um` | drain current per width, uA/um |
+| `gm_id_v` | gm/ID, 1/V |
+| `gm_gds` | self-gain gm/gds |
+| `ft_ghz` | transit frequency gm/(2 pi Cgg), GHz |
+| `cgg_w_ff_um`, `cdd_w_ff_um` | gate and drain capacitance per width, fF/um |
+
+The tables are plain text. Lines that begin with `#` hold the device, corner, temperature, width and row count, and the next line names the columns, so `pandas.read_csv(path, sep=" ", comment="#")` loads one. quevra's look-up interpolates in L, VDS and VSB between grid points and solves for VGS at the requested gm/ID on the strong-inversion side. A query outside a table is refused, never extrapolated.
+
+Each worker runs ngspice with one thread in its own folder below `--out`/runs. When a run fails, quevra stops, names that folder and leaves it as it was, and no table is written. The command prints the wall time of the runs against their summed CPU time, and `doc/performance.md` records what one full characterisation took.
 
 ## Drawing the unit cell
 
