@@ -16,8 +16,7 @@ TABLES := build/gmid/tables.stamp
 all: $(TABLES) build/vm/vm_unit.gds
 
 $(TABLES): $(QUEVRA)
-	$(QUEVRA) char --device sg13_lv_nmos --corners $(CORNERS) --out build/gmid
-	$(QUEVRA) char --device sg13_lv_pmos --corners $(CORNERS) --out build/gmid
+	$(QUEVRA) char --device sg13_lv_nmos,sg13_lv_pmos --corners $(CORNERS) --out build/gmid
 	touch $@
 
 # characterise again, whatever is in build/

@@ -20,9 +20,9 @@ struct Cli {
 enum Command {
     /// Characterise a kit device into gm/ID tables, one per corner and temperature
     Char {
-        /// sg13_lv_nmos or sg13_lv_pmos
-        #[arg(long)]
-        device: String,
+        /// sg13_lv_nmos, sg13_lv_pmos or both
+        #[arg(long, value_delimiter = ',', required = true)]
+        device: Vec<String>,
         /// MOS corners, from mos_tt, mos_ss, mos_ff, mos_sf and mos_fs
         #[arg(long, value_delimiter = ',', default_value = "mos_tt,mos_ss,mos_ff,mos_sf,mos_fs")]
         corners: Vec<String>,
@@ -77,9 +77,9 @@ fn writable_folder(out: &Path) -> Result<(), String> {
     std::fs::remove_file(&probe).map_err(|e| format!("{shown}: {e}"))
 }
 
-fn characterise(device: &str, corners: &[String], temps: Vec<f64>, lengths: Vec<f64>, out: &Path, workers: Option<usize>) -> Result<(), String> {
+fn characterise(devices: &[String], corners: &[String], temps: Vec<f64>, lengths: Vec<f64>, out: &Path, workers: Option<usize>) -> Result<(), String> {
     let plan = Plan {
-        device: Device::parse(device)?,
+        devices: devices.iter().map(|d| Device::parse(d)).collect::<Result<_, _>>()?,
         corners: corners.iter().map(|c| Corner::parse(c)).collect::<Result<_, _>>()?,
         temps_c: temps,
         lengths_um: lengths,
@@ -91,9 +91,10 @@ fn characterise(device: &str, corners: &[String], temps: Vec<f64>, lengths: Vec<
         Some(n) => Runner::new(runs, n),
         None => Runner::per_core(runs),
     };
+    let names: Vec<&str> = plan.devices.iter().map(|d| d.name()).collect();
     println!(
         "quevra: characterising {} at {} corners, {} temperatures and {} lengths on {} workers",
-        plan.device.name(),
+        names.join(" and "),
         plan.corners.len(),
         plan.temps_c.len(),
         plan.lengths_um.len(),

@@ -34,7 +34,7 @@ fn fresh_folder(test: &str) -> PathBuf {
 
 /// Table of one device, corner and temperature over a few lengths
 fn characterise(folder: &Path, device: Device, corner: Corner, temp_c: f64, lengths_um: &[f64], workers: usize) -> Table {
-    let plan = Plan { device, corners: vec![corner], temps_c: vec![temp_c], lengths_um: lengths_um.to_vec() };
+    let plan = Plan { devices: vec![device], corners: vec![corner], temps_c: vec![temp_c], lengths_um: lengths_um.to_vec() };
     let runner = Runner::new(folder.join(format!("char_{}_{workers}", device.name())), workers);
     let (mut tables, stats) = sweep::characterise(&plan, &runner).unwrap();
     println!(

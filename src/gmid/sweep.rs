@@ -30,7 +30,7 @@ pub const TEMP_RANGE_C: (f64, f64) = (-55.0, 150.0);
 /// What one `quevra char` call sweeps
 #[derive(Clone, Debug)]
 pub struct Plan {
-    pub device: Device,
+    pub devices: Vec<Device>,
     pub corners: Vec<Corner>,
     pub temps_c: Vec<f64>,
     pub lengths_um: Vec<f64>,
@@ -39,8 +39,8 @@ pub struct Plan {
 impl Plan {
     /// Check lengths and temperatures before anything runs
     pub fn check(&self) -> Result<(), String> {
-        if self.corners.is_empty() || self.temps_c.is_empty() || self.lengths_um.is_empty() {
-            return Err("give at least one corner, one temperature and one length".to_string());
+        if self.devices.is_empty() || self.corners.is_empty() || self.temps_c.is_empty() || self.lengths_um.is_empty() {
+            return Err("give at least one device, one corner, one temperature and one length".to_string());
         }
         for &t in &self.temps_c {
             if !(TEMP_RANGE_C.0..=TEMP_RANGE_C.1).contains(&t) {
@@ -62,16 +62,18 @@ impl Plan {
         Ok(())
     }
 
-    /// One job per corner, temperature and length
+    /// One job per device, corner, temperature and length
     pub fn jobs(&self) -> Vec<Job> {
         let mut jobs = Vec::new();
-        for &corner in &self.corners {
-            for &temp in &self.temps_c {
-                for &l in &self.lengths_um {
-                    jobs.push(Job {
-                        name: format!("{} {} {temp} C L {l} um", self.device.name(), corner.name()),
-                        deck: deck(self.device, corner, temp, l),
-                    });
+        for &device in &self.devices {
+            for &corner in &self.corners {
+                for &temp in &self.temps_c {
+                    for &l in &self.lengths_um {
+                        jobs.push(Job {
+                            name: format!("{} {} {temp} C L {l} um", device.name(), corner.name()),
+                            deck: deck(device, corner, temp, l),
+                        });
+                    }
                 }
             }
         }
@@ -183,18 +185,21 @@ pub fn characterise(plan: &Plan, runner: &Runner) -> Result<(Vec<Table>, RunStat
     plan.check()?;
     let jobs = plan.jobs();
     let lengths = plan.lengths_um.len();
+    let per_device = lengths * plan.corners.len() * plan.temps_c.len();
     let (runs, stats) = runner.run(&jobs, |job, folder| {
         let index = jobs.iter().position(|j| std::ptr::eq(j, job)).expect("job of this plan");
-        read_run(plan.device, plan.lengths_um[index % lengths], folder)
+        read_run(plan.devices[index / per_device], plan.lengths_um[index % lengths], folder)
     })?;
 
-    // gather the lengths of each corner and temperature, in plan order
+    // gather the lengths of each device, corner and temperature, in plan order
     let mut tables = Vec::new();
     let mut runs = runs.into_iter();
-    for &corner in &plan.corners {
-        for &temp_c in &plan.temps_c {
-            let rows = runs.by_ref().take(lengths).flatten().collect();
-            tables.push(Table { device: plan.device, corner, temp_c, width_um: WIDTH_UM, rows });
+    for &device in &plan.devices {
+        for &corner in &plan.corners {
+            for &temp_c in &plan.temps_c {
+                let rows = runs.by_ref().take(lengths).flatten().collect();
+                tables.push(Table { device, corner, temp_c, width_um: WIDTH_UM, rows });
+            }
         }
     }
     Ok((tables, stats))
