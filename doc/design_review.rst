@@ -39,9 +39,13 @@ Findings
      - serious
      - ``quevra char`` sweeps the tt, ss, ff, sf and fs models at -40, 27 and 85 C, with
        VSB as one of its axes. See the plan, section Flow.
-     - Not covered yet. ``quevra char`` does not exist. A test of it will look up one
-       point at ss, -40 C and VSB 0.2 V and compare it with a direct .op. The pending
-       rows ``quevra:char`` and ``quevra:char:cross_check`` hold it open.
+     - ``lookup_at_ss_cold_with_vsb_matches_direct_op`` in ``tests/char_cross.rs``, run
+       by ``make check``. It characterises mos_ss at -40 C, looks up gm/ID = 12 at
+       50 uA, L = 0.3 um and VDS = 0.45 V (both between grid points) and VSB = 0.2 V,
+       and simulates the looked-up width directly. In the run at commit 50812be the
+       direct simulation gave gm/ID = 12.037 (0.31 percent off) and an fT 0.79 percent
+       from the look-up, against a limit of 2 percent. ``quevra char`` sweeps all five
+       MOS corners at -40, 27 and 85 C with VSB at 0, 0.2 and 0.4 V.
    * - R3
      - A commutating quad on the output nodes loads each output with all 30 units, on
        and off (about 290 fF, or 380 to 410 fF with the bus and the load). With R_L near

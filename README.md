@@ -32,11 +32,11 @@ make check    # run the tests, rebuild every view from source and sign off both 
 quevra char --device sg13_lv_nmos --corners mos_tt,mos_ss,mos_ff --out build/gmid
 ```
 
-The command sweeps one device of fixed width (4 um in two fingers) in ngspice and writes one table for each corner and temperature, such as `build/gmid/sg13_lv_nmos.mos_ss.-40C.txt`. `make` characterises both devices at all five corners and the three default temperatures.
+The command sweeps one device of fixed width (4 um in two fingers) in ngspice and writes one table for each corner and temperature, such as `build/gmid/sg13_lv_nmos.mos_ss.-40C.txt`. `make` characterises both devices in one call, at all five corners and the three default temperatures.
 
 | option | meaning | default |
 |---|---|---|
-| `--device` | `sg13_lv_nmos` or `sg13_lv_pmos` | required |
+| `--device` | `sg13_lv_nmos`, `sg13_lv_pmos`, or both separated by a comma | required |
 | `--corners` | any of `mos_tt`, `mos_ss`, `mos_ff`, `mos_sf`, `mos_fs` | all five |
 | `--temps` | temperatures in C, -55 to 150 (write `--temps=-40,27` when the list starts with a minus sign) | -40,27,85 |
 | `--lengths` | gate lengths in um, rising | 0.13,0.18,0.25,0.35,0.5,0.7,1.0 |
