@@ -77,10 +77,24 @@ fn bracket(axis: &[f64], value: f64, name: &str, logarithmic: bool) -> Result<Ve
 }
 
 impl Table {
+    /// Check the table's own grid
+    fn grid(&self) -> Result<Grid, String> {
+        Grid::of(&self.rows).map_err(|(index, message)| format!("row {}: {message}", index + 1))
+    }
+
     /// Size a device for a gm/ID and drain current
     pub fn lookup(&self, q: &Query) -> Result<Point, String> {
-        let grid = Grid::of(&self.rows).map_err(|(index, message)| format!("row {}: {message}", index + 1))?;
-        self.lookup_on(&grid, q)
+        self.lookup_on(&self.grid()?, q)
+    }
+
+    /// Interpolated row at one VGS
+    pub fn at_vgs(&self, l_um: f64, vds_v: f64, vsb_v: f64, vgs_v: f64) -> Result<Row, String> {
+        self.at_vgs_on(&self.grid()?, l_um, vds_v, vsb_v, vgs_v)
+    }
+
+    /// Row at the VGS that gives one current density
+    pub fn vgs_for_density(&self, l_um: f64, vds_v: f64, vsb_v: f64, id_w_ua_um: f64) -> Result<Row, String> {
+        self.vgs_for_density_on(&self.grid()?, l_um, vds_v, vsb_v, id_w_ua_um)
     }
 
     /// Size a device on a grid already checked
@@ -166,6 +180,95 @@ impl Table {
         }
         Ok(Sample { vgs_v: lerp(lower.vgs_v, upper.vgs_v, t), logs, cdd_w_ff_um: lerp(lower.cdd_w_ff_um, upper.cdd_w_ff_um, t) })
     }
+
+    /// Interpolate a row at one VGS on a grid already checked
+    fn at_vgs_on(&self, grid: &Grid, l_um: f64, vds_v: f64, vsb_v: f64, vgs_v: f64) -> Result<Row, String> {
+        // bracket all four axes
+        let l_weights = bracket(&grid.l_um, l_um, "l_um", true)?;
+        let vds_weights = bracket(&grid.vds_v, vds_v, "vds_v", false)?;
+        let vsb_weights = bracket(&grid.vsb_v, vsb_v, "vsb_v", false)?;
+        let vgs_weights = bracket(&grid.vgs_v, vgs_v, "vgs_v", false)?;
+
+        // blend the neighbouring grid points
+        //
+        // The weights multiply, so one pass over all four axes equals
+        // interpolating each curve in VGS and then blending the curves.
+        let mut gm_id_v = 0.0;
+        let mut cdd_w_ff_um = 0.0;
+        let mut logs = [0.0; 4];
+        for &(l, l_weight) in &l_weights {
+            for &(vsb, vsb_weight) in &vsb_weights {
+                for &(vds, vds_weight) in &vds_weights {
+                    for &(vgs, vgs_weight) in &vgs_weights {
+                        let row = &self.rows[grid.index(l, vsb, vds, vgs)];
+                        let weight = l_weight * vsb_weight * vds_weight * vgs_weight;
+                        gm_id_v += weight * row.gm_id_v;
+                        cdd_w_ff_um += weight * row.cdd_w_ff_um;
+                        for ((sum, value), column) in logs.iter_mut().zip(logged(row)).zip(LOGGED) {
+                            if value.is_nan() || value <= 0.0 {
+                                return Err(format!(
+                                    "{column} {value} is not positive at l_um {}, vds_v {}, vsb_v {}, vgs_v {}",
+                                    row.l_um, row.vds_v, row.vsb_v, row.vgs_v
+                                ));
+                            }
+                            *sum += weight * value.ln();
+                        }
+                    }
+                }
+            }
+        }
+
+        // return the row at the query
+        let [id_w_ua_um, gm_gds, ft_ghz, cgg_w_ff_um] = logs.map(f64::exp);
+        Ok(Row { l_um, vsb_v, vds_v, vgs_v, id_w_ua_um, gm_id_v, gm_gds, ft_ghz, cgg_w_ff_um, cdd_w_ff_um })
+    }
+
+    /// Solve for one current density on a grid already checked
+    ///
+    /// Between two VGS grid points the interpolated ln(ID/W) is linear in
+    /// VGS, so the crossing is solved exactly within its cell.
+    fn vgs_for_density_on(
+        &self,
+        grid: &Grid,
+        l_um: f64,
+        vds_v: f64,
+        vsb_v: f64,
+        id_w_ua_um: f64,
+    ) -> Result<Row, String> {
+        // interpolate the density at every VGS grid point
+        let mut densities = Vec::with_capacity(grid.vgs_v.len());
+        for &vgs_v in &grid.vgs_v {
+            densities.push(self.at_vgs_on(grid, l_um, vds_v, vsb_v, vgs_v)?.id_w_ua_um);
+        }
+
+        // refuse a density the curve never reaches
+        let lowest = densities.iter().copied().fold(f64::INFINITY, f64::min);
+        let highest = densities.iter().copied().fold(0.0, f64::max);
+        if !(id_w_ua_um >= lowest && id_w_ua_um <= highest) {
+            return Err(format!(
+                "id_w_ua_um {id_w_ua_um} is outside the table's range {lowest} to {highest} \
+                 at l_um {l_um}, vds_v {vds_v}, vsb_v {vsb_v}"
+            ));
+        }
+
+        // search down from the highest VGS
+        //
+        // Leakage can bend the bottom of a measured curve, so the crossing
+        // nearest strong inversion is the one taken.
+        let (k, t) = (0..densities.len().saturating_sub(1))
+            .rev()
+            .find_map(|k| {
+                let (a, b) = (densities[k], densities[k + 1]);
+                let t = if a == b { 0.0 } else { (id_w_ua_um.ln() - a.ln()) / (b.ln() - a.ln()) };
+                (id_w_ua_um >= a.min(b) && id_w_ua_um <= a.max(b)).then_some((k, t))
+            })
+            .unwrap_or((0, 0.0));
+
+        // interpolate at that VGS
+        let upper = (k + 1).min(grid.vgs_v.len() - 1);
+        let vgs_v = lerp(grid.vgs_v[k], grid.vgs_v[upper], t);
+        self.at_vgs_on(grid, l_um, vds_v, vsb_v, vgs_v)
+    }
 }
 
 /// Map key of a temperature
@@ -235,19 +338,58 @@ impl Tables {
         Ok(())
     }
 
-    /// Size a device from the table of one device, corner and temperature
-    pub fn lookup(&self, device: Device, corner: Corner, temp_c: f64, q: &Query) -> Result<Point, String> {
+    /// Table of one device, corner and temperature
+    fn entry(&self, device: Device, corner: Corner, temp_c: f64) -> Result<&Entry, String> {
         let found = if temp_c.is_finite() { self.tables.get(&(device, corner, temp_key(temp_c))) } else { None };
-        let Some(entry) = found else {
+        found.ok_or_else(|| {
             let present: Vec<String> =
                 self.tables.values().map(|e| describe(e.table.device, e.table.corner, e.table.temp_c)).collect();
-            return Err(format!(
-                "{} was not characterised (tables: {})",
-                describe(device, corner, temp_c),
-                present.join(", ")
-            ));
-        };
+            format!("{} was not characterised (tables: {})", describe(device, corner, temp_c), present.join(", "))
+        })
+    }
+
+    /// Size a device from the table of one device, corner and temperature
+    pub fn lookup(&self, device: Device, corner: Corner, temp_c: f64, q: &Query) -> Result<Point, String> {
+        let entry = self.entry(device, corner, temp_c)?;
         entry.table.lookup_on(&entry.grid, q).map_err(|e| format!("{}: {e}", entry.source.display()))
+    }
+
+    /// Interpolated row at one VGS, from the table of one device, corner and temperature
+    #[allow(clippy::too_many_arguments)]
+    pub fn at_vgs(
+        &self,
+        device: Device,
+        corner: Corner,
+        temp_c: f64,
+        l_um: f64,
+        vds_v: f64,
+        vsb_v: f64,
+        vgs_v: f64,
+    ) -> Result<Row, String> {
+        let entry = self.entry(device, corner, temp_c)?;
+        entry
+            .table
+            .at_vgs_on(&entry.grid, l_um, vds_v, vsb_v, vgs_v)
+            .map_err(|e| format!("{}: {e}", entry.source.display()))
+    }
+
+    /// Row at the VGS of one current density, from the table of one device, corner and temperature
+    #[allow(clippy::too_many_arguments)]
+    pub fn vgs_for_density(
+        &self,
+        device: Device,
+        corner: Corner,
+        temp_c: f64,
+        l_um: f64,
+        vds_v: f64,
+        vsb_v: f64,
+        id_w_ua_um: f64,
+    ) -> Result<Row, String> {
+        let entry = self.entry(device, corner, temp_c)?;
+        entry
+            .table
+            .vgs_for_density_on(&entry.grid, l_um, vds_v, vsb_v, id_w_ua_um)
+            .map_err(|e| format!("{}: {e}", entry.source.display()))
     }
 }
 
@@ -373,6 +515,212 @@ mod tests {
         let point = table.lookup(&query(12.0, 0.5, 0.8, 0.3)).unwrap();
         println!("gm/ID 12: VGS {:.4} V", point.vgs_v);
         assert!(point.vgs_v > 0.3);
+    }
+
+    #[test]
+    fn rows_at_grid_vgs_are_table_rows() {
+        let table = ekv_table(Corner::Tt, 27.0);
+        for (l_um, vsb_v, vds_v, vgs_v) in [(0.5, 0.3, 0.8, 0.6), (0.13, 0.0, 0.4, 0.0), (2.0, 0.6, 0.8, 1.2)] {
+            let expected = table
+                .rows
+                .iter()
+                .find(|r| (r.l_um, r.vsb_v, r.vds_v, r.vgs_v) == (l_um, vsb_v, vds_v, vgs_v))
+                .unwrap();
+            let row = table.at_vgs(l_um, vds_v, vsb_v, vgs_v).unwrap();
+            println!("grid point L {l_um} VSB {vsb_v} VDS {vds_v} VGS {vgs_v}: {row:?}");
+
+            // compare every column
+            assert_eq!((row.l_um, row.vsb_v, row.vds_v, row.vgs_v), (l_um, vsb_v, vds_v, vgs_v));
+            for (found, wanted) in [
+                (row.id_w_ua_um, expected.id_w_ua_um),
+                (row.gm_id_v, expected.gm_id_v),
+                (row.gm_gds, expected.gm_gds),
+                (row.ft_ghz, expected.ft_ghz),
+                (row.cgg_w_ff_um, expected.cgg_w_ff_um),
+                (row.cdd_w_ff_um, expected.cdd_w_ff_um),
+            ] {
+                assert!(relative(found, wanted) < 1e-9, "{found} against {wanted}");
+            }
+        }
+    }
+
+    #[test]
+    fn rows_between_grid_vgs_follow_the_law() {
+        let table = ekv_table(Corner::Tt, 27.0);
+
+        // Blending at a fixed VGS across the 0.3 V VSB step of the synthetic
+        // grid, where VT moves 45 mV, errs by about 3 percent near threshold,
+        // so biases between VSB grid points get their own bound.
+        for (l_um, vds_v, vsb_v, bound) in [
+            (0.5, 0.4, 0.3, 0.01),
+            (0.25, 0.4, 0.0, 0.01),
+            (0.5, 0.6, 0.6, 0.01),
+            (1.0, 0.7, 0.3, 0.01),
+            (0.5, 0.6, 0.15, 0.035),
+            (0.25, 0.5, 0.45, 0.035),
+        ] {
+            let law = Law::new(Corner::Tt, 27.0, l_um, vsb_v, vds_v);
+
+            // sweep VGS halfway between grid points
+            let mut worst = (0.0, 0.0);
+            for step in 0..48 {
+                let vgs_v = f64::from(step * 25) / 1000.0 + 0.0125;
+                let row = table.at_vgs(l_um, vds_v, vsb_v, vgs_v).unwrap();
+                assert_eq!((row.l_um, row.vsb_v, row.vds_v, row.vgs_v), (l_um, vsb_v, vds_v, vgs_v));
+                let error = relative(row.id_w_ua_um, law.id_w(law.level(vgs_v)));
+                if error > worst.0 {
+                    worst = (error, vgs_v);
+                }
+            }
+            println!(
+                "L {l_um} VDS {vds_v} VSB {vsb_v}: ID/W within {:.3} % of the law (worst at VGS {:.4} V, bound {:.1} %)",
+                worst.0 * 100.0,
+                worst.1,
+                bound * 100.0
+            );
+            assert!(worst.0 < bound);
+        }
+    }
+
+    #[test]
+    fn density_search_inverts_rows_at_vgs() {
+        let table = ekv_table(Corner::Tt, 27.0);
+        for (l_um, vds_v, vsb_v, vgs_v) in
+            [(0.5, 0.6, 0.15, 0.6137), (0.25, 0.5, 0.45, 0.8412), (1.0, 0.7, 0.05, 0.2561), (0.13, 0.4, 0.0, 1.1893)]
+        {
+            let forward = table.at_vgs(l_um, vds_v, vsb_v, vgs_v).unwrap();
+            let back = table.vgs_for_density(l_um, vds_v, vsb_v, forward.id_w_ua_um).unwrap();
+            println!(
+                "L {l_um} VDS {vds_v} VSB {vsb_v}: VGS {vgs_v} -> ID/W {:.6} uA/um -> VGS {:.9}",
+                forward.id_w_ua_um, back.vgs_v
+            );
+            assert!((back.vgs_v - vgs_v).abs() < 1e-6);
+            assert!(relative(back.id_w_ua_um, forward.id_w_ua_um) < 1e-9);
+            assert_eq!((back.l_um, back.vsb_v, back.vds_v), (l_um, vsb_v, vds_v));
+        }
+    }
+
+    #[test]
+    fn bias_lookups_outside_the_grid_are_refused() {
+        let table = ekv_table(Corner::Tt, 27.0);
+        let (l_um, vds_v, vsb_v) = (0.5, 0.6, 0.15);
+        let (vgs_first, vgs_last) = (0.0, 1.2);
+
+        // step 1 mV past each end of VGS
+        for (outside, inside) in [(vgs_first - 0.001, vgs_first), (vgs_last + 0.001, vgs_last)] {
+            let message = table.at_vgs(l_um, vds_v, vsb_v, outside).expect_err("VGS outside");
+            println!("VGS {outside}: {message}");
+            assert!(message.contains("vgs_v") && message.contains("outside the table's range"));
+            table.at_vgs(l_um, vds_v, vsb_v, inside).unwrap();
+        }
+
+        // step past each end of the density
+        let lowest = table.at_vgs(l_um, vds_v, vsb_v, vgs_first).unwrap().id_w_ua_um;
+        let highest = table.at_vgs(l_um, vds_v, vsb_v, vgs_last).unwrap().id_w_ua_um;
+        for (outside, inside, vgs_v) in
+            [(lowest * (1.0 - 1e-9), lowest, vgs_first), (highest * (1.0 + 1e-9), highest, vgs_last)]
+        {
+            let message = table.vgs_for_density(l_um, vds_v, vsb_v, outside).expect_err("density outside");
+            println!("ID/W {outside}: {message}");
+            assert!(message.contains("id_w_ua_um") && message.contains("outside the table's range"));
+            let row = table.vgs_for_density(l_um, vds_v, vsb_v, inside).unwrap();
+            println!("ID/W {inside}: VGS {}", row.vgs_v);
+            assert!((row.vgs_v - vgs_v).abs() < 1e-9);
+        }
+
+        // step 1 mV past VDS and VSB
+        let vds_last = VDS_V[VDS_V.len() - 1];
+        let vsb_last = VSB_V[VSB_V.len() - 1];
+        for (name, vds_v, vsb_v) in [
+            ("vds_v", VDS_V[0] - 0.001, 0.15),
+            ("vds_v", vds_last + 0.001, 0.15),
+            ("vsb_v", 0.6, VSB_V[0] - 0.001),
+            ("vsb_v", 0.6, vsb_last + 0.001),
+        ] {
+            for message in [
+                table.at_vgs(l_um, vds_v, vsb_v, 0.6).expect_err(name),
+                table.vgs_for_density(l_um, vds_v, vsb_v, 10.0).expect_err(name),
+            ] {
+                println!("VDS {vds_v} VSB {vsb_v}: {message}");
+                assert!(message.contains(name) && message.contains("outside the table's range"));
+            }
+        }
+
+        // refuse a length past the grid and bad numbers
+        let message = table.at_vgs(L_UM[0] - 0.001, vds_v, vsb_v, 0.6).expect_err("short L");
+        println!("short L: {message}");
+        assert!(message.contains("l_um"));
+        for bad in [f64::NAN, 0.0, -1.0] {
+            let message = table.vgs_for_density(l_um, vds_v, vsb_v, bad).expect_err("bad density");
+            println!("ID/W {bad}: {message}");
+            assert!(message.contains("id_w_ua_um"));
+        }
+        let message = table.at_vgs(l_um, vds_v, vsb_v, f64::NAN).expect_err("NaN VGS");
+        println!("VGS NaN: {message}");
+        assert!(message.contains("vgs_v"));
+    }
+
+    #[test]
+    fn density_search_agrees_with_gm_id_lookup() {
+        let table = ekv_table(Corner::Tt, 27.0);
+
+        // Fixed-VGS blending between VSB grid points shifts VGS by up to
+        // 1.5 mV against lookup(), which blends at a fixed gm/ID.
+        for (gm_id, l_um, vds_v, vsb_v, bound) in [
+            (12.0, 0.5, 0.6, 0.3, 1e-3),
+            (8.0, 0.25, 0.5, 0.0, 1e-3),
+            (18.0, 1.0, 0.7, 0.6, 1e-3),
+            (25.0, 0.2, 0.4, 0.3, 1e-3),
+            (12.0, 0.5, 0.6, 0.15, 2e-3),
+            (15.0, 0.3, 0.7, 0.45, 2e-3),
+        ] {
+            let point = table.lookup(&query(gm_id, l_um, vds_v, vsb_v)).unwrap();
+            let row = table.vgs_for_density(l_um, vds_v, vsb_v, point.id_w_ua_um).unwrap();
+            let difference = row.vgs_v - point.vgs_v;
+            println!(
+                "gm/ID {gm_id} L {l_um} VDS {vds_v} VSB {vsb_v}: VGS {:.5} V by gm/ID, {:.5} V by density \
+                 ({:+.3} mV, bound {} mV)",
+                point.vgs_v,
+                row.vgs_v,
+                difference * 1e3,
+                bound * 1e3
+            );
+            assert!(difference.abs() < bound);
+        }
+    }
+
+    #[test]
+    fn tables_pick_the_table_for_bias_lookups() {
+        let typical = ekv_table(Corner::Tt, 27.0);
+        let slow = ekv_table(Corner::Ss, 85.0);
+        let mut tables = Tables::default();
+        tables.insert(typical.clone(), PathBuf::from("typical.txt")).unwrap();
+        tables.insert(slow.clone(), PathBuf::from("slow.txt")).unwrap();
+
+        // match the table's own answers
+        let (l_um, vds_v, vsb_v) = (0.3, 0.6, 0.2);
+        for (table, temp_c) in [(&typical, 27.0), (&slow, 85.0)] {
+            let row = tables.at_vgs(Device::LvNmos, table.corner, temp_c, l_um, vds_v, vsb_v, 0.7).unwrap();
+            assert_eq!(row, table.at_vgs(l_um, vds_v, vsb_v, 0.7).unwrap());
+            let solved =
+                tables.vgs_for_density(Device::LvNmos, table.corner, temp_c, l_um, vds_v, vsb_v, 20.0).unwrap();
+            assert_eq!(solved, table.vgs_for_density(l_um, vds_v, vsb_v, 20.0).unwrap());
+            println!(
+                "{} at {temp_c} C: ID/W {:.4} uA/um at VGS 0.7, VGS {:.5} for 20 uA/um",
+                table.corner.name(),
+                row.id_w_ua_um,
+                solved.vgs_v
+            );
+        }
+
+        // name the table and the missing corner
+        let message = tables.at_vgs(Device::LvPmos, Corner::Tt, 27.0, l_um, vds_v, vsb_v, 0.7).expect_err("no PMOS");
+        println!("PMOS: {message}");
+        assert!(message.contains("not characterised"));
+        let message =
+            tables.vgs_for_density(Device::LvNmos, Corner::Ss, 85.0, l_um, vds_v, vsb_v, 1e6).expect_err("dense");
+        println!("dense: {message}");
+        assert!(message.starts_with("slow.txt: id_w_ua_um"));
     }
 
     #[test]

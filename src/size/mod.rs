@@ -1,3 +1,5 @@
 // Sizing files and procedures
 
+pub mod passives;
+pub mod states;
 pub mod vm;
