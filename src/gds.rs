@@ -18,7 +18,12 @@ fn point(x: i64, y: i64) -> GdsPoint {
 }
 
 /// One flat cell of the placement, in 1 nm database units
-pub fn library(placement: &Placement) -> GdsLibrary {
+///
+/// A placement that still holds parts not drawn yet is refused.
+pub fn library(placement: &Placement) -> Result<GdsLibrary, String> {
+    if let Some(part) = placement.instances.first() {
+        return Err(format!("{}: {} and {} more parts are not drawn yet, so no GDS is written", placement.cell, part.name, placement.instances.len() - 1));
+    }
     let mut cell = GdsStruct::new(&placement.cell);
     cell.dates = fixed_dates();
 
@@ -55,7 +60,7 @@ pub fn library(placement: &Placement) -> GdsLibrary {
     lib.dates = fixed_dates();
     lib.units = GdsUnits::new(1e-3, 1e-9);
     lib.structs.push(cell);
-    lib
+    Ok(lib)
 }
 
 /// Rectangles of one layer and purpose read back from a written cell

@@ -20,7 +20,10 @@ fn rect(r: &crate::layout::geom::Rect) -> LefGeometry {
 }
 
 /// Abstract of the placed cell as a LEF block
-pub fn library(placement: &Placement) -> LefLibrary {
+pub fn library(placement: &Placement) -> Result<LefLibrary, String> {
+    if !placement.instances.is_empty() {
+        return Err(format!("{}: parts are not drawn yet, so no LEF is written", placement.cell));
+    }
     let outline = placement.boundary();
     assert!(outline.x0 == 0 && outline.y0 == 0, "place the cell at the origin before writing LEF");
     let shapes = placement.shapes();
@@ -85,5 +88,5 @@ pub fn library(placement: &Placement) -> LefLibrary {
         ..Default::default()
     });
     lib.macros.push(mac);
-    lib
+    Ok(lib)
 }

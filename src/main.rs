@@ -18,6 +18,16 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
+    /// Check a block's netlist against its sizing with ngspice .op
+    Opcheck {
+        #[command(subcommand)]
+        block: OpcheckBlock,
+    },
+    /// Size a block from its spec and the gm/ID tables
+    Size {
+        #[command(subcommand)]
+        block: SizeBlock,
+    },
     /// Characterise a kit device into gm/ID tables, one per corner and temperature
     Char {
         /// sg13_lv_nmos, sg13_lv_pmos or both
@@ -47,14 +57,52 @@ enum Command {
 }
 
 #[derive(Subcommand)]
+enum OpcheckBlock {
+    /// The vector-modulator phase shifter
+    Vm {
+        /// Sizing that the netlist was written from
+        #[arg(long, default_value = "build/vm/sizing.toml")]
+        sizing: PathBuf,
+        /// Whole-block netlist
+        #[arg(long, default_value = "build/vm/vm.spice")]
+        netlist: PathBuf,
+        /// Limits file whose corners the check runs at
+        #[arg(long, default_value = "signoff/vm.limits.toml")]
+        corners: PathBuf,
+        /// Folder for the run folders
+        #[arg(long, default_value = "build/vm/opcheck")]
+        out: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
+enum SizeBlock {
+    /// The vector-modulator phase shifter
+    Vm {
+        /// The block's specification
+        #[arg(long)]
+        spec: PathBuf,
+        /// Folder of the gm/ID tables
+        #[arg(long, default_value = "build/gmid")]
+        tables: PathBuf,
+        /// Limits file whose corners the sizing must hold
+        #[arg(long, default_value = "signoff/vm.limits.toml")]
+        corners: PathBuf,
+        /// Sizing file to write
+        #[arg(long, default_value = "build/vm/sizing.toml")]
+        out: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
 enum TileBlock {
     /// The vector-modulator phase shifter
     Vm {
-        /// Cell to draw
+        /// Draw only this cell (default: the unit cell's views and the whole block's netlist)
         #[arg(long, value_enum)]
-        cell: VmCell,
-        /// Sizing file to draw it from
-        #[arg(long)]
+        cell: Option<VmCell>,
+        /// Sizing file to draw from
+        #[arg(long, default_value = "build/vm/sizing.toml")]
         sizing: PathBuf,
         /// Folder for the views
         #[arg(long)]
@@ -128,15 +176,91 @@ fn characterise(devices: &[String], corners: &[String], temps: Vec<f64>, lengths
     Ok(())
 }
 
+fn size_vm(spec: &Path, tables: &Path, corners: &Path, out: &Path) -> Result<(), String> {
+    use quevra::size::{passives, procedure};
+    let spec = quevra::spec::VmSpec::read(spec)?;
+    let corners = passives::read_corners(corners)?;
+    let tables = quevra::gmid::lookup::Tables::load(tables)?;
+    let folder = out.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    writable_folder(folder)?;
+    println!("quevra: characterising rppd and cap_cmim at {} corners", corners.len());
+    let runner = Runner::per_core(folder.join("runs"));
+    let passives = passives::characterise(&corners, &procedure::RPPD_WIDTHS_UM, &runner)?;
+    let inputs = procedure::Inputs { spec: &spec, tables: &tables, corners: &corners, passives: &passives };
+    let outcome = procedure::size(&inputs, &mut |line| println!("quevra: {line}"))?;
+    match outcome {
+        procedure::Outcome::Sized(sizing) => {
+            print!("{}", procedure::report(&spec, &sizing)?);
+            sizing.write(out)?;
+            println!("quevra: wrote {}", out.display());
+            Ok(())
+        }
+        procedure::Outcome::Refused { best, misses } => {
+            print!("{}", procedure::report(&spec, &best)?);
+            let lines: Vec<String> = misses.iter().map(|m| m.to_string()).collect();
+            Err(format!("no sizing holds at every corner; the best one misses:\n  {}", lines.join("\n  ")))
+        }
+    }
+}
+
+/// Largest difference that opcheck accepts
+const OPCHECK_LIMIT: f64 = 0.10;
+
+fn opcheck_vm(sizing: &Path, netlist: &Path, corners: &Path, out: &Path) -> Result<(), String> {
+    use quevra::opcheck::{self, vm};
+    let sizing = VmSizing::read(sizing)?;
+    sizing.block()?;
+    if !netlist.is_file() {
+        return Err(format!("{}: the netlist does not exist; write it with quevra tile vm", netlist.display()));
+    }
+    let corners = quevra::size::passives::read_corners(corners)?;
+    writable_folder(out)?;
+    println!("quevra: opcheck of {} at {} corners and {} states", netlist.display(), vm::CORNERS.len(), vm::STATES.len());
+    let runs = vm::run(netlist, &corners, &Runner::per_core(out.join("runs")))?;
+    let mut figures = Vec::new();
+    for (corner, state, enabled, measured) in &runs {
+        let prediction = vm::prediction(&sizing, corner)?;
+        let found = vm::figures(corner, state, *enabled, measured, prediction);
+        for figure in &found {
+            println!("{}", opcheck::print_row(figure, OPCHECK_LIMIT));
+        }
+        if *enabled {
+            let b = &prediction.bias;
+            println!(
+                "{corner:<8} {state:<9} stack VDS of ui0_0: tail {:.3} V, pair {:.3} V, quad {:.3} V, switch {:.3} V (sized {:.3}, {:.3}, {:.3}, {:.3})",
+                measured["tail_vds_unit_v"], measured["pair_vds_v"], measured["quad_vds_v"], measured["switch_vds_v"],
+                b.tail_vds_v, b.pair_vds_v, b.quad_vds_v, b.switch_vds_v
+            );
+        } else {
+            println!("{corner:<8} {state:<9} gate bias droop {:.3} V", prediction.bias.gate_bias_v - measured["gate_bias_v"]);
+        }
+        figures.extend(found);
+    }
+    let verdict = opcheck::judge(figures, OPCHECK_LIMIT)?;
+    print!("{}", verdict.report());
+    if verdict.passed() { Ok(()) } else { Err("opcheck failed: the netlist does not hold its sizing".to_string()) }
+}
+
 fn run(cli: Cli) -> Result<(), String> {
     match cli.command {
+        Command::Opcheck { block: OpcheckBlock::Vm { sizing, netlist, corners, out } } => opcheck_vm(&sizing, &netlist, &corners, &out),
+        Command::Size { block: SizeBlock::Vm { spec, tables, corners, out } } => size_vm(&spec, &tables, &corners, &out),
         Command::Char { device, corners, temps, lengths, out, workers } => {
             characterise(&device, &corners, temps, lengths, &out, workers)
         }
-        Command::Tile { block: TileBlock::Vm { cell: VmCell::Unit, sizing, out } } => {
+        Command::Tile { block: TileBlock::Vm { cell, sizing, out } } => {
             let sizing = VmSizing::read(&sizing)?;
-            let placement = blocks::vm::unit_cell(&sizing)?;
-            for path in quevra::tile::write_views(&placement, &out)? {
+            let unit = blocks::vm::unit_cell(&sizing)?;
+            let block = match cell {
+                Some(VmCell::Unit) => None,
+                None => Some(blocks::vm::block(&sizing)?),
+            };
+            let mut written = quevra::tile::write_views(&unit, &out)?;
+            if let Some(block) = block {
+                written.extend(quevra::tile::write_block(&unit, &block, &out)?);
+                println!("quevra: the block vm is not drawn yet, so only its netlist and placement are written");
+            }
+            for path in written {
                 println!("quevra: wrote {}", path.display());
             }
             Ok(())

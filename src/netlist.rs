@@ -1,6 +1,6 @@
 // SPICE netlist writer
 
-use crate::place::Placement;
+use crate::place::{Part, Placement};
 use std::fmt::Write;
 
 /// Nanometres as a SPICE length in micrometres
@@ -35,6 +35,17 @@ pub fn spice(placement: &Placement) -> String {
             d.nmos.fingers
         )
         .unwrap();
+    }
+    for i in &placement.instances {
+        let nets = i.nets.join(" ");
+        let line = match &i.part {
+            Part::Nmos { w, l, fingers } => format!("X{} {nets} sg13_lv_nmos w={} l={} ng={fingers}", i.name, microns(*w), microns(*l)),
+            Part::Pmos { w, l, fingers } => format!("X{} {nets} sg13_lv_pmos w={} l={} ng={fingers}", i.name, microns(*w), microns(*l)),
+            Part::Rppd { w, l } => format!("X{} {nets} rppd w={} l={} b=0", i.name, microns(*w), microns(*l)),
+            Part::Cmim { w, l } => format!("X{} {nets} cap_cmim w={} l={}", i.name, microns(*w), microns(*l)),
+            Part::Cell(cell) => format!("X{} {nets} {cell}", i.name),
+        };
+        writeln!(out, "{line}").unwrap();
     }
     writeln!(out, ".ends {}", placement.cell).unwrap();
     out

@@ -274,3 +274,149 @@ ngspice-45 done
         }
     }
 }
+
+/// Operating-point check of the phase shifter
+pub mod vm {
+    use super::{Figure, read_printed};
+    use crate::size::passives::Corner;
+    use crate::size::vm::{Prediction, VmSizing};
+    use crate::spice::{Job, Runner};
+    use std::fmt::Write;
+    use std::path::Path;
+
+    /// Corners that the check runs at
+    pub const CORNERS: [&str; 4] = ["tt", "ss_cold", "ss_hot", "ff_hot"];
+
+    /// States of the block: enable and the code (si, sq, I, Q)
+    pub const STATES: [(&str, bool, [u8; 4]); 3] =
+        [("15,15", true, [0, 0, 15, 15]), ("full_scale", true, [0, 0, 15, 0]), ("disabled", false, [0, 0, 15, 15])];
+
+    /// The array units that carry current, as the block netlist names them
+    pub fn units() -> Vec<String> {
+        let mut names = Vec::new();
+        for array in ["i", "q"] {
+            for bit in 0..4u32 {
+                for k in 0..(1usize << bit) {
+                    names.push(format!("u{array}{bit}_{k}"));
+                }
+            }
+        }
+        names
+    }
+
+    fn device(path: &str, kind: &str, value: &str) -> String {
+        format!("@n.xvm.{path}.n{kind}[{value}]")
+    }
+
+    /// Deck of one corner and state: the bench around the block and its figures
+    pub fn deck(netlist: &Path, corner: &Corner, state: &str, enabled: bool, code: [u8; 4]) -> String {
+        let level = |on: bool| if on { corner.vdd } else { 0.0 };
+        let mut d = String::new();
+        writeln!(d, "vm opcheck at {} {state}", corner.name).unwrap();
+        writeln!(d, ".lib cornerMOSlv.lib {}\n.lib cornerRES.lib res_{}\n.lib cornerCAP.lib cap_{}", corner.mos_section(), corner.res, corner.cap).unwrap();
+        writeln!(d, ".temp {}\n.include {}", corner.temp, netlist.display()).unwrap();
+
+        // block, supply, source and load
+        writeln!(d, "xvm inp inn outp outn en si sq i3 i2 i1 i0 q3 q2 q1 q0 vdd vss vm").unwrap();
+        writeln!(d, "vdd vdd 0 {}\nvss vss 0 0", corner.vdd).unwrap();
+        writeln!(d, "vsrc src 0 0\nrs_p src inp 50\nrs_n src inn 50\ncl_p outp 0 50f\ncl_n outn 0 50f").unwrap();
+        writeln!(d, "ven en 0 {}\nvsi si 0 {}\nvsq sq 0 {}", level(enabled), level(code[0] == 1), level(code[1] == 1)).unwrap();
+        for (array, magnitude) in [("i", code[2]), ("q", code[3])] {
+            for bit in 0..4 {
+                writeln!(d, "v{array}{bit} {array}{bit} 0 {}", level(magnitude >> bit & 1 == 1)).unwrap();
+            }
+        }
+
+        // print the figures by name
+        writeln!(d, ".control\nset num_threads=1\nop").unwrap();
+        let mut figures: Vec<(String, String)> = vec![
+            ("reference_ua".into(), format!("{}*1e6", device("xref_diode", "sg13_lv_nmos", "ids"))),
+            ("gate_bias_v".into(), "v(xvm.vbias)".into()),
+            ("supply_ua".into(), "-i(vdd)*1e6".into()),
+        ];
+        if enabled {
+            figures.extend([
+                ("replica_tail_vds_v".into(), "v(xvm.r_s)".into()),
+                ("tail_vds_unit_v".into(), "v(xvm.xui0_0.tail)".into()),
+                ("pair_vds_v".into(), "v(xvm.xui0_0.da)-v(xvm.xui0_0.tail)".into()),
+                ("quad_vds_v".into(), "v(xvm.xui0_0.ca)-v(xvm.xui0_0.da)".into()),
+                ("switch_vds_v".into(), "v(outp)-v(xvm.xui0_0.ca)".into()),
+                ("output_cm_v".into(), "(v(outp)+v(outn))/2".into()),
+                ("gm_lsb_ms".into(), format!("{}*1e3", device("xui0_0.xpair_p", "sg13_lv_nmos", "gm"))),
+                ("tail_ua_master".into(), format!("{}*1e6", device("xm_tail", "sg13_lv_nmos", "ids"))),
+            ]);
+            for unit in units() {
+                figures.push((format!("tail_ua_{unit}"), format!("{}*1e6", device(&format!("x{unit}.xtail"), "sg13_lv_nmos", "ids"))));
+            }
+        }
+        for (name, expression) in &figures {
+            writeln!(d, "let {name} = {expression}\nprint {name}").unwrap();
+        }
+        writeln!(d, ".endc\n.end").unwrap();
+        d
+    }
+
+    /// Names that a deck prints
+    pub fn printed(enabled: bool) -> Vec<String> {
+        let mut names: Vec<String> = ["reference_ua", "gate_bias_v", "supply_ua"].map(String::from).to_vec();
+        if enabled {
+            names.extend(
+                ["replica_tail_vds_v", "tail_vds_unit_v", "pair_vds_v", "quad_vds_v", "switch_vds_v", "output_cm_v", "gm_lsb_ms", "tail_ua_master"]
+                    .map(String::from),
+            );
+            names.extend(units().into_iter().map(|u| format!("tail_ua_{u}")));
+        }
+        names
+    }
+
+    /// Figures of one run against the sizing's prediction; VDS above the tail's are printed, not judged
+    pub fn figures(corner: &str, state: &str, enabled: bool, measured: &std::collections::BTreeMap<String, f64>, p: &Prediction) -> Vec<Figure> {
+        let b = &p.bias;
+        let mut sized: Vec<(String, f64)> = vec![("reference_ua".into(), b.reference_ua)];
+        if enabled {
+            let output_cm = if state == "full_scale" { b.output_cm_fs_v } else { b.output_cm_v };
+            sized.extend([
+                ("gate_bias_v".to_string(), b.gate_bias_v),
+                ("replica_tail_vds_v".to_string(), b.replica_tail_vds_v),
+                ("tail_vds_unit_v".to_string(), b.tail_vds_v),
+                ("output_cm_v".to_string(), output_cm),
+                ("gm_lsb_ms".to_string(), b.gm_lsb_ms),
+                ("tail_ua_master".to_string(), b.master_ua),
+            ]);
+            sized.extend(units().into_iter().map(|u| (format!("tail_ua_{u}"), b.unit_ua)));
+        } else {
+            sized.extend([("gate_bias_v".to_string(), b.gate_bias_disabled_v), ("supply_ua".to_string(), b.disabled.total_ua)]);
+        }
+        sized
+            .into_iter()
+            .map(|(name, value)| Figure { measured: measured[&name], name, corner: corner.to_string(), state: state.to_string(), sized: value })
+            .collect()
+    }
+
+    /// One ngspice run per corner and state; returns each run's printed values in order
+    pub fn run(netlist: &Path, corners: &[Corner], runner: &Runner) -> Result<Vec<(String, String, bool, std::collections::BTreeMap<String, f64>)>, String> {
+        let netlist = std::fs::canonicalize(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
+        let mut jobs = Vec::new();
+        let mut keys = Vec::new();
+        for name in CORNERS {
+            let corner = corners.iter().find(|c| c.name == name).ok_or_else(|| format!("the corners have no {name}"))?;
+            for (state, enabled, code) in STATES {
+                jobs.push(Job { name: format!("opcheck {name} {state}"), deck: deck(&netlist, corner, state, enabled, code) });
+                keys.push((name.to_string(), state.to_string(), enabled));
+            }
+        }
+        let (values, _) = runner.run(&jobs, |job, folder| {
+            let index = jobs.iter().position(|j| std::ptr::eq(j, job)).expect("job of the check");
+            let log = std::fs::read_to_string(folder.join("ngspice.log")).map_err(|e| format!("ngspice.log: {e}"))?;
+            let names = printed(keys[index].2);
+            let refs: Vec<&str> = names.iter().map(String::as_str).collect();
+            read_printed(&log, &refs)
+        })?;
+        Ok(keys.into_iter().zip(values).map(|((c, s, e), v)| (c, s, e, v)).collect())
+    }
+
+    /// Prediction of a corner in the sizing
+    pub fn prediction<'a>(sizing: &'a VmSizing, corner: &str) -> Result<&'a Prediction, String> {
+        sizing.block()?.corners.iter().find(|p| p.corner == corner).ok_or_else(|| format!("the sizing predicts no corner {corner}"))
+    }
+}

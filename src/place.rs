@@ -75,6 +75,27 @@ pub struct Port {
     pub direction: Direction,
 }
 
+/// What an instance is: a kit device by its drawn size in nm, or a cell
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub enum Part {
+    Nmos { w: i64, l: i64, fingers: i64 },
+    Pmos { w: i64, l: i64, fingers: i64 },
+    Rppd { w: i64, l: i64 },
+    Cmim { w: i64, l: i64 },
+    Cell(String),
+}
+
+/// A part of the cell with the nets on its terminals, in the part's order
+///
+/// `slot` is its place in the array grid, where the part sits in one.
+#[derive(Clone, Debug, Serialize)]
+pub struct Instance {
+    pub name: String,
+    pub part: Part,
+    pub nets: Vec<String>,
+    pub slot: Option<(usize, usize)>,
+}
+
 #[derive(Clone, Debug, Serialize)]
 pub struct Placement {
     pub cell: String,
@@ -83,6 +104,8 @@ pub struct Placement {
     pub rings: Vec<PlacedRing>,
     pub wires: Vec<Wire>,
     pub pins: Vec<Pin>,
+    /// Parts not drawn yet: only the netlist writer reads them
+    pub instances: Vec<Instance>,
 }
 
 /// One flat shape of the cell, with its net where it conducts
@@ -310,6 +333,7 @@ impl RowCell<'_> {
             rings: vec![PlacedRing { inner, net: self.ring_net.to_string() }],
             wires,
             pins,
+            instances: Vec::new(),
         };
         Ok(placement.moved_to_origin())
     }

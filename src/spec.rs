@@ -40,6 +40,7 @@ pub struct Budget {
     pub reference_core_ua: f64,
     pub replica_fraction: f64,
     pub replica_trickle_ua: f64,
+    pub gate_bias_droop_v: f64,
 }
 
 /// Operating point and lengths of the unit cell's devices
@@ -99,7 +100,7 @@ impl Kind {
 }
 
 // Keys of the specification, by table
-const KEYS: [(&str, Kind); 29] = [
+const KEYS: [(&str, Kind); 30] = [
     ("kit", Kind::Text),
     ("interface.frequency_ghz", Kind::Number),
     ("interface.source_ohm", Kind::Number),
@@ -111,6 +112,7 @@ const KEYS: [(&str, Kind); 29] = [
     ("budget.reference_core_ua", Kind::Number),
     ("budget.replica_fraction", Kind::Number),
     ("budget.replica_trickle_ua", Kind::Number),
+    ("budget.gate_bias_droop_v", Kind::Number),
     ("devices.pair_gm_id", Kind::Number),
     ("devices.tail_gm_id", Kind::Number),
     ("devices.switch_gm_id", Kind::Number),
@@ -155,7 +157,7 @@ impl Low {
 }
 
 // Allowed ranges; the upper end is inclusive and a pair's limits hold for each of its numbers
-const RANGES: [(&str, Low, f64); 27] = [
+const RANGES: [(&str, Low, f64); 28] = [
     ("interface.frequency_ghz", Low::AtLeast(0.5), 10.0),
     ("interface.source_ohm", Low::AtLeast(10.0), 1000.0),
     ("interface.load_ff", Low::AtLeast(0.0), 1000.0),
@@ -165,6 +167,7 @@ const RANGES: [(&str, Low, f64); 27] = [
     ("budget.reference_core_ua", Low::AtLeast(0.1), 100.0),
     ("budget.replica_fraction", Low::Above(0.0), 0.5),
     ("budget.replica_trickle_ua", Low::Above(0.0), 10.0),
+    ("budget.gate_bias_droop_v", Low::Above(0.0), 0.6),
     ("devices.pair_gm_id", Low::AtLeast(3.0), 28.0),
     ("devices.tail_gm_id", Low::AtLeast(3.0), 28.0),
     ("devices.switch_gm_id", Low::AtLeast(3.0), 28.0),

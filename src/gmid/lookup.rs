@@ -290,6 +290,36 @@ struct Entry {
     table: Table,
 }
 
+/// One loaded table, looked up without checking its grid again
+#[derive(Clone, Copy, Debug)]
+pub struct Curves<'a> {
+    entry: &'a Entry,
+}
+
+impl Curves<'_> {
+    pub fn table(&self) -> &Table {
+        &self.entry.table
+    }
+
+    pub fn lookup(&self, q: &Query) -> Result<Point, String> {
+        self.entry.table.lookup_on(&self.entry.grid, q).map_err(|e| format!("{}: {e}", self.entry.source.display()))
+    }
+
+    pub fn at_vgs(&self, l_um: f64, vds_v: f64, vsb_v: f64, vgs_v: f64) -> Result<Row, String> {
+        self.entry
+            .table
+            .at_vgs_on(&self.entry.grid, l_um, vds_v, vsb_v, vgs_v)
+            .map_err(|e| format!("{}: {e}", self.entry.source.display()))
+    }
+
+    pub fn vgs_for_density(&self, l_um: f64, vds_v: f64, vsb_v: f64, id_w_ua_um: f64) -> Result<Row, String> {
+        self.entry
+            .table
+            .vgs_for_density_on(&self.entry.grid, l_um, vds_v, vsb_v, id_w_ua_um)
+            .map_err(|e| format!("{}: {e}", self.entry.source.display()))
+    }
+}
+
 /// Tables of every characterised device, corner and temperature
 #[derive(Debug, Default)]
 pub struct Tables {
@@ -346,6 +376,11 @@ impl Tables {
                 self.tables.values().map(|e| describe(e.table.device, e.table.corner, e.table.temp_c)).collect();
             format!("{} was not characterised (tables: {})", describe(device, corner, temp_c), present.join(", "))
         })
+    }
+
+    /// Curves of one device, corner and temperature, with their grid checked once
+    pub fn curves(&self, device: Device, corner: Corner, temp_c: f64) -> Result<Curves<'_>, String> {
+        Ok(Curves { entry: self.entry(device, corner, temp_c)? })
     }
 
     /// Size a device from the table of one device, corner and temperature

@@ -16,7 +16,7 @@ pub const LENGTHS_UM: [f64; 7] = [0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0];
 pub const TEMPS_C: [f64; 3] = [-40.0, 27.0, 85.0];
 
 /// Source-bulk voltages, V
-pub const VSB_V: [f64; 4] = [0.0, 0.2, 0.4, 0.6];
+pub const VSB_V: [f64; 6] = [0.0, 0.2, 0.4, 0.6, 0.8, 1.0];
 
 // VGS from 0 to 1.2 V in 25 mV steps, VDS from 0.1 to 1.2 V in 0.1 V steps
 const VGS_STEP: f64 = 0.025;

@@ -1,5 +1,8 @@
 // Sizing files and procedures
 
+pub mod bias;
 pub mod passives;
+pub mod ppf;
+pub mod procedure;
 pub mod states;
 pub mod vm;

@@ -1,14 +1,16 @@
 // Phase shifter sizing file
 
+use super::bias::BiasPoint;
+use super::states::StateTable;
 use crate::layout::leaf::{Nmos, SizeField};
-use serde::Deserialize;
+use serde::{Deserialize, Serialize};
 use std::path::Path;
 
 /// The only kit quevra draws for
 pub const KIT: &str = "ihp-sg13g2";
 
-/// One transistor of the unit cell: total width, length and finger count
-#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+/// One transistor: total width, length and finger count
+#[derive(Clone, Copy, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct DeviceSize {
     pub w_um: f64,
@@ -17,7 +19,7 @@ pub struct DeviceSize {
 }
 
 /// The four parts of a VGA unit cell
-#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct UnitSizing {
     pub tail: DeviceSize,
@@ -26,11 +28,127 @@ pub struct UnitSizing {
     pub switch: DeviceSize,
 }
 
-#[derive(Clone, Debug, Deserialize, PartialEq)]
+/// rppd resistor: width, length and its value at the typical corner
+#[derive(Clone, Copy, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Resistor {
+    pub w_um: f64,
+    pub l_um: f64,
+    pub ohms: f64,
+}
+
+/// cap_cmim capacitor: plate and its value at the typical corner
+#[derive(Clone, Copy, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Capacitor {
+    pub w_um: f64,
+    pub l_um: f64,
+    pub pf: f64,
+}
+
+/// Constant-gm core and its start-up
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Reference {
+    pub diode: DeviceSize,
+    pub mirror: DeviceSize,
+    pub pmos: DeviceSize,
+    pub startup_pull: DeviceSize,
+    pub startup_sense: DeviceSize,
+    pub startup_kick: DeviceSize,
+    pub rs: Resistor,
+    pub rt: Resistor,
+}
+
+/// PMOS mirrors from the core, in fingers of one size
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Mirrors {
+    pub finger: DeviceSize,
+    pub trickle: DeviceSize,
+    pub master_fingers: u32,
+    pub replica_fingers: u32,
+    pub follower_fingers: u32,
+    pub master_switch: DeviceSize,
+    pub switch: DeviceSize,
+}
+
+/// Error amplifier of the replica loop
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Amplifier {
+    pub pair: DeviceSize,
+    pub load: DeviceSize,
+    pub compensation: Capacitor,
+}
+
+/// Inverters of the control bits and the tail-line pull-down
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Logic {
+    pub nmos: DeviceSize,
+    pub pmos: DeviceSize,
+    pub pulldown: DeviceSize,
+}
+
+/// Two-stage RC polyphase filter
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Polyphase {
+    pub r: [Resistor; 2],
+    pub c: [Capacitor; 2],
+}
+
+/// Figures predicted at one corner
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Prediction {
+    pub corner: String,
+    pub gate_load_ff: f64,
+    pub gate_load_off_ff: f64,
+    pub output_node_ff: f64,
+    pub filter_db: f64,
+    pub iq_balance_db: f64,
+    pub quadrature_deg: f64,
+    pub vga_db: f64,
+    pub gain_fs_db: f64,
+    pub bias: BiasPoint,
+}
+
+/// Tail and pair of the tail-line master
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Master {
+    pub tail: DeviceSize,
+    pub pair: DeviceSize,
+}
+
+/// Everything of the block beyond the unit cell
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct BlockSizing {
+    pub replica: UnitSizing,
+    pub master: Master,
+    pub reference: Reference,
+    pub mirrors: Mirrors,
+    pub amplifier: Amplifier,
+    pub follower: DeviceSize,
+    pub logic: Logic,
+    pub load: Resistor,
+    pub polyphase: Polyphase,
+    pub coupling: Capacitor,
+    pub bias_resistor: Resistor,
+    pub states: StateTable,
+    pub corners: Vec<Prediction>,
+}
+
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct VmSizing {
     pub kit: String,
     pub unit: UnitSizing,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub block: Option<BlockSizing>,
 }
 
 /// The unit cell's devices, checked against the grid and the kit's minimums
@@ -75,7 +193,7 @@ fn device(size: &DeviceSize, part: &str) -> Result<Nmos, String> {
 }
 
 // Keys of the sizing file, by table
-const TOP_KEYS: [&str; 2] = ["kit", "unit"];
+const TOP_KEYS: [&str; 3] = ["kit", "unit", "block"];
 const UNIT_KEYS: [&str; 4] = ["tail", "pair", "quad", "switch"];
 const DEVICE_KEYS: [&str; 3] = ["w_um", "l_um", "fingers"];
 
@@ -109,12 +227,28 @@ impl VmSizing {
         let parse_error = |e: toml::de::Error| format!("{shown}: {}", e.to_string().trim_end());
         let table: toml::Table = toml::from_str(&text).map_err(parse_error)?;
         check_keys(&table).map_err(|e| format!("{shown}: {e}"))?;
-        let sizing: VmSizing = toml::from_str(&text).map_err(parse_error)?;
+        let deserializer = toml::Deserializer::parse(&text).map_err(parse_error)?;
+        let sizing: VmSizing = serde_path_to_error::deserialize(deserializer)
+            .map_err(|e| format!("{shown}: {}: {}", e.path(), e.inner().to_string().trim_end()))?;
         if sizing.kit != KIT {
             return Err(format!("{shown}: kit = \"{}\" is not a kit quevra draws for (use \"{KIT}\")", sizing.kit));
         }
         sizing.unit_devices().map_err(|e| format!("{shown}: {e}"))?;
         Ok(sizing)
+    }
+
+    /// The whole block's sizing, refused when the file holds the unit cell only
+    pub fn block(&self) -> Result<&BlockSizing, String> {
+        self.block.as_ref().ok_or_else(|| "the sizing has no [block] tables; write it with quevra size vm".to_string())
+    }
+
+    /// Write the sizing as TOML under a generated-file notice
+    pub fn write(&self, path: &Path) -> Result<(), String> {
+        let body = toml::to_string(self).map_err(|e| format!("{}: {e}", path.display()))?;
+        let text = format!("# Generated by quevra size vm from the spec and the gm/ID tables; do not edit.\n\n{body}");
+        let temporary = path.with_extension("toml.partial");
+        std::fs::write(&temporary, text).map_err(|e| format!("{}: {e}", temporary.display()))?;
+        std::fs::rename(&temporary, path).map_err(|e| format!("{}: {e}", path.display()))
     }
 
     pub fn unit_devices(&self) -> Result<UnitDevices, String> {

@@ -1,0 +1,502 @@
+// Phase shifter sizing procedure
+
+// Each step fixes one figure from the tables at the typical corner. The
+// procedure then predicts every corner with the bias model and the gain
+// chain, and keeps the unit current whose worst corner has the most gain.
+
+use super::bias::{self, BiasPoint, CornerModel, UNITS_ON_15_15};
+use super::passives::{Corner, Passives};
+use super::ppf::{self, C64, Filter};
+use super::states;
+use super::vm::{
+    Amplifier, BlockSizing, Capacitor, DeviceSize, Logic, Master, Mirrors, Polyphase, Prediction, Reference, Resistor, UnitSizing,
+    VmSizing, KIT,
+};
+use crate::gmid::lookup::{Curves, Query, Tables};
+use crate::gmid::{Corner as MosCorner, Device};
+use crate::spec::VmSpec;
+use std::f64::consts::PI;
+
+// Fixed sizes of small devices, um; the core's length puts it near the
+// pair's inversion level at a few uA in fingers as wide as the tables'
+const REFERENCE_L_UM: f64 = 0.13;
+const REFERENCE_FINGER_UM: f64 = 0.6;
+const STARTUP_FINGER_UM: f64 = 0.3;
+const PMOS_L_UM: f64 = 0.5;
+const TRICKLE_L_UM: f64 = 1.0;
+const SWITCH_L_UM: f64 = 0.13;
+
+// Wiring allowances on the filter outputs and on each output node
+const GATE_WIRING_FF: f64 = 10.0;
+const OUTPUT_WIRING_FF: f64 = 15.0;
+
+// rppd widths: high-value bias resistors, filter resistors and the load
+const NARROW_RPPD_UM: f64 = 0.5;
+const FILTER_RPPD_UM: f64 = 2.0;
+const LOAD_RPPD_UM: f64 = 4.0;
+
+/// rppd widths the passives are characterised at
+pub const RPPD_WIDTHS_UM: [f64; 3] = [NARROW_RPPD_UM, FILTER_RPPD_UM, LOAD_RPPD_UM];
+
+/// Trickle finger as a share of a mirror finger; the replica draws it twice
+const TRICKLE_SHARE: f64 = 0.35;
+
+/// Follower current, a fifth of a unit's
+const FOLLOWER_SHARE: f64 = 0.2;
+
+/// Core current per branch as a share of the spec's core budget per branch
+const CORE_SHARE: f64 = 0.75;
+
+/// Margin kept above the tail-VDS limit at the worst corner, V
+const TARGET_MARGIN_V: f64 = 0.03;
+
+/// Unit currents tried, as shares of the spec's
+const UNIT_SHARES: [f64; 11] = [1.0, 0.95, 0.9, 0.85, 0.8, 0.75, 0.7, 0.65, 0.6, 0.55, 0.5];
+
+/// Least VDS of the master's pair, which must hold the master's tail at the target, V
+const MASTER_PAIR_VDS_V: f64 = 0.1;
+
+/// Everything the procedure reads
+pub struct Inputs<'a> {
+    pub spec: &'a VmSpec,
+    pub tables: &'a Tables,
+    pub corners: &'a [Corner],
+    pub passives: &'a [Passives],
+}
+
+/// A figure that missed its limit at one corner
+#[derive(Clone, Debug, PartialEq)]
+pub struct Miss {
+    pub corner: String,
+    pub figure: String,
+    pub value: f64,
+    pub limit: String,
+}
+
+impl std::fmt::Display for Miss {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(f, "{}: {} = {:.4} misses {}", self.corner, self.figure, self.value, self.limit)
+    }
+}
+
+fn round_grid(um: f64) -> f64 {
+    (um * 200.0).round() / 200.0
+}
+
+/// Device of `fingers` fingers, each `finger_um` wide, on the 5 nm grid
+fn fingers(finger_um: f64, count: u32, l_um: f64) -> DeviceSize {
+    let finger = round_grid(finger_um);
+    DeviceSize { w_um: round_grid(finger * count as f64), l_um, fingers: count as i64 }
+}
+
+/// Device of about `w_um` in fingers no wider than `finger_um`
+fn about(w_um: f64, finger_um: f64, l_um: f64) -> DeviceSize {
+    let count = (w_um / finger_um).round().max(1.0) as u32;
+    fingers(w_um / count as f64, count, l_um)
+}
+
+fn mos_corner(process: &str) -> Result<MosCorner, String> {
+    MosCorner::parse(&format!("mos_{process}"))
+}
+
+/// Curves of both devices at one corner
+fn curves<'a>(tables: &'a Tables, corner: &Corner) -> Result<(Curves<'a>, Curves<'a>), String> {
+    let mos = mos_corner(&corner.process)?;
+    Ok((tables.curves(Device::LvNmos, mos, corner.temp)?, tables.curves(Device::LvPmos, mos, corner.temp)?))
+}
+
+fn passives_at<'a>(passives: &'a [Passives], corner: &str) -> Result<&'a Passives, String> {
+    passives.iter().find(|p| p.corner == corner).ok_or_else(|| format!("no passives at corner {corner}"))
+}
+
+fn resistor(line: &super::passives::RppdLine, ohms: f64) -> Result<Resistor, String> {
+    let l_um = round_grid(line.length_for(ohms)?).max(0.5);
+    Ok(Resistor { w_um: line.w_um, l_um, ohms: line.ohms(l_um) })
+}
+
+fn capacitor(passives: &Passives, farads: f64) -> Capacitor {
+    let side = round_grid(passives.cmim.square_side(farads));
+    Capacitor { w_um: side, l_um: side, pf: passives.cmim.farads(side, side) * 1e12 }
+}
+
+/// Resistor value at another corner, from its drawn size
+fn ohms_at(passives: &Passives, r: &Resistor) -> Result<f64, String> {
+    Ok(passives.rppd(r.w_um)?.ohms(r.l_um))
+}
+
+fn farads_at(passives: &Passives, c: &Capacitor) -> f64 {
+    passives.cmim.farads(c.w_um, c.l_um)
+}
+
+fn typical<'a>(inputs: &Inputs<'a>) -> Result<&'a Corner, String> {
+    inputs.corners.iter().find(|c| c.name == "tt").ok_or_else(|| "the corners have no tt".to_string())
+}
+
+/// Unit cell and the scaled stacks for one unit current
+fn devices(inputs: &Inputs, unit_ua: f64) -> Result<(UnitSizing, Master, UnitSizing), String> {
+    let spec = &inputs.spec.devices;
+    let headroom = &inputs.spec.headroom;
+    let tt = typical(inputs)?;
+    let (nmos, _) = curves(inputs.tables, tt)?;
+    let side = unit_ua * 0.5e-6;
+
+    // pair, tail and switch from their gm/ID
+    let point = |gm_id: f64, amps: f64, l_um: f64, vds_v: f64, vsb_v: f64| {
+        nmos.lookup(&Query { gm_id, id_a: amps, l_um, vds_v, vsb_v })
+    };
+    let pair = point(spec.pair_gm_id, side, spec.pair_l_um, 0.3, headroom.tail_vds_v + 0.05)?;
+    let tail = point(spec.tail_gm_id, 2.0 * side, spec.tail_l_um, headroom.tail_vds_v, 0.0)?;
+    let switch = point(spec.switch_gm_id, side, spec.switch_l_um, 0.2, 0.55)?;
+    let unit = UnitSizing {
+        tail: about(tail.w_um, spec.finger_um, spec.tail_l_um),
+        pair: about(pair.w_um, spec.finger_um, spec.pair_l_um),
+        quad: about(switch.w_um, spec.finger_um, spec.switch_l_um),
+        switch: about(switch.w_um, spec.finger_um, spec.switch_l_um),
+    };
+
+    // master stack at one unit's current, replica at the spec's share
+    let scaled = |size: &DeviceSize, ratio: f64| about(size.w_um * ratio, spec.finger_um, size.l_um);
+    let master = Master { tail: unit.tail, pair: scaled(&unit.pair, 2.0) };
+    let share = inputs.spec.budget.replica_fraction;
+    let replica = UnitSizing {
+        tail: scaled(&unit.tail, share),
+        pair: scaled(&unit.pair, 2.0 * share),
+        quad: scaled(&unit.quad, 2.0 * share),
+        switch: scaled(&unit.switch, 2.0 * share),
+    };
+    Ok((unit, master, replica))
+}
+
+/// Corner model of a sizing
+fn model<'a>(inputs: &'a Inputs, corner: &Corner, block: &BlockSizing) -> Result<CornerModel<'a>, String> {
+    let (nmos, pmos) = curves(inputs.tables, corner)?;
+    let passives = passives_at(inputs.passives, &corner.name)?;
+    Ok(CornerModel {
+        vdd: corner.vdd,
+        nmos,
+        pmos,
+        rs_ohm: ohms_at(passives, &block.reference.rs)?,
+        rt_ohm: ohms_at(passives, &block.reference.rt)?,
+        load_ohm: ohms_at(passives, &block.load)?,
+    })
+}
+
+/// Bias alone at every corner
+fn bias_points(inputs: &Inputs, block: &BlockSizing, unit: &UnitSizing) -> Result<Vec<BiasPoint>, String> {
+    inputs
+        .corners
+        .iter()
+        .map(|c| bias::solve(&model(inputs, c, block)?, block, unit).map(|(point, _)| point).map_err(|e| format!("{}: {e}", c.name)))
+        .collect()
+}
+
+/// Set Rs for the core current at tt and Rt for the tail-VDS target at the worst corner
+fn size_reference(inputs: &Inputs, block: &mut BlockSizing, unit: &UnitSizing) -> Result<(), String> {
+    let tt = typical(inputs)?;
+    let line = *passives_at(inputs.passives, "tt")?.rppd(NARROW_RPPD_UM)?;
+    let core_amps = CORE_SHARE * inputs.spec.budget.reference_core_ua * 0.5e-6;
+    let floor = inputs.spec.headroom.tail_vds_v + TARGET_MARGIN_V;
+    let mut target_v = 1.4 * floor;
+    for _ in 0..4 {
+        block.reference.rt = resistor(&line, target_v / core_amps)?;
+
+        // solve Rs = (VGS1 - VGS2) / I at the wanted current; VGS2 moves with Rs
+        let mut ohms = 60e3;
+        for _ in 0..12 {
+            block.reference.rs = resistor(&line, ohms)?;
+            let residual = bias::core_residual(&model(inputs, tt, block)?, block, core_amps)?;
+            ohms = (ohms + residual / core_amps).max(1e3);
+        }
+        block.reference.rs = resistor(&line, ohms)?;
+
+        // raise the target until the worst corner keeps the floor
+        let worst = bias_points(inputs, block, unit)?.iter().map(|p| p.target_v).fold(f64::INFINITY, f64::min);
+        target_v *= floor / worst;
+    }
+    block.reference.rt = resistor(&line, target_v / core_amps)?;
+    Ok(())
+}
+
+/// Scale the mirror finger counts to the currents wanted at tt
+fn size_mirrors(inputs: &Inputs, block: &mut BlockSizing, unit: &UnitSizing, unit_ua: f64) -> Result<(), String> {
+    let tt = typical(inputs)?;
+    let replica_ua = unit_ua * inputs.spec.budget.replica_fraction;
+    let scale = |count: u32, got: f64, wanted: f64| ((count as f64 * wanted / got).round().max(1.0)) as u32;
+    for _ in 0..3 {
+        let (point, _) = bias::solve(&model(inputs, tt, block)?, block, unit)?;
+        let trickle_ua = point.disabled.replica_trickle_ua;
+        let mirrors = &mut block.mirrors;
+        mirrors.master_fingers = scale(mirrors.master_fingers, point.unit_ua, unit_ua);
+        mirrors.replica_fingers = scale(mirrors.replica_fingers, point.replica_ua - trickle_ua, 2.0 * replica_ua - trickle_ua);
+        mirrors.follower_fingers = scale(mirrors.follower_fingers, point.follower_ua, FOLLOWER_SHARE * unit_ua);
+    }
+    Ok(())
+}
+
+/// Largest load that keeps output common mode and switch VDS at every corner
+fn size_load(inputs: &Inputs, block: &mut BlockSizing, unit: &UnitSizing) -> Result<(), String> {
+    let headroom = &inputs.spec.headroom;
+    let line = *passives_at(inputs.passives, "tt")?.rppd(LOAD_RPPD_UM)?;
+    for _ in 0..3 {
+        let points = bias_points(inputs, block, unit)?;
+        let mut ohms_tt = f64::INFINITY;
+        for (corner, point) in inputs.corners.iter().zip(&points) {
+            let at_corner = ohms_at(passives_at(inputs.passives, &corner.name)?, &block.load)?;
+            let switch_source = point.output_cm_v - point.switch_vds_v;
+            let drop = (corner.vdd - headroom.output_cm_v).min(corner.vdd - switch_source - headroom.switch_vds_v);
+            let allowed = drop / (UNITS_ON_15_15 * point.unit_ua * 0.5e-6);
+            ohms_tt = ohms_tt.min(allowed * block.load.ohms / at_corner);
+        }
+        block.load = resistor(&line, 0.99 * ohms_tt)?;
+    }
+    Ok(())
+}
+
+/// Gain chain at one corner
+fn predict(inputs: &Inputs, corner: &Corner, block: &BlockSizing, unit: &UnitSizing) -> Result<Prediction, String> {
+    let spec = inputs.spec;
+    let passives = passives_at(inputs.passives, &corner.name)?;
+    let model = model(inputs, corner, block)?;
+    let (point, rows) = bias::solve(&model, block, unit)?;
+    let f0 = spec.interface.frequency_ghz * 1e9;
+    let w = 2.0 * PI * f0;
+
+    // gate load of one phase: 15 pair devices of one side
+    let gate_load_ff = 15.0 * unit.pair.w_um * rows.pair.cgg_w_ff_um + GATE_WIRING_FF;
+    let gate_load_off_ff = 15.0 * unit.pair.w_um * rows.pair_off.cgg_w_ff_um + GATE_WIRING_FF;
+
+    // filter into that load
+    let filter = Filter {
+        coupling_f: farads_at(passives, &block.coupling),
+        bias_ohm: ohms_at(passives, &block.bias_resistor)?,
+        r_ohm: [ohms_at(passives, &block.polyphase.r[0])?, ohms_at(passives, &block.polyphase.r[1])?],
+        c_f: [farads_at(passives, &block.polyphase.c[0]), farads_at(passives, &block.polyphase.c[1])],
+        load_f: gate_load_ff * 1e-15,
+    };
+    let response = ppf::respond(&filter, f0)?;
+
+    // VGA: 15 units into the load, through the cascode node
+    let output_node_ff = spec.interface.load_ff + 30.0 * unit.switch.w_um * rows.switch.cdd_w_ff_um + OUTPUT_WIRING_FF;
+    let load = C64::new(1.0 / model.load_ohm, w * output_node_ff * 1e-15);
+    let cascode_ff = unit.switch.w_um * (rows.switch.cgg_w_ff_um + rows.switch.cdd_w_ff_um) + 2.0 * unit.quad.w_um * rows.quad.cdd_w_ff_um;
+    let switch_gm = rows.switch.gm_id_v * point.unit_ua * 0.5e-6;
+    let cascode = C64::new(1.0, 0.0) / C64::new(1.0, w * cascode_ff * 1e-15 / switch_gm);
+    let vga = C64::new(15.0 * point.gm_lsb_ms * 1e-3, 0.0) / load * cascode;
+    let db = |x: f64| 20.0 * x.log10();
+    Ok(Prediction {
+        corner: corner.name.clone(),
+        gate_load_ff,
+        gate_load_off_ff,
+        output_node_ff,
+        filter_db: db(response.i.abs()),
+        iq_balance_db: response.balance_db(),
+        quadrature_deg: response.quadrature_deg(),
+        vga_db: db(vga.abs()),
+        gain_fs_db: db(response.i.abs() * vga.abs()),
+        bias: point,
+    })
+}
+
+/// Figures that miss their limits at any corner
+pub fn misses(spec: &VmSpec, predictions: &[Prediction]) -> Vec<Miss> {
+    let mut found = Vec::new();
+    for p in predictions {
+        let b = &p.bias;
+        let checks = [
+            ("gain_fs_db", p.gain_fs_db, p.gain_fs_db >= spec.gain.limit_db, format!(">= {} dB", spec.gain.limit_db)),
+            ("tail_vds_v", b.tail_vds_v, b.tail_vds_v >= spec.headroom.tail_vds_v, format!(">= {} V", spec.headroom.tail_vds_v)),
+            ("master_pair_vds_v", b.master_pair_vds_v, b.master_pair_vds_v >= MASTER_PAIR_VDS_V, format!(">= {MASTER_PAIR_VDS_V} V")),
+            ("replica_tail_vds_v", b.replica_tail_vds_v, b.replica_tail_vds_v >= spec.headroom.tail_vds_v, format!(">= {} V", spec.headroom.tail_vds_v)),
+            ("switch_vds_v", b.switch_vds_v, b.switch_vds_v >= spec.headroom.switch_vds_v, format!(">= {} V", spec.headroom.switch_vds_v)),
+            ("output_cm_v", b.output_cm_v, b.output_cm_v >= spec.headroom.output_cm_v - 1e-9, format!(">= {} V", spec.headroom.output_cm_v)),
+            ("disabled_ua", b.disabled.total_ua, b.disabled.total_ua <= spec.budget.disabled_ua, format!("<= {} uA", spec.budget.disabled_ua)),
+            ("core_ua", b.disabled.core_ua, b.disabled.core_ua <= spec.budget.reference_core_ua, format!("<= {} uA", spec.budget.reference_core_ua)),
+            ("replica_trickle_ua", b.disabled.replica_trickle_ua, b.disabled.replica_trickle_ua <= spec.budget.replica_trickle_ua, format!("<= {} uA", spec.budget.replica_trickle_ua)),
+            ("idd_ma", b.idd_ma, b.idd_ma <= spec.budget.supply_ma, format!("<= {} mA", spec.budget.supply_ma)),
+            ("gate_bias_droop_v", b.gate_bias_v - b.gate_bias_disabled_v, b.gate_bias_v - b.gate_bias_disabled_v <= spec.budget.gate_bias_droop_v, format!("<= {} V", spec.budget.gate_bias_droop_v)),
+        ];
+        for (figure, value, met, limit) in checks {
+            if !met {
+                found.push(Miss { corner: p.corner.clone(), figure: figure.to_string(), value, limit });
+            }
+        }
+    }
+    found
+}
+
+/// Sizing for one unit current, with its predictions
+fn candidate(inputs: &Inputs, unit_ua: f64) -> Result<VmSizing, String> {
+    let spec = inputs.spec;
+    let tt = passives_at(inputs.passives, "tt")?;
+    let (unit, master, replica) = devices(inputs, unit_ua)?;
+    let finger = spec.devices.finger_um;
+
+    // reference, mirrors and the rest at first guesses
+    let narrow = *tt.rppd(NARROW_RPPD_UM)?;
+    let pmos_finger = fingers(finger, 1, PMOS_L_UM);
+    let core_ua = CORE_SHARE * spec.budget.reference_core_ua * 0.5;
+    let per_finger = |ua: f64| ((ua / core_ua).round().max(1.0)) as u32;
+    let trickle_ua = 0.5 * core_ua;
+    let f0 = spec.interface.frequency_ghz * 1e9;
+    let ppf_farads = spec.polyphase.capacitance_pf * 1e-12;
+    let filter_line = *tt.rppd(FILTER_RPPD_UM)?;
+    let coupling = capacitor(tt, spec.polyphase.coupling_pf * 1e-12);
+    let mut block = BlockSizing {
+        replica,
+        master,
+        reference: Reference {
+            diode: fingers(REFERENCE_FINGER_UM, 1, REFERENCE_L_UM),
+            mirror: fingers(REFERENCE_FINGER_UM, 4, REFERENCE_L_UM),
+            pmos: pmos_finger,
+            startup_pull: fingers(STARTUP_FINGER_UM, 1, TRICKLE_L_UM),
+            startup_sense: fingers(1.0, 1, SWITCH_L_UM),
+            startup_kick: fingers(STARTUP_FINGER_UM, 1, PMOS_L_UM),
+            rs: resistor(&narrow, 60e3)?,
+            rt: resistor(&narrow, 200e3)?,
+        },
+        mirrors: Mirrors {
+            finger: pmos_finger,
+            trickle: fingers(TRICKLE_SHARE * finger, 1, TRICKLE_L_UM),
+            master_fingers: per_finger(unit_ua),
+            replica_fingers: per_finger(unit_ua * spec.budget.replica_fraction - trickle_ua),
+            follower_fingers: per_finger(FOLLOWER_SHARE * unit_ua),
+            master_switch: fingers(finger, 10, SWITCH_L_UM),
+            switch: fingers(finger, 2, SWITCH_L_UM),
+        },
+        amplifier: Amplifier {
+            pair: pmos_finger,
+            load: fingers(1.0, 1, TRICKLE_L_UM),
+            compensation: capacitor(tt, 0.15e-12),
+        },
+        follower: fingers(finger, 2, SWITCH_L_UM),
+        logic: Logic { nmos: fingers(1.0, 1, SWITCH_L_UM), pmos: fingers(finger, 1, SWITCH_L_UM), pulldown: fingers(1.0, 1, SWITCH_L_UM) },
+        load: resistor(tt.rppd(LOAD_RPPD_UM)?, 300.0)?,
+        polyphase: Polyphase {
+            r: [
+                resistor(&filter_line, 1.0 / (2.0 * PI * spec.polyphase.stagger[0] * f0 * ppf_farads))?,
+                resistor(&filter_line, 1.0 / (2.0 * PI * spec.polyphase.stagger[1] * f0 * ppf_farads))?,
+            ],
+            c: [capacitor(tt, ppf_farads), capacitor(tt, ppf_farads)],
+        },
+        coupling,
+        bias_resistor: resistor(&narrow, spec.polyphase.bias_time_ns * 1e-9 / (coupling.pf * 1e-12))?,
+        states: states::best_table(spec.gain.phase_rms_limit_deg, spec.gain.gain_rms_limit_db),
+        corners: Vec::new(),
+    };
+
+    // fix the reference, the mirror fingers, then the load
+    size_reference(inputs, &mut block, &unit)?;
+    size_mirrors(inputs, &mut block, &unit, unit_ua)?;
+    size_load(inputs, &mut block, &unit)?;
+
+    // predict every corner
+    block.corners = inputs.corners.iter().map(|c| predict(inputs, c, &block, &unit).map_err(|e| format!("{}: {e}", c.name))).collect::<Result<_, _>>()?;
+    Ok(VmSizing { kit: KIT.to_string(), unit, block: Some(block) })
+}
+
+/// Outcome of the procedure: the chosen sizing, or the best one's misses
+pub enum Outcome {
+    Sized(VmSizing),
+    Refused { best: Box<VmSizing>, misses: Vec<Miss> },
+}
+
+fn worst_gain(sizing: &VmSizing) -> f64 {
+    sizing.block.as_ref().map(|b| b.corners.iter().map(|p| p.gain_fs_db).fold(f64::INFINITY, f64::min)).unwrap_or(f64::NEG_INFINITY)
+}
+
+/// Try each unit current and keep the one with the most gain at its worst corner
+pub fn size(inputs: &Inputs, progress: &mut dyn FnMut(&str)) -> Result<Outcome, String> {
+    let mut best: Option<(VmSizing, Vec<Miss>)> = None;
+    for share in UNIT_SHARES {
+        let unit_ua = share * inputs.spec.budget.unit_current_ua;
+        let sizing = match candidate(inputs, unit_ua) {
+            Ok(sizing) => sizing,
+            Err(e) => {
+                progress(&format!("unit current {unit_ua:.1} uA: not sized ({e})"));
+                continue;
+            }
+        };
+        let missed = misses(inputs.spec, &sizing.block()?.corners);
+        progress(&format!("unit current {unit_ua:.1} uA: worst gain_fs {:.2} dB, {} figures miss", worst_gain(&sizing), missed.len()));
+        let better = match &best {
+            None => true,
+            Some((kept, kept_misses)) => {
+                (missed.is_empty(), worst_gain(&sizing)) > (kept_misses.is_empty(), worst_gain(kept))
+            }
+        };
+        if better {
+            best = Some((sizing, missed));
+        }
+    }
+    match best {
+        None => Err("no unit current could be sized".to_string()),
+        Some((sizing, missed)) if missed.is_empty() => Ok(Outcome::Sized(sizing)),
+        Some((sizing, missed)) => Ok(Outcome::Refused { best: Box::new(sizing), misses: missed }),
+    }
+}
+
+/// Table of the predicted figures, one column per corner
+pub fn report(spec: &VmSpec, sizing: &VmSizing) -> Result<String, String> {
+    use std::fmt::Write;
+    let block = sizing.block()?;
+    let corners = &block.corners;
+    let mut out = String::new();
+    write!(out, "{:<28}", "figure").unwrap();
+    for p in corners {
+        write!(out, "{:>10}", p.corner).unwrap();
+    }
+    out.push('\n');
+    let aim = spec.gain.limit_db + spec.gain.margin_db;
+    let rows: Vec<(&str, Box<dyn Fn(&Prediction) -> f64>)> = vec![
+        ("filter gain dB", Box::new(|p| p.filter_db)),
+        ("VGA gain dB", Box::new(|p| p.vga_db)),
+        ("gain_fs dB", Box::new(|p| p.gain_fs_db)),
+        ("gain_fs above aim dB", Box::new(move |p| p.gain_fs_db - aim)),
+        ("I/Q balance dB", Box::new(|p| p.iq_balance_db)),
+        ("I/Q quadrature deg", Box::new(|p| p.quadrature_deg)),
+        ("reference core uA", Box::new(|p| p.bias.reference_ua)),
+        ("tail-VDS target V", Box::new(|p| p.bias.target_v)),
+        ("gate bias V", Box::new(|p| p.bias.gate_bias_v)),
+        ("gate bias disabled V", Box::new(|p| p.bias.gate_bias_disabled_v)),
+        ("gate bias droop V", Box::new(|p| p.bias.gate_bias_v - p.bias.gate_bias_disabled_v)),
+        ("tail line V", Box::new(|p| p.bias.tail_line_v)),
+        ("master pair VDS V", Box::new(|p| p.bias.master_pair_vds_v)),
+        ("unit current uA", Box::new(|p| p.bias.unit_ua)),
+        ("replica current uA", Box::new(|p| p.bias.replica_ua)),
+        ("LSB pair gm mS", Box::new(|p| p.bias.gm_lsb_ms)),
+        ("tail VDS V (15,15)", Box::new(|p| p.bias.tail_vds_v)),
+        ("pair VDS V (15,15)", Box::new(|p| p.bias.pair_vds_v)),
+        ("quad VDS V (15,15)", Box::new(|p| p.bias.quad_vds_v)),
+        ("switch VDS V (15,15)", Box::new(|p| p.bias.switch_vds_v)),
+        ("output CM V (15,15)", Box::new(|p| p.bias.output_cm_v)),
+        ("output CM V (full scale)", Box::new(|p| p.bias.output_cm_fs_v)),
+        ("output node fF", Box::new(|p| p.output_node_ff)),
+        ("gate load fF (on)", Box::new(|p| p.gate_load_ff)),
+        ("gate load fF (to vdd)", Box::new(|p| p.gate_load_off_ff)),
+        ("supply mA", Box::new(|p| p.bias.idd_ma)),
+        ("disabled: core uA", Box::new(|p| p.bias.disabled.core_ua)),
+        ("disabled: start-up uA", Box::new(|p| p.bias.disabled.startup_ua)),
+        ("disabled: replica uA", Box::new(|p| p.bias.disabled.replica_trickle_ua)),
+        ("disabled: follower uA", Box::new(|p| p.bias.disabled.follower_trickle_ua)),
+        ("disabled: amplifier uA", Box::new(|p| p.bias.disabled.amplifier_ua)),
+        ("disabled: tail leakage uA", Box::new(|p| p.bias.disabled.tail_leakage_ua)),
+        ("disabled: switch leakage uA", Box::new(|p| p.bias.disabled.switch_leakage_ua)),
+        ("disabled: logic leakage uA", Box::new(|p| p.bias.disabled.logic_leakage_ua)),
+        ("disabled total uA", Box::new(|p| p.bias.disabled.total_ua)),
+    ];
+    for (name, figure) in rows {
+        write!(out, "{name:<28}").unwrap();
+        for p in corners {
+            write!(out, "{:>10.3}", figure(p)).unwrap();
+        }
+        out.push('\n');
+    }
+    let (worst, corner) = corners
+        .iter()
+        .map(|p| (p.gain_fs_db - spec.gain.limit_db, p.corner.as_str()))
+        .fold((f64::INFINITY, ""), |a, b| if b.0 < a.0 { b } else { a });
+    writeln!(out, "gain margin {worst:.2} dB over the {} dB limit at {corner}, against an aim of {} dB", spec.gain.limit_db, spec.gain.margin_db).unwrap();
+    let table = &block.states;
+    writeln!(out, "state table: radius {:.3}, ideal RMS errors {:.3} deg and {:.3} dB", table.radius, table.phase_rms_deg, table.gain_rms_db).unwrap();
+    Ok(out)
+}
