@@ -18,6 +18,11 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
+    /// Study a block's predicted gain against its capacitors
+    Study {
+        #[command(subcommand)]
+        block: StudyBlock,
+    },
     /// Check a block's netlist against its sizing with ngspice .op
     Opcheck {
         #[command(subcommand)]
@@ -53,6 +58,34 @@ enum Command {
     Tile {
         #[command(subcommand)]
         block: TileBlock,
+    },
+}
+
+#[derive(Subcommand)]
+enum StudyBlock {
+    /// Predicted gain_fs of the phase shifter against its capacitors, with .ac checks
+    Vm {
+        /// The block's specification
+        #[arg(long)]
+        spec: PathBuf,
+        /// Coupling capacitances to try, pF
+        #[arg(long, value_delimiter = ',', default_value = "2,3,4,6")]
+        coupling: Vec<f64>,
+        /// Polyphase capacitances to try, pF
+        #[arg(long, value_delimiter = ',', default_value = "0.2,0.3,0.4,0.6")]
+        filter: Vec<f64>,
+        /// Points to simulate with .ac, as COUPLING:FILTER
+        #[arg(long, value_delimiter = ',', default_value = "2:0.2,4:0.4")]
+        check: Vec<String>,
+        /// Folder of the gm/ID tables
+        #[arg(long, default_value = "build/gmid")]
+        tables: PathBuf,
+        /// Limits file whose corners the sizing must hold
+        #[arg(long, default_value = "signoff/vm.limits.toml")]
+        corners: PathBuf,
+        /// Folder for the checked netlists and run folders
+        #[arg(long, default_value = "build/vm/study")]
+        out: PathBuf,
     },
 }
 
@@ -203,6 +236,47 @@ fn size_vm(spec: &Path, tables: &Path, corners: &Path, out: &Path) -> Result<(),
     }
 }
 
+fn study_vm(spec: &Path, coupling: &[f64], filter: &[f64], check: &[String], tables: &Path, corners: &Path, out: &Path) -> Result<(), String> {
+    use quevra::size::{passives, procedure, study};
+    let spec = quevra::spec::VmSpec::read(spec)?;
+    let corners = passives::read_corners(corners)?;
+    let tables = quevra::gmid::lookup::Tables::load(tables)?;
+    writable_folder(out)?;
+    let runner = Runner::per_core(out.join("runs"));
+    let passives = passives::characterise(&corners, &procedure::RPPD_WIDTHS_UM, &runner)?;
+    let inputs = procedure::Inputs { spec: &spec, tables: &tables, corners: &corners, passives: &passives };
+
+    // predicted gain over the grid
+    println!("{:>12} {:>10} {:>12} {:>12} {:>12}", "coupling pF", "filter pF", "plates um2", "tt dB", "ss_hot dB");
+    for &c in coupling {
+        for &f in filter {
+            let point = study::point(&inputs, c, f)?;
+            println!("{c:>12} {f:>10} {:>12.0} {:>12.2} {:>12.2}", point.plate_um2, point.gain_fs_db[0], point.gain_fs_db[1]);
+        }
+    }
+
+    // schematic .ac at the checked points
+    for text in check {
+        let (c, f) = text
+            .split_once(':')
+            .and_then(|(c, f)| Some((c.parse::<f64>().ok()?, f.parse::<f64>().ok()?)))
+            .ok_or_else(|| format!("--check {text} is not COUPLING:FILTER in pF"))?;
+        let point = study::point(&inputs, c, f)?;
+        let folder = out.join(format!("coupling_{c}_filter_{f}"));
+        let unit = blocks::vm::unit_cell(&point.sizing)?;
+        let block = blocks::vm::block(&point.sizing)?;
+        quevra::tile::write_block(&unit, &block, &folder)?;
+        let simulated = study::simulate(&folder.join("vm.spice"), &corners, spec.interface.frequency_ghz * 1e9, &runner)?;
+        for (k, name) in study::CORNERS.iter().enumerate() {
+            println!(
+                "check coupling {c} pF, filter {f} pF at {name}: predicted {:.2} dB, .ac {:.2} dB, difference {:+.2} dB",
+                point.gain_fs_db[k], simulated[k], point.gain_fs_db[k] - simulated[k]
+            );
+        }
+    }
+    Ok(())
+}
+
 /// Largest difference that opcheck accepts
 const OPCHECK_LIMIT: f64 = 0.10;
 
@@ -244,6 +318,9 @@ fn opcheck_vm(sizing: &Path, netlist: &Path, corners: &Path, out: &Path) -> Resu
 fn run(cli: Cli) -> Result<(), String> {
     match cli.command {
         Command::Opcheck { block: OpcheckBlock::Vm { sizing, netlist, corners, out } } => opcheck_vm(&sizing, &netlist, &corners, &out),
+        Command::Study { block: StudyBlock::Vm { spec, coupling, filter, check, tables, corners, out } } => {
+            study_vm(&spec, &coupling, &filter, &check, &tables, &corners, &out)
+        }
         Command::Size { block: SizeBlock::Vm { spec, tables, corners, out } } => size_vm(&spec, &tables, &corners, &out),
         Command::Char { device, corners, temps, lengths, out, workers } => {
             characterise(&device, &corners, temps, lengths, &out, workers)

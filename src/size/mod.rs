@@ -5,4 +5,5 @@ pub mod passives;
 pub mod ppf;
 pub mod procedure;
 pub mod states;
+pub mod study;
 pub mod vm;

@@ -56,6 +56,12 @@ const UNIT_SHARES: [f64; 11] = [1.0, 0.95, 0.9, 0.85, 0.8, 0.75, 0.7, 0.65, 0.6,
 /// Least VDS of the master's pair, which must hold the master's tail at the target, V
 const MASTER_PAIR_VDS_V: f64 = 0.1;
 
+/// Least VDS of an array pair: saturated at its gm/ID, and inside the tables
+const PAIR_VDS_V: f64 = 0.12;
+
+/// Quad width over the switch's
+const QUAD_RATIO: f64 = 1.0;
+
 /// Everything the procedure reads
 pub struct Inputs<'a> {
     pub spec: &'a VmSpec,
@@ -89,10 +95,11 @@ fn fingers(finger_um: f64, count: u32, l_um: f64) -> DeviceSize {
     DeviceSize { w_um: round_grid(finger * count as f64), l_um, fingers: count as i64 }
 }
 
-/// Device of about `w_um` in fingers no wider than `finger_um`
+/// Device of about `w_um` in fingers near `finger_um`, none narrower than a contacted finger
 fn about(w_um: f64, finger_um: f64, l_um: f64) -> DeviceSize {
+    let least = crate::layout::leaf::MIN_FINGER_WIDTH as f64 / 1000.0;
     let count = (w_um / finger_um).round().max(1.0) as u32;
-    fingers(w_um / count as f64, count, l_um)
+    fingers((w_um / count as f64).max(least), count, l_um)
 }
 
 fn mos_corner(process: &str) -> Result<MosCorner, String> {
@@ -150,7 +157,7 @@ fn devices(inputs: &Inputs, unit_ua: f64) -> Result<(UnitSizing, Master, UnitSiz
     let unit = UnitSizing {
         tail: about(tail.w_um, spec.finger_um, spec.tail_l_um),
         pair: about(pair.w_um, spec.finger_um, spec.pair_l_um),
-        quad: about(switch.w_um, spec.finger_um, spec.switch_l_um),
+        quad: about(QUAD_RATIO * switch.w_um, spec.finger_um, spec.switch_l_um),
         switch: about(switch.w_um, spec.finger_um, spec.switch_l_um),
     };
 
@@ -252,6 +259,49 @@ fn size_load(inputs: &Inputs, block: &mut BlockSizing, unit: &UnitSizing) -> Res
     Ok(())
 }
 
+/// Body effect on the switch's source transconductance
+const SWITCH_BODY_SHARE: f64 = 0.2;
+
+/// Small-signal conductance of the on quad device in triode at `vds`
+///
+/// The table stops at 0.1 V, so its current and output conductance there fix
+/// the square-law triode I = k (Vov V - V^2 / 2), whose conductance k (Vov - V)
+/// is taken at the quad's own VDS. A table point that is no square law gives
+/// its own conductance.
+fn quad_conductance(row: &crate::gmid::Row, w_um: f64, vds: f64) -> f64 {
+    let v1 = 0.1;
+    let current = row.id_w_ua_um * w_um * 1e-6;
+    let conductance = row.gm_id_v * current / row.gm_gds;
+    let k = (current - v1 * conductance) / (0.5 * v1 * v1);
+    if k > 0.0 { conductance + k * (v1 - vds.min(v1)) } else { conductance }
+}
+
+/// Share of the pair's signal current that reaches the switch's drain
+///
+/// The pair's drain node carries the pair's drain and the source sides of
+/// both quad devices; the on quad, in triode, is a resistor up to the switch's
+/// source node, which also carries the quads' drain sides and the switch and
+/// dump device sources. The switch takes its signal current by its source
+/// transconductance. In triode each quad device splits its gate capacitance
+/// between source and drain.
+fn cascode(unit: &UnitSizing, rows: &bias::UnitRows, point: &BiasPoint, w: f64) -> C64 {
+    let side = point.unit_ua * 0.5e-6;
+    let quad_side_ff = unit.quad.w_um * (0.5 * rows.quad.cgg_w_ff_um + 2.0 * rows.quad.cdd_w_ff_um);
+    let drain_ff = unit.pair.w_um * rows.pair.cdd_w_ff_um + quad_side_ff;
+    let source_ff = quad_side_ff + unit.switch.w_um * (rows.switch.cgg_w_ff_um + 2.0 * rows.switch.cdd_w_ff_um);
+    let quad_ohm = 1.0 / quad_conductance(&rows.quad, unit.quad.w_um, point.quad_vds_v);
+    let switch_gs = rows.switch.gm_id_v * side * (1.0 + SWITCH_BODY_SHARE);
+
+    // node equations: drain (Y_d) and source (Y_s), joined by the quad
+    let y_drain = C64::new(0.0, w * drain_ff * 1e-15);
+    let y_source = C64::new(switch_gs, w * source_ff * 1e-15);
+    let g_quad = C64::new(1.0 / quad_ohm, 0.0);
+    let one = C64::new(1.0, 0.0);
+    let source_per_drain = g_quad / (g_quad + y_source);
+    let drain_per_input = one / (y_drain + g_quad - g_quad * source_per_drain);
+    drain_per_input * source_per_drain * C64::new(switch_gs, 0.0)
+}
+
 /// Gain chain at one corner
 fn predict(inputs: &Inputs, corner: &Corner, block: &BlockSizing, unit: &UnitSizing) -> Result<Prediction, String> {
     let spec = inputs.spec;
@@ -278,9 +328,7 @@ fn predict(inputs: &Inputs, corner: &Corner, block: &BlockSizing, unit: &UnitSiz
     // VGA: 15 units into the load, through the cascode node
     let output_node_ff = spec.interface.load_ff + 30.0 * unit.switch.w_um * rows.switch.cdd_w_ff_um + OUTPUT_WIRING_FF;
     let load = C64::new(1.0 / model.load_ohm, w * output_node_ff * 1e-15);
-    let cascode_ff = unit.switch.w_um * (rows.switch.cgg_w_ff_um + rows.switch.cdd_w_ff_um) + 2.0 * unit.quad.w_um * rows.quad.cdd_w_ff_um;
-    let switch_gm = rows.switch.gm_id_v * point.unit_ua * 0.5e-6;
-    let cascode = C64::new(1.0, 0.0) / C64::new(1.0, w * cascode_ff * 1e-15 / switch_gm);
+    let cascode = cascode(unit, &rows, &point, w);
     let vga = C64::new(15.0 * point.gm_lsb_ms * 1e-3, 0.0) / load * cascode;
     let db = |x: f64| 20.0 * x.log10();
     Ok(Prediction {
@@ -307,6 +355,7 @@ pub fn misses(spec: &VmSpec, predictions: &[Prediction]) -> Vec<Miss> {
             ("tail_vds_v", b.tail_vds_v, b.tail_vds_v >= spec.headroom.tail_vds_v, format!(">= {} V", spec.headroom.tail_vds_v)),
             ("master_pair_vds_v", b.master_pair_vds_v, b.master_pair_vds_v >= MASTER_PAIR_VDS_V, format!(">= {MASTER_PAIR_VDS_V} V")),
             ("replica_tail_vds_v", b.replica_tail_vds_v, b.replica_tail_vds_v >= spec.headroom.tail_vds_v, format!(">= {} V", spec.headroom.tail_vds_v)),
+            ("pair_vds_v", b.pair_vds_v, b.pair_vds_v >= PAIR_VDS_V, format!(">= {PAIR_VDS_V} V")),
             ("switch_vds_v", b.switch_vds_v, b.switch_vds_v >= spec.headroom.switch_vds_v, format!(">= {} V", spec.headroom.switch_vds_v)),
             ("output_cm_v", b.output_cm_v, b.output_cm_v >= spec.headroom.output_cm_v - 1e-9, format!(">= {} V", spec.headroom.output_cm_v)),
             ("disabled_ua", b.disabled.total_ua, b.disabled.total_ua <= spec.budget.disabled_ua, format!("<= {} uA", spec.budget.disabled_ua)),
