@@ -4,39 +4,43 @@ CARGO ?= cargo
 QUEVRA := target/release/quevra
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-# Provisional unit-cell sizes until quevra size vm writes build/vm/sizing.toml
-VM_SIZING := tests/cases/vm_sizing_provisional.toml
-
 # Every MOS corner at the default temperatures and lengths
 CORNERS := mos_tt,mos_ss,mos_ff,mos_sf,mos_fs
 TABLES := build/gmid/tables.stamp
+VM_SPEC := specs/vm.toml
+VM_LIMITS := signoff/vm.limits.toml
 
-.PHONY: all check test tables views signoff clean
+.PHONY: all check test tables views opcheck signoff clean
 
-all: $(TABLES) build/vm/vm_unit.gds
+all: build/vm/vm.spice
+
+$(QUEVRA): $(SOURCES)
+	$(CARGO) build --release --locked
 
 $(TABLES): $(QUEVRA)
 	$(QUEVRA) char --device sg13_lv_nmos,sg13_lv_pmos --corners $(CORNERS) --out build/gmid
 	touch $@
 
-# characterise again, whatever is in build/
+build/vm/sizing.toml: $(QUEVRA) $(TABLES) $(VM_SPEC) $(VM_LIMITS)
+	$(QUEVRA) size vm --spec $(VM_SPEC)
+
+build/vm/vm.spice: build/vm/sizing.toml
+	$(QUEVRA) tile vm --out build/vm
+
+# characterise, size and draw again, whatever is in build/
 tables: $(QUEVRA)
 	rm -rf build/gmid
 	$(MAKE) $(TABLES)
 
-$(QUEVRA): $(SOURCES)
-	$(CARGO) build --release --locked
-
-build/vm/vm_unit.gds: $(QUEVRA) $(VM_SIZING)
-	$(QUEVRA) tile vm --cell unit --sizing $(VM_SIZING) --out build/vm
-
-# rebuild every view from source, whatever is in build/
-views: $(QUEVRA)
+views: tables
 	rm -rf build/vm
-	$(QUEVRA) tile vm --cell unit --sizing $(VM_SIZING) --out build/vm
+	$(MAKE) build/vm/vm.spice
 
 test:
 	$(CARGO) test --release --locked
+
+opcheck: views
+	$(QUEVRA) opcheck vm
 
 # sign off both blocks; a FAIL of either fails the target
 signoff: views
@@ -46,7 +50,7 @@ signoff: views
 	done; \
 	exit $$status
 
-check: test tables signoff
+check: test opcheck signoff
 
 clean:
 	rm -rf build target

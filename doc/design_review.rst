@@ -29,9 +29,11 @@ Findings
      - A replica sets the gate bias of the polyphase filter and the pairs, and it keeps
        the tail VDS at 0.20 V or more at every corner (about 0.80 to 0.85 V of gate bias
        at ss_cold). See the plan, section Phase shifter, Topology and Budgets.
-     - Not covered yet. ``quevra opcheck vm`` and the supply bench will print the tail
-       VDS and the unit current at ss_cold, and neither exists yet. The pending rows
-       ``quevra:size:vm``, ``quevra:opcheck:vm`` and ``vm:spec:idd`` hold it open.
+     - ``quevra opcheck vm`` in ``make check`` prints the tail VDS of an array unit and of
+       the replica and every tail current at ss_cold, and fails beyond 10 percent of the
+       sizing. At commit a47601d it measured 0.218 V of unit tail VDS at ss_cold (the sizing
+       keeps 30 mV over the 0.20 V floor there). The supply bench does not exist yet
+       (``vm:spec:idd``).
    * - R2
      - ``quevra char`` swept three MOS corners at one temperature and had no VSB axis.
        The sizing could not see ss_cold, ff_hot, sf or fs, and it predicted 0.16 V where
@@ -56,13 +58,14 @@ Findings
        of coupling gave -1.5 dB at tt and -2.8 dB at ss_hot. A selector at the gates
        lost about 2 dB more in the same model. See the plan, section Phase shifter,
        Topology.
-     - Topology only. The drawn unit cell vm_unit has its quad at the pair drains under
-       the steering switches, and the LVS of vm_unit in ``signoff run
-       signoff/vm.toml`` holds the layout to that netlist. gain_fs and the output-node
-       capacitance are not measured yet, because the states bench, the .ac of the
-       output node and the full array do not exist. The pending rows
-       ``vm:spec:gain_fs``, ``quevra:size:vm`` and ``quevra:tile:vm`` hold that part
-       open.
+     - Topology: the drawn unit cell vm_unit has its quad at the pair drains under the
+       steering switches, and its LVS in ``signoff run signoff/vm.toml`` holds the layout to
+       that netlist. Sizing: ``quevra size vm`` prints the output-node capacitance at each
+       corner (99 to 101 fF at commit a47601d), and ``quevra study vm`` checks the predicted
+       gain against a schematic .ac. gain_fs itself is not met yet: the .ac gives -3.35 dB
+       at ss_hot, and the quad's triode resistance costs about 1.8 dB there (see the
+       sizing document, section The open gain shortfall). Open as ``vm:spec:gain_fs`` and
+       ``quevra:size:vm``.
    * - R4
      - gain_fs keeps little margin. The model of R3 is only 0.2 dB inside the -3 dB
        limit at ss_hot, where gm/ID falls about 1.3 dB at 85 C and rppd bcs takes
@@ -72,9 +75,11 @@ Findings
        process and temperature. The sizing trades coupling and polyphase capacitance
        against gain (4 pF of coupling gave 0 dB at tt in the model) and aims for 1.5 dB
        of margin at every corner. See the plan, section Phase shifter, Budgets.
-     - Not covered yet. The sizing report of ``quevra size vm`` and the states bench at
-       ss_hot will show the margin, and neither exists yet. The pending rows
-       ``quevra:size:vm`` and ``vm:spec:gain_fs`` hold it open.
+     - The constant-gm core sets the tail currents, and ``quevra size vm`` prints gain_fs
+       and the margin against the aim at every corner. The capacitance study chose 6 pF of
+       coupling and 0.4 pF of filter capacitance. The margin reached is 0.07 dB by the
+       model, and a schematic .ac at ss_hot is 0.35 dB short of the limit, so the aim of
+       1.5 dB is not met. Open as ``vm:spec:gain_fs`` and ``quevra:size:vm``.
    * - R5
      - The first wake bench (150 ns, a one-period DFT at 4 ps steps, about 480 PSP
        devices, 47 runs) needs 26 to 108 minutes on 2 cores by itself, against
@@ -193,13 +198,12 @@ Findings
        to the outputs or to VDD through cascode switches. The model then gave 0.02 dB of
        I/Q imbalance at I = 15, Q = 0 and 0.19 dB at 15, 15. See the plan, section Phase
        shifter, Topology.
-     - Topology only. The tail of the drawn unit cell vm_unit takes its gate from the
-       bias line and from no control bit, which keeps it on at every code, and the
-       magnitude switches send the current to the outputs or to vdd. The LVS of vm_unit in ``signoff run
-       signoff/vm.toml`` holds the layout to that netlist. The I/Q balance and the phase
-       error are not measured yet, because the states bench and the study of I/Q balance
-       against the code do not exist. The pending rows ``vm:spec:phase_rms``,
-       ``vm:spec:gain_rms`` and ``quevra:tile:vm`` hold that part open.
+     - ``gate_load_does_not_follow_the_code`` in ``tests/size_vm.rs`` compares the
+       predicted gate load with every unit steered to the outputs and to vdd (118.1 and
+       117.5 fF at tt, commit a47601d), and ``tail_currents_hold_at_codes_0_0_and_15_15``
+       runs .op at both codes and holds every tail current within 2 percent. The I/Q
+       balance over the code is not measured yet, because the states bench does not exist
+       (``vm:spec:phase_rms``).
    * - R15
      - A full-size replica trickling at 1/15 of its current draws 6.6 uA at ff_hot and
        8.2 uA at ss_hot. With the 4 uA reference core and 3.0 to 3.4 uA of tail leakage,
@@ -209,10 +213,12 @@ Findings
        1 uA or less.
        Tail leakage is budgeted from the drawn tail width (5 um tails leak about
        1.3 uA). See the plan, section Phase shifter, Budgets.
-     - Not covered yet. The supply bench at ff_hot and ss_hot and a disabled .op that
-       prints the gate-bias droop will cover it, and neither exists yet. The pending
-       rows ``quevra:size:vm``, ``quevra:opcheck:vm`` and ``vm:spec:idd_off`` hold it
-       open.
+     - The replica runs at 1/16 of a unit, and ``quevra size vm`` refuses a sizing whose
+       disabled current, replica trickle or gate-bias droop misses the spec at any corner.
+       ``quevra opcheck vm`` measures the disabled supply current at tt, ss_cold, ss_hot and
+       ff_hot (5.9 uA predicted at ff_hot, 9.8 percent below the measured value at commit
+       a47601d) and prints the droop (0.094 to 0.147 V). The supply bench does not exist yet
+       (``vm:spec:idd_off``).
    * - R16
      - With constant gm the load drop at code 15, 15 grows at hot corners (0.49 V at
        ff_hot, 0.50 V at ss_hot) while the switch VGS falls. An 8 um steering switch
@@ -223,9 +229,10 @@ Findings
      - The sizing checks every device of the stack at every corner. It narrows the
        switch or lowers the drop until the switch keeps 0.1 V or more at ff_hot. See the
        plan, section Phase shifter, Budgets.
-     - Not covered yet. ``quevra opcheck vm`` at ff_hot and ss_hot will print the VDS of
-       every stack device at code 15, 15, and it does not exist yet. The pending rows
-       ``quevra:size:vm`` and ``quevra:opcheck:vm`` hold it open.
+     - ``quevra size vm`` checks the pair, tail and switch VDS of an array unit at every
+       corner and refuses a sizing that misses, and ``quevra opcheck vm`` prints the VDS of
+       every stack device of an LSB unit. At commit a47601d the switch kept 0.169 V at
+       ff_hot and 0.362 V at ss_hot.
    * - R17
      - A replica of pair and tail alone has its drain near VDD. DIBL then lowers its VGS
        by 35 to 50 mV against the array, and the array tails sit at 0.15 to 0.165 V
@@ -234,10 +241,10 @@ Findings
      - The replica stacks a quad device and a steering switch with their gates at VDD
        over its pair, so its pair drain sits where the array's do. See the plan, section
        Phase shifter, Topology.
-     - Not covered yet. The replica is not drawn. ``quevra opcheck vm`` at tt, ss_cold
-       and ff_hot will print the tail VDS of the replica and of an array unit. The
-       pending rows ``quevra:size:vm``, ``quevra:tile:vm`` and ``quevra:opcheck:vm``
-       hold it open.
+     - The replica's pair, quad and switch drain to vdd, so its pair drain sits where the
+       array's do, and a diode sets its tail current. ``quevra opcheck vm`` prints the tail
+       VDS of the replica and of an array unit at tt, ss_cold, ss_hot and ff_hot, within 10
+       percent of the sizing at commit a47601d.
 
 Second review
 -------------

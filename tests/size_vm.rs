@@ -350,3 +350,33 @@ fn size_of_garbled_spec_names_the_file() {
     assert_eq!(left, ["garbled_vm.toml"], "size vm wrote beside a garbled spec");
     fs::remove_dir_all(&folder).unwrap();
 }
+
+// The model reads 0.5 to 1.2 dB above the schematic at the study's points;
+// a factor of 2 in gain is 6 dB, well past this allowance.
+const GAIN_ALLOWANCE_DB: f64 = 1.5;
+
+#[test]
+fn predicted_gain_matches_a_schematic_ac() {
+    let sizing = sizing();
+    let folder = fresh_folder("predicted_gain");
+
+    // tile the block and run its .ac at full scale
+    let unit = blocks::vm::unit_cell(sizing).unwrap();
+    let block = blocks::vm::block(sizing).unwrap();
+    tile::write_block(&unit, &block, &folder).unwrap();
+    let netlist = fs::canonicalize(folder.join("vm.spice")).unwrap();
+    let corner = &fixture().corners[0];
+    let job = Job { name: "ac tt".to_string(), deck: quevra::size::study::ac_deck(&netlist, corner, 2.4e9) };
+    let (gains, _) = Runner::new(folder.join("runs"), 1)
+        .run(&[job], |_, run| {
+            let log = fs::read_to_string(run.join("ngspice.log")).map_err(|e| format!("ngspice.log: {e}"))?;
+            Ok(opcheck::read_printed(&log, &["gain_db"])?["gain_db"])
+        })
+        .unwrap();
+
+    // compare with the sizing's gain chain
+    let predicted = typical(sizing).gain_fs_db;
+    println!("gain_fs at tt: predicted {predicted:.3} dB, schematic .ac {:.3} dB, difference {:+.3} dB", gains[0], predicted - gains[0]);
+    assert!((predicted - gains[0]).abs() <= GAIN_ALLOWANCE_DB, "the predicted gain is {:+.3} dB from the .ac", predicted - gains[0]);
+    fs::remove_dir_all(&folder).unwrap();
+}

@@ -2,7 +2,7 @@
 
 quevra sizes and lays out inductorless receive blocks for phased-array elements on IHP SG13G2 1.2 V CMOS. It draws every cell itself from the kit's layout rules, using only `sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`, and writes each cell's SPICE netlist, GDS and LEF from one placement. Two blocks are planned: a 10-bit Cartesian vector-modulator phase shifter at 2.4 GHz (`vm`) and the baseband transimpedance amplifier behind a passive mixer (`tia`).
 
-This release characterises the kit's 1.2 V transistors into gm/ID tables and draws the first cell of the phase shifter, the VGA unit cell `vm_unit`. Sizing and the whole blocks are not built yet. What is still open is listed in `signoff/pending`.
+This release characterises the kit's 1.2 V transistors into gm/ID tables, sizes the phase shifter from its specification, writes the whole phase shifter's netlist and checks it against ngspice, and draws the VGA unit cell `vm_unit`. The layout of the whole phase shifter and the TIA are not built yet. What is still open is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -20,7 +20,7 @@ You need the following on the machine:
 On a fresh clone, two commands do everything:
 
 ```
-make          # build quevra, characterise the kit and draw the cells from the committed inputs
+make          # build quevra, characterise the kit, size the phase shifter and write its views
 make check    # run the tests, rebuild every view from source and sign off both blocks
 ```
 
@@ -57,13 +57,54 @@ The tables are plain text. Lines that begin with `#` hold the device, corner, te
 
 Each worker runs ngspice with one thread in its own folder below `--out`/runs. When a run fails, quevra stops, names that folder and leaves it as it was, and no table is written. The command prints the wall time of the runs against their summed CPU time, and `doc/performance.md` records what one full characterisation took.
 
-## Drawing the unit cell
+## Sizing the phase shifter
 
 ```
-quevra tile vm --cell unit --sizing tests/cases/vm_sizing_provisional.toml --out build/vm
+quevra size vm --spec specs/vm.toml
 ```
 
-The command reads the sizing file, places the cell and writes its views into the `--out` folder:
+The command reads the block's specification, the gm/ID tables in `build/gmid` and the corners of `signoff/vm.limits.toml`, characterises rppd and cap_cmim at each corner in ngspice, and writes `build/vm/sizing.toml`. It tries unit currents from the spec's value down to half of it and keeps the one whose worst corner has the most predicted full-scale gain. It prints a table of every corner: the gain chain, the operating point, the VDS of each stack device at code 15, 15, the output-node capacitance, the gate load on the filter and each part of the disabled current.
+
+The sizing is refused, and nothing is written, when any corner misses one of these: gain_fs, the tail VDS of an array unit or of the replica, the pair's VDS, the steering switch's VDS, the output common mode, the disabled current, the core and replica trickle currents, the gate-bias droop when disabled, or the supply current. The message names each corner and figure. The gain margin reached is printed against the spec's aim.
+
+| spec table | what it sets |
+|---|---|
+| `interface` | frequency, source and load, supply |
+| `budget` | unit current, supply and disabled currents, core current, replica share and trickle, gate-bias droop |
+| `devices` | gm/ID of the pair, tail and switches, their lengths, and the finger width |
+| `headroom` | least tail VDS, switch VDS and output common mode |
+| `polyphase` | stagger of the two poles, filter and coupling capacitance, and the bias time constant R_b C_c |
+| `gain` | limit and margin of gain_fs, and the RMS limits that weigh the state table |
+
+Every key is checked, and an unknown key or an out-of-range value is refused with the file and the key.
+
+`quevra study vm --spec specs/vm.toml` sizes the block over a grid of coupling and filter capacitance and prints the predicted gain_fs at tt and ss_hot with the capacitor area. At the points given by `--check` it writes the block's netlist and runs a schematic .ac at full-scale code, so that you can see how far the prediction is from ngspice.
+
+## Checking the sizing against ngspice
+
+```
+quevra opcheck vm
+```
+
+The command runs an ngspice .op of `build/vm/vm.spice` at tt, ss_cold, ss_hot and ff_hot, at code 15, 15, at the full-scale code and disabled. It prints each figure beside the sizing's prediction as it goes, with the VDS of every device of one LSB unit, and fails when any figure differs by more than 10 percent:
+
+| figure | states |
+|---|---|
+| core reference current | all |
+| gate bias of the filter and the pairs | all |
+| gm of one LSB pair device | enabled |
+| every array tail current and the master's | enabled |
+| tail VDS of the replica and of an array unit | enabled |
+| output common mode | enabled |
+| supply current | disabled |
+
+## Drawing the cells
+
+```
+quevra tile vm --out build/vm
+```
+
+The command reads `build/vm/sizing.toml` (or `--sizing`), draws the unit cell and writes its views, and writes the whole block's netlist and placement. The block's own layout is not drawn yet. With `--cell unit` only the unit cell is drawn, which works from a sizing file that holds the unit cell alone, such as `tests/cases/vm_sizing_provisional.toml`.
 
 | file | contents |
 |---|---|
@@ -71,12 +112,14 @@ The command reads the sizing file, places the cell and writes its views into the
 | `vm_unit.gds` | the layout, one flat cell in 1 nm database units |
 | `vm_unit.lef` | the abstract: outline, pins and obstructions |
 | `vm_unit.place.json` | the placement that all three views are written from |
+| `vm.spice` | the whole phase shifter, with the unit cell's subcircuit ahead of it |
+| `vm.place.json` | the whole block's placement: parts, nets and the array's slots |
 
 A run that fails writes nothing. Every error names the file and, for a bad sizing, the key.
 
 ## The sizing file
 
-The sizing file is TOML. Each of the four parts of the unit cell takes the same three keys.
+The sizing file is TOML, written by `quevra size vm` under a generated-file notice. Its `[unit]` tables size the unit cell, and its `[block]` tables hold everything else: the replica, the tail-line master, the reference core, the mirrors, the error amplifier and follower, the logic, the load, filter, coupling and bias resistors, the state table, and the prediction at each corner. Each of the four parts of the unit cell takes the same three keys.
 
 | key | meaning |
 |---|---|
@@ -85,7 +128,7 @@ The sizing file is TOML. Each of the four parts of the unit cell takes the same 
 | `unit.PART.l_um` | gate length in um, 0.13 or more |
 | `unit.PART.fingers` | number of gate fingers |
 
-PART is one of `tail`, `pair`, `quad` and `switch`. Every size must lie on the kit's 5 nm grid after it is split into fingers, and each finger must be at least 0.3 um wide so that it holds a contact. The committed file `tests/cases/vm_sizing_provisional.toml` is a provisional input until `quevra size vm` exists.
+PART is one of `tail`, `pair`, `quad` and `switch`. Every size must lie on the kit's 5 nm grid after it is split into fingers, and each finger must be at least 0.3 um wide so that it holds a contact. The committed file `tests/cases/vm_sizing_provisional.toml` holds the unit cell alone, and the tests draw from it.
 
 ## The unit cell
 
@@ -104,4 +147,4 @@ Every port is a labelled Metal2 track in the top cell. Sources and drains rise o
 
 ## Signing off
 
-`make signoff` (part of `make check`) runs `signoff run` on `signoff/vm.toml` and `signoff/tia.toml`. Each run writes its report to `build/signoff/NAME/report.json`, with each tool's script and log beside it. The specification's corners and rows are the locked copies `signoff/vm.limits.toml` and `signoff/tia.limits.toml`, which must stay equal to the project's locked specification.
+`make check` runs the tests, characterises, sizes and draws everything again from source, runs `quevra opcheck vm`, and signs off. `make signoff` runs `signoff run` on `signoff/vm.toml` and `signoff/tia.toml`. Each run writes its report to `build/signoff/NAME/report.json`, with each tool's script and log beside it. The specification's corners and rows are the locked copies `signoff/vm.limits.toml` and `signoff/tia.limits.toml`, which must stay equal to the project's locked specification.
