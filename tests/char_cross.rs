@@ -1,5 +1,7 @@
 // Table cross-checks against ngspice
 
+mod common;
+
 use quevra::gmid::lookup::Query;
 use quevra::gmid::sweep::{self, FINGERS, Plan, WIDTH_UM};
 use quevra::gmid::{Corner, Device, Row, Table};
@@ -21,13 +23,9 @@ const VDS_STEP_V: f64 = 0.010;
 /// Source and well of the PMOS benches, V
 const VDD_V: f64 = 1.2;
 
-/// Empty folder of its own for one test
+/// Empty folder of its own for one test, named as it runs
 fn fresh_folder(test: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("quevra_{test}_{}", std::process::id()));
-    if folder.exists() {
-        fs::remove_dir_all(&folder).unwrap();
-    }
-    fs::create_dir_all(&folder).unwrap();
+    let folder = common::fresh_folder(test);
     println!("{test}: runs in {}", folder.display());
     folder
 }

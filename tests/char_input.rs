@@ -1,5 +1,7 @@
 // Char input refusals
 
+mod common;
+
 use quevra::gmid::sweep::Plan;
 use quevra::gmid::{Corner, Device};
 use serde::Deserialize;
@@ -34,15 +36,6 @@ fn cases_folder() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/char")
 }
 
-/// Empty folder of its own for one test
-fn fresh_folder(test: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("quevra_{test}_{}", std::process::id()));
-    if folder.exists() {
-        fs::remove_dir_all(&folder).unwrap();
-    }
-    fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 fn read_case(name: &str) -> Case {
     let path = cases_folder().join("bad_input.toml");
@@ -72,7 +65,7 @@ fn files_below(folder: &Path) -> Vec<PathBuf> {
 /// Run the named case of bad_input.toml and check that quevra refuses it cleanly
 fn assert_refused(name: &str) {
     let case = read_case(name);
-    let folder = fresh_folder(name);
+    let folder = common::fresh_folder(name);
     let cases = cases_folder();
     let mut out = folder.join("out");
 

@@ -1,5 +1,7 @@
 // Size vm from the tables
 
+mod common;
+
 use quevra::blocks;
 use quevra::gmid::lookup::Tables;
 use quevra::gmid::sweep::{self, Plan};
@@ -47,12 +49,7 @@ fn committed_spec() -> PathBuf {
 
 /// Empty folder of its own for one test
 fn fresh_folder(test: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("quevra_size_vm_{test}_{}", std::process::id()));
-    if folder.exists() {
-        fs::remove_dir_all(&folder).unwrap();
-    }
-    fs::create_dir_all(&folder).unwrap();
-    folder
+    common::fresh_folder(&format!("size_vm_{test}"))
 }
 
 fn fixture() -> &'static Fixture {

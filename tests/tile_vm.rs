@@ -1,5 +1,7 @@
 // Tile vm unit cell
 
+mod common;
+
 use quevra::gds::read_rects;
 use quevra::layout::geom::Rect;
 use quevra::layout::rules::{Layer, Purpose};
@@ -15,15 +17,6 @@ fn provisional() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/vm_sizing_provisional.toml")
 }
 
-/// Empty folder of its own for one test
-fn fresh_folder(test: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("quevra_{test}_{}", std::process::id()));
-    if folder.exists() {
-        fs::remove_dir_all(&folder).unwrap();
-    }
-    fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 fn tile(sizing: &Path, out: &Path) -> Output {
     let output = Command::new(env!("CARGO_BIN_EXE_quevra"))
@@ -70,7 +63,7 @@ fn edited(table: &str, key: &str, new_key: &str, value: Option<&str>) -> String 
 
 /// Run tile on a bad sizing file and check that it is refused cleanly
 fn assert_refused(test: &str, text: Option<&str>, words: &[&str]) {
-    let folder = fresh_folder(test);
+    let folder = common::fresh_folder(test);
     let sizing = folder.join("sizing.toml");
     if let Some(text) = text {
         fs::write(&sizing, text).unwrap();
@@ -187,7 +180,7 @@ fn covers(outer: &[i64; 4], inner: &[i64; 4]) -> bool {
 
 #[test]
 fn netlist_and_gds_draw_the_same_devices() {
-    let out = fresh_folder("netlist_and_gds_draw_the_same_devices").join("views");
+    let out = common::fresh_folder("netlist_and_gds_draw_the_same_devices").join("views");
     tile_views(&provisional(), &out);
 
     // compare device names of netlist and placement
@@ -244,7 +237,7 @@ fn netlist_and_gds_draw_the_same_devices() {
 
 #[test]
 fn two_runs_write_identical_views() {
-    let folder = fresh_folder("two_runs_write_identical_views");
+    let folder = common::fresh_folder("two_runs_write_identical_views");
     let (first, second) = (folder.join("first"), folder.join("second"));
     tile_views(&provisional(), &first);
     tile_views(&provisional(), &second);

@@ -385,8 +385,7 @@ impl Tables {
 
     /// Size a device from the table of one device, corner and temperature
     pub fn lookup(&self, device: Device, corner: Corner, temp_c: f64, q: &Query) -> Result<Point, String> {
-        let entry = self.entry(device, corner, temp_c)?;
-        entry.table.lookup_on(&entry.grid, q).map_err(|e| format!("{}: {e}", entry.source.display()))
+        self.curves(device, corner, temp_c)?.lookup(q)
     }
 
     /// Interpolated row at one VGS, from the table of one device, corner and temperature
@@ -401,11 +400,7 @@ impl Tables {
         vsb_v: f64,
         vgs_v: f64,
     ) -> Result<Row, String> {
-        let entry = self.entry(device, corner, temp_c)?;
-        entry
-            .table
-            .at_vgs_on(&entry.grid, l_um, vds_v, vsb_v, vgs_v)
-            .map_err(|e| format!("{}: {e}", entry.source.display()))
+        self.curves(device, corner, temp_c)?.at_vgs(l_um, vds_v, vsb_v, vgs_v)
     }
 
     /// Row at the VGS of one current density, from the table of one device, corner and temperature
@@ -420,11 +415,7 @@ impl Tables {
         vsb_v: f64,
         id_w_ua_um: f64,
     ) -> Result<Row, String> {
-        let entry = self.entry(device, corner, temp_c)?;
-        entry
-            .table
-            .vgs_for_density_on(&entry.grid, l_um, vds_v, vsb_v, id_w_ua_um)
-            .map_err(|e| format!("{}: {e}", entry.source.display()))
+        self.curves(device, corner, temp_c)?.vgs_for_density(l_um, vds_v, vsb_v, id_w_ua_um)
     }
 }
 
