@@ -43,7 +43,7 @@ The command sweeps one device of fixed width (4 um in two fingers) in ngspice an
 | `--out` | folder for the tables | required |
 | `--workers` | parallel ngspice runs | one per core |
 
-Each table holds every combination of L, VSB (0, 0.2 and 0.4 V), VDS (0.1 to 1.2 V in 0.1 V steps) and VGS (0 to 1.2 V in 25 mV steps). Voltages are magnitudes, so the PMOS table reads VSG, VSD and VBS in the same columns. The operating-point values come from the PSP model's own outputs.
+Each table holds every combination of L, VSB (0 to 1 V in 0.2 V steps), VDS (0.1 to 1.2 V in 0.1 V steps) and VGS (0 to 1.2 V in 25 mV steps). Voltages are magnitudes, so the PMOS table reads VSG, VSD and VBS in the same columns. The operating-point values come from the PSP model's own outputs.
 
 | column | meaning |
 |---|---|

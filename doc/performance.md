@@ -1,28 +1,28 @@
 # Characterisation speed
 
-`make` characterises both devices at all five MOS corners and three temperatures over seven lengths: 210 ngspice runs, one for each device, corner, temperature and length, each sweeping three VSB values. This page records how long that takes and how much of the time is quevra's own.
+`make` characterises both devices at all five MOS corners and three temperatures over seven lengths: 210 ngspice runs, one for each device, corner, temperature and length, each sweeping six VSB values. This page records how long that takes and how much of the time is quevra's own.
 
 The overhead figure is the wall time of the whole `quevra char` command (the runs, reading their raw files and writing the 30 tables) over the summed CPU time of the ngspice runs divided by the worker count. A ratio of 1.00 means that the workers never waited on quevra. The aim is a ratio under 1.10.
 
 ## Measured
 
-The figures below come from commit 50812be on an 8-core AMD EPYC machine (one thread per core), with this command and `--workers` set to 8 and to 2:
+The figures below come from commit 7bc817d on an 8-core AMD EPYC machine (one thread per core), with this command and `--workers` set to 8 and to 2:
 
 ```
-quevra char --device sg13_lv_nmos,sg13_lv_pmos --corners mos_tt,mos_ss,mos_ff,mos_sf,mos_fs --out /tmp/bench_gmid --workers N
+quevra char --device sg13_lv_nmos,sg13_lv_pmos --out /tmp/bench_gmid --workers N
 ```
 
 | workers | wall time | ngspice CPU | wall over CPU per worker |
 |---|---|---|---|
-| 8 | 5.3 s | 37.7 s | 1.130 |
-| 2 | 18.4 s | 34.4 s | 1.072 |
+| 8 | 8.2 s | 57.0 s | 1.145 |
+| 2 | 30.0 s | 54.8 s | 1.095 |
 
-CI runs on 2 cores, where the ratio meets the aim. On 8 workers it does not. Repeated runs on 8 workers gave 1.11 to 1.13.
+Two more runs on 2 workers gave 1.100 and 1.093. CI runs on 2 cores, where the ratio sits at the aim. On 8 workers it is over the aim, and `signoff/pending` keeps that open. An earlier measurement at commit 50812be, when each run swept three VSB values instead of six, gave 1.130 on 8 workers and 1.072 on 2: the raw files that quevra reads have doubled since, while each ngspice run has not.
 
 ## Where the time goes
 
-To separate quevra from ngspice itself, 210 copies of one sweep deck were run by `xargs -P N` in their own folders, with no quevra involved. That gave a ratio of 1.002 on 2 processes and 1.029 on 8, so about 3 percent of the 8-worker figure comes from running eight ngspice processes at once, not from quevra.
+To separate quevra from ngspice itself, 210 copies of one sweep deck of commit 50812be were run by `xargs -P N` in their own folders, with no quevra involved. That gave a ratio of 1.002 on 2 processes and 1.029 on 8, so about 3 percent of the 8-worker figure comes from running eight ngspice processes at once, not from quevra.
 
-A run of the NMOS alone on 2 workers, with the runner timed around each job, split quevra's part as follows: reading the three raw files of a run took about 3 ms (0.33 s over 105 runs), preparing the run folder about 1 ms, and formatting and writing the 15 tables about 0.4 s at the end. Reading the tables back before they are written costs about 2 percent and is kept, so that no table that the reader would refuse is ever written.
+A run of the NMOS alone on 2 workers at commit 50812be (three VSB values), with the runner timed around each job, split quevra's part as follows: reading the three raw files of a run took about 3 ms (0.33 s over 105 runs), preparing the run folder about 1 ms, and formatting and writing the 15 tables about 0.4 s at the end. Reading the tables back before they are written costs about 2 percent and is kept, so that no table that the reader would refuse is ever written.
 
 The remaining 8-worker overhead is mostly table writing, which starts only when the last run ends. Writing each table as soon as its lengths are done would hide most of it.
