@@ -18,7 +18,7 @@ $(QUEVRA): $(SOURCES)
 	$(CARGO) build --release --locked
 
 $(TABLES): $(QUEVRA)
-	$(QUEVRA) char --device sg13_lv_nmos,sg13_lv_pmos --corners $(CORNERS) --out build/gmid
+	$(QUEVRA) char --device sg13_lv_nmos,sg13_lv_pmos --fingers 2,1,0.3 --corners $(CORNERS) --out build/gmid
 	touch $@
 
 build/vm/sizing.toml: $(QUEVRA) $(TABLES) $(VM_SPEC) $(VM_LIMITS)

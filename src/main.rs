@@ -47,6 +47,9 @@ enum Command {
         /// Gate lengths in um
         #[arg(long, value_delimiter = ',', default_value = "0.13,0.18,0.25,0.35,0.5,0.7,1.0")]
         lengths: Vec<f64>,
+        /// Finger widths in um
+        #[arg(long, value_delimiter = ',', default_value = "2,1,0.3")]
+        fingers: Vec<f64>,
         /// Folder for the tables
         #[arg(long)]
         out: PathBuf,
@@ -158,9 +161,10 @@ fn writable_folder(out: &Path) -> Result<(), String> {
     std::fs::remove_file(&probe).map_err(|e| format!("{shown}: {e}"))
 }
 
-fn characterise(devices: &[String], corners: &[String], temps: Vec<f64>, lengths: Vec<f64>, out: &Path, workers: Option<usize>) -> Result<(), String> {
+fn characterise(devices: &[String], fingers: Vec<f64>, corners: &[String], temps: Vec<f64>, lengths: Vec<f64>, out: &Path, workers: Option<usize>) -> Result<(), String> {
     let plan = Plan {
         devices: devices.iter().map(|d| Device::parse(d)).collect::<Result<_, _>>()?,
+        fingers_um: fingers,
         corners: corners.iter().map(|c| Corner::parse(c)).collect::<Result<_, _>>()?,
         temps_c: temps,
         lengths_um: lengths,
@@ -174,8 +178,9 @@ fn characterise(devices: &[String], corners: &[String], temps: Vec<f64>, lengths
     };
     let names: Vec<&str> = plan.devices.iter().map(|d| d.name()).collect();
     println!(
-        "quevra: characterising {} at {} corners, {} temperatures and {} lengths on {} workers",
+        "quevra: characterising {} in {} finger widths at {} corners, {} temperatures and {} lengths on {} workers",
         names.join(" and "),
+        plan.fingers_um.len(),
         plan.corners.len(),
         plan.temps_c.len(),
         plan.lengths_um.len(),
@@ -185,7 +190,7 @@ fn characterise(devices: &[String], corners: &[String], temps: Vec<f64>, lengths
     let (tables, stats) = sweep::characterise(&plan, &runner)?;
 
     // write the tables in parallel, one thread per worker
-    let paths: Vec<PathBuf> = tables.iter().map(|t| out.join(table::file_name(t.device, t.corner, t.temp_c))).collect();
+    let paths: Vec<PathBuf> = tables.iter().map(|t| out.join(table::file_name(t.device, t.width_um, t.corner, t.temp_c))).collect();
     let chunk = tables.len().div_ceil(runner.workers);
     std::thread::scope(|scope| {
         let writers: Vec<_> = tables
@@ -322,8 +327,8 @@ fn run(cli: Cli) -> Result<(), String> {
             study_vm(&spec, &coupling, &filter, &check, &tables, &corners, &out)
         }
         Command::Size { block: SizeBlock::Vm { spec, tables, corners, out } } => size_vm(&spec, &tables, &corners, &out),
-        Command::Char { device, corners, temps, lengths, out, workers } => {
-            characterise(&device, &corners, temps, lengths, &out, workers)
+        Command::Char { device, corners, temps, lengths, fingers, out, workers } => {
+            characterise(&device, fingers, &corners, temps, lengths, &out, workers)
         }
         Command::Tile { block: TileBlock::Vm { cell, sizing, out } } => {
             let sizing = VmSizing::read(&sizing)?;

@@ -3,12 +3,16 @@
 mod common;
 
 use quevra::gmid::lookup::Query;
-use quevra::gmid::sweep::{self, FINGERS, Plan, WIDTH_UM};
+use quevra::gmid::sweep::{self, FINGERS, Plan};
 use quevra::gmid::{Corner, Device, Row, Table};
 use quevra::spice::{self, Job, Plot, Runner};
 use std::f64::consts::PI;
 use std::fs;
 use std::path::{Path, PathBuf};
+
+/// Finger width of the tables checked here, and the swept device's width
+const FINGER_UM: f64 = 2.0;
+const WIDTH_UM: f64 = FINGER_UM * FINGERS as f64;
 
 const GM_TOLERANCE: f64 = 0.02;
 const FT_TOLERANCE: f64 = 0.10;
@@ -32,7 +36,7 @@ fn fresh_folder(test: &str) -> PathBuf {
 
 /// Table of one device, corner and temperature over a few lengths
 fn characterise(folder: &Path, device: Device, corner: Corner, temp_c: f64, lengths_um: &[f64], workers: usize) -> Table {
-    let plan = Plan { devices: vec![device], corners: vec![corner], temps_c: vec![temp_c], lengths_um: lengths_um.to_vec() };
+    let plan = Plan { devices: vec![device], fingers_um: vec![FINGER_UM], corners: vec![corner], temps_c: vec![temp_c], lengths_um: lengths_um.to_vec() };
     let runner = Runner::new(folder.join(format!("char_{}_{workers}", device.name())), workers);
     let (mut tables, stats) = sweep::characterise(&plan, &runner).unwrap();
     println!(
@@ -316,5 +320,32 @@ fn characterise_gives_same_text_with_1_and_3_workers() {
         [1, 3].into_iter().map(|workers| characterise(&folder, Device::LvNmos, Corner::Tt, 27.0, &lengths_um, workers).to_text()).collect();
     println!("table text: {} bytes on 1 worker, {} bytes on 3 workers", texts[0].len(), texts[1].len());
     assert!(texts[0] == texts[1], "the table text depends on the worker count");
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn blend_between_finger_widths_matches_direct_op() {
+    let test = "blend_between_finger_widths_matches_direct_op";
+    let folder = fresh_folder(test);
+    let (l_um, vsb_v, vds_v, vgs_v, finger_um) = (0.13, 0.0, 0.6, 0.5, 0.6);
+
+    // tables at both swept finger widths
+    let plan = Plan { devices: vec![Device::LvNmos], fingers_um: sweep::FINGER_WIDTHS_UM.to_vec(), corners: vec![Corner::Tt], temps_c: vec![27.0], lengths_um: vec![0.13, 0.18] };
+    let (tables, _) = sweep::characterise(&plan, &Runner::new(folder.join("char"), 2)).unwrap();
+    let dir = folder.join("tables");
+    fs::create_dir_all(&dir).unwrap();
+    for t in &tables {
+        t.write(&dir.join(quevra::gmid::table::file_name(t.device, t.width_um, t.corner, t.temp_c))).unwrap();
+    }
+    let loaded = quevra::gmid::lookup::Tables::load(&dir).unwrap();
+    let blended = loaded.blend(Device::LvNmos, Corner::Tt, 27.0, finger_um).unwrap().at_vgs(l_um, vds_v, vsb_v, vgs_v).unwrap();
+    let wide = loaded.curves(Device::LvNmos, Corner::Tt, 27.0).unwrap().at_vgs(l_um, vds_v, vsb_v, vgs_v).unwrap();
+
+    // one device of 1 um fingers, simulated directly
+    let bench = Bench { device: Device::LvNmos, corner: Corner::Tt, temp_c: 27.0, l_um, w_um: finger_um * FINGERS as f64, vsb_v };
+    let id = bench.drain_currents(&folder, "blend", &[(vgs_v, vds_v)])[0];
+    let simulated = id * 1e6 / (finger_um * FINGERS as f64);
+    println!("ID/W at {finger_um} um fingers, L {l_um}, VGS {vgs_v}: wide table {:.4}, blended {:.4}, simulated {simulated:.4} uA/um", wide.id_w_ua_um, blended.id_w_ua_um);
+    compare("sg13_lv_nmos ID/W at 0.6 um fingers, uA/um", "blend", blended.id_w_ua_um, simulated, 0.05);
     fs::remove_dir_all(&folder).unwrap();
 }

@@ -175,7 +175,7 @@ fn truncated_raw_files_are_refused() {
 #[test]
 fn temperature_range_ends_are_accepted() {
     for (temp_c, accepted) in [(-55.0, true), (150.0, true), (-55.5, false), (150.5, false)] {
-        let plan = Plan { devices: vec![Device::LvNmos],
+        let plan = Plan { devices: vec![Device::LvNmos], fingers_um: vec![2.0],
             corners: vec![Corner::Tt],
             temps_c: vec![temp_c],
             lengths_um: vec![0.13],

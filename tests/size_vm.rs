@@ -59,7 +59,7 @@ fn fixture() -> &'static Fixture {
         let runner = Runner::new(folder.join("runs"), 4);
 
         // characterise both devices at tt
-        let plan = Plan { devices: Device::ALL.to_vec(), corners: vec![MosCorner::Tt], temps_c: vec![TEMP_C], lengths_um: LENGTHS_UM.to_vec() };
+        let plan = Plan { devices: Device::ALL.to_vec(), fingers_um: sweep::FINGER_WIDTHS_UM.to_vec(), corners: vec![MosCorner::Tt], temps_c: vec![TEMP_C], lengths_um: LENGTHS_UM.to_vec() };
         println!("fixture: characterising both devices at mos_tt, {TEMP_C} C, L {LENGTHS_UM:?} um");
         let (found, stats) = sweep::characterise(&plan, &runner).unwrap();
         println!("fixture: {} ngspice runs on {} workers in {:.1} s", stats.runs, stats.workers, stats.wall_s);
@@ -68,7 +68,7 @@ fn fixture() -> &'static Fixture {
         let tables_folder = folder.join("tables");
         fs::create_dir_all(&tables_folder).unwrap();
         for found_table in &found {
-            let path = tables_folder.join(table::file_name(found_table.device, found_table.corner, found_table.temp_c));
+            let path = tables_folder.join(table::file_name(found_table.device, found_table.width_um, found_table.corner, found_table.temp_c));
             found_table.write(&path).unwrap();
         }
         let tables = Tables::load(&tables_folder).unwrap();

@@ -219,10 +219,11 @@ pub fn block(sizing: &VmSizing) -> Result<Placement, String> {
         }
     }
 
-    // constant-gm core with the tail-VDS target in both source legs
+    // constant-gm core with both source legs lifted, so that its diode
+    // voltage rises with the current as its VGS falls
     let r = &b.reference;
-    parts.nmos("ref_diode", &r.diode, "vn", "vn", "vt");
-    parts.rppd("rt_1", &r.rt, "vt", "vss");
+    parts.nmos("ref_diode", &r.diode, "vn", "vn", "vl");
+    parts.rppd("rt_1", &r.rt, "vl", "vss");
     parts.nmos("ref_mirror", &r.mirror, "x2", "vn", "sr");
     parts.rppd("rs", &r.rs, "sr", "s2");
     parts.rppd("rt_2", &r.rt, "s2", "vss");
@@ -232,12 +233,28 @@ pub fn block(sizing: &VmSizing) -> Result<Placement, String> {
     parts.nmos("su_sense", &r.startup_sense, "su", "vn", "vss");
     parts.nmos("su_kick", &r.startup_kick, "x2", "su", "vss");
 
+    // converter: an amplifier forces the core's diode voltage across the
+    // upper and lower resistors through one mirror finger, whose gate x3 the
+    // other mirrors copy; the lower resistor's top is the tail-VDS target
+    let v = &b.converter;
+    parts.mirror("v_bias", &m.trickle, 1, "vb", "x2", "vdd");
+    parts.nmos("v_bias_diode", &v.tail, "vb", "vb", "vss");
+    parts.nmos("v_tail", &v.tail, "v_t", "vb", "vss");
+    parts.nmos("v_plus", &v.pair, "x3", "vn", "v_t");
+    parts.nmos("v_minus", &v.pair, "v_d", "ri", "v_t");
+    parts.pmos("v_load_d", &v.load, "v_d", "v_d", "vdd", "vdd");
+    parts.pmos("v_load_o", &v.load, "x3", "v_d", "vdd", "vdd");
+    parts.cmim("v_comp", &v.compensation, "x3", "vdd");
+    parts.mirror("v_out", &m.finger, 1, "ri", "x3", "vdd");
+    parts.rppd("rr_upper", &v.upper, "ri", "vt");
+    parts.rppd("rr_lower", &v.lower, "vt", "vss");
+
     // tail-line master: a tail and a pair like a unit's, the pair's drain
     // feeding the tail's gate, so its tail VDS matches the array's; the
     // enable switch sits on the
     // mirror's drain side, because a drop at a weakly inverted mirror's source
     // cuts its current by gm/ID times that drop
-    parts.mirror("m_mirror", &m.finger, m.master_fingers, "pm", "x2", "vdd");
+    parts.mirror("m_mirror", &m.finger, m.master_fingers, "pm", "x3", "vdd");
     parts.pmos("m_enable", &m.master_switch, "vtail", "enb", "pm", "vdd");
     parts.nmos("m_pair", &b.master.pair, "vtail", "vbias", "m_s");
     parts.nmos("m_tail", &b.master.tail, "m_s", "vtail", "vss");
@@ -245,9 +262,9 @@ pub fn block(sizing: &VmSizing) -> Result<Placement, String> {
 
     // replica: its tail mirrors a diode fed by gated fingers and a trickle,
     // and its stack drains to vdd through a quad and a switch at vdd
-    parts.mirror("r_mirror", &m.finger, m.replica_fingers, "pr", "x2", "vdd");
+    parts.mirror("r_mirror", &m.finger, m.replica_fingers, "pr", "x3", "vdd");
     parts.pmos("r_enable", &m.switch, "vrt", "enb", "pr", "vdd");
-    parts.mirror("r_trickle", &m.trickle, 1, "vrt", "x2", "vdd");
+    parts.mirror("r_trickle", &m.trickle, 1, "vrt", "x3", "vdd");
     parts.nmos("r_diode", &b.replica.tail, "vrt", "vrt", "vss");
     parts.nmos("r_switch", &b.replica.switch, "vdd", "vdd", "r_c");
     parts.nmos("r_quad", &b.replica.quad, "r_c", "vdd", "r_d");
@@ -256,15 +273,15 @@ pub fn block(sizing: &VmSizing) -> Result<Placement, String> {
 
     // error amplifier and the follower on the gate bias
     let a = &b.amplifier;
-    parts.mirror("a_tail", &m.trickle, 1, "ta", "x2", "vdd");
+    parts.mirror("a_tail", &m.trickle, 1, "ta", "x3", "vdd");
     parts.pmos("a_replica", &a.pair, "go", "r_s", "ta", "vdd");
     parts.pmos("a_target", &a.pair, "gd", "vt", "ta", "vdd");
     parts.nmos("a_diode", &a.load, "gd", "gd", "vss");
     parts.nmos("a_out", &a.load, "go", "gd", "vss");
     parts.cmim("a_comp", &a.compensation, "go", "vss");
-    parts.mirror("f_mirror", &m.finger, m.follower_fingers, "pf", "x2", "vdd");
+    parts.mirror("f_mirror", &m.finger, m.follower_fingers, "pf", "x3", "vdd");
     parts.pmos("f_enable", &m.switch, "vbias", "enb", "pf", "vdd");
-    parts.mirror("f_trickle", &m.trickle, 1, "vbias", "x2", "vdd");
+    parts.mirror("f_trickle", &m.trickle, 1, "vbias", "x3", "vdd");
     parts.pmos("f_follower", &b.follower, "vss", "go", "vbias", "vbias");
 
     Ok(Placement {

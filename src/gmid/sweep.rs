@@ -5,9 +5,12 @@ use crate::spice::{self, Job, RunStats, Runner};
 use std::fmt::Write;
 use std::path::Path;
 
-/// Width and finger count of the swept device
-pub const WIDTH_UM: f64 = 4.0;
+/// Finger count of the swept device
 pub const FINGERS: u32 = 2;
+
+/// Finger widths swept: the one most devices are drawn at, the least that
+/// holds a contact, and one between, so narrow devices are read between two
+pub const FINGER_WIDTHS_UM: [f64; 3] = [2.0, 1.0, 0.3];
 
 /// Default gate lengths, 0.13 to 1 um
 pub const LENGTHS_UM: [f64; 7] = [0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0];
@@ -31,6 +34,7 @@ pub const TEMP_RANGE_C: (f64, f64) = (-55.0, 150.0);
 #[derive(Clone, Debug)]
 pub struct Plan {
     pub devices: Vec<Device>,
+    pub fingers_um: Vec<f64>,
     pub corners: Vec<Corner>,
     pub temps_c: Vec<f64>,
     pub lengths_um: Vec<f64>,
@@ -39,8 +43,14 @@ pub struct Plan {
 impl Plan {
     /// Check lengths and temperatures before anything runs
     pub fn check(&self) -> Result<(), String> {
-        if self.devices.is_empty() || self.corners.is_empty() || self.temps_c.is_empty() || self.lengths_um.is_empty() {
-            return Err("give at least one device, one corner, one temperature and one length".to_string());
+        if self.devices.is_empty() || self.fingers_um.is_empty() || self.corners.is_empty() || self.temps_c.is_empty() || self.lengths_um.is_empty() {
+            return Err("give at least one device, finger width, corner, temperature and length".to_string());
+        }
+        for &f in &self.fingers_um {
+            let nm = f * 1000.0;
+            if !f.is_finite() || !(300.0..=10_000.0).contains(&nm) || (nm - nm.round()).abs() > 1e-6 || nm.round() as i64 % 5 != 0 {
+                return Err(format!("finger width {f} um must be 0.3 to 10 um on the 5 nm grid"));
+            }
         }
         for &t in &self.temps_c {
             if !(TEMP_RANGE_C.0..=TEMP_RANGE_C.1).contains(&t) {
@@ -62,17 +72,19 @@ impl Plan {
         Ok(())
     }
 
-    /// One job per device, corner, temperature and length
+    /// One job per device, finger width, corner, temperature and length
     pub fn jobs(&self) -> Vec<Job> {
         let mut jobs = Vec::new();
         for &device in &self.devices {
-            for &corner in &self.corners {
-                for &temp in &self.temps_c {
-                    for &l in &self.lengths_um {
-                        jobs.push(Job {
-                            name: format!("{} {} {temp} C L {l} um", device.name(), corner.name()),
-                            deck: deck(device, corner, temp, l),
-                        });
+            for &finger in &self.fingers_um {
+                for &corner in &self.corners {
+                    for &temp in &self.temps_c {
+                        for &l in &self.lengths_um {
+                            jobs.push(Job {
+                                name: format!("{} {finger} um fingers {} {temp} C L {l} um", device.name(), corner.name()),
+                                deck: deck(device, finger * FINGERS as f64, corner, temp, l),
+                            });
+                        }
                     }
                 }
             }
@@ -85,7 +97,7 @@ impl Plan {
 ///
 /// The PMOS is swept with negative gate, drain and positive bulk voltages, so
 /// that both devices give magnitudes in the same order.
-pub fn deck(device: Device, corner: Corner, temp_c: f64, l_um: f64) -> String {
+pub fn deck(device: Device, width_um: f64, corner: Corner, temp_c: f64, l_um: f64) -> String {
     let name = device.name();
     let sign = match device {
         Device::LvNmos => 1.0,
@@ -96,7 +108,7 @@ pub fn deck(device: Device, corner: Corner, temp_c: f64, l_um: f64) -> String {
     writeln!(d, "quevra char {name} {} {temp_c} C L {l_um} um", corner.name()).unwrap();
     writeln!(d, ".lib cornerMOSlv.lib {}", corner.name()).unwrap();
     writeln!(d, ".temp {temp_c}").unwrap();
-    writeln!(d, "xm1 d g 0 b {name} w={WIDTH_UM}u l={l_um}u ng={FINGERS}").unwrap();
+    writeln!(d, "xm1 d g 0 b {name} w={width_um}u l={l_um}u ng={FINGERS}").unwrap();
     writeln!(d, "vd d 0 0\nvg g 0 0\nvb b 0 0").unwrap();
     writeln!(d, ".control").unwrap();
     writeln!(d, "set num_threads=1\nset filetype=ascii").unwrap();
@@ -126,7 +138,7 @@ pub fn deck(device: Device, corner: Corner, temp_c: f64, l_um: f64) -> String {
 /// PSP's cgg and cdd are intrinsic only. The table adds the gate overlaps to
 /// Cgg, and the drain overlap and junction to Cdd, so that both hold what a
 /// node really sees with the other terminals at AC ground.
-fn read_run(device: Device, l_um: f64, folder: &Path) -> Result<Vec<Row>, String> {
+fn read_run(device: Device, width_um: f64, l_um: f64, folder: &Path) -> Result<Vec<Row>, String> {
     let mut rows = Vec::new();
     for (k, &vsb) in VSB_V.iter().enumerate() {
         let path = folder.join(format!("vsb{k}.raw"));
@@ -159,12 +171,12 @@ fn read_run(device: Device, l_um: f64, folder: &Path) -> Result<Vec<Row>, String
                 vsb_v: vsb,
                 vds_v: round4(VDS_STEP * (i + 1) as f64),
                 vgs_v: round4(VGS_STEP * j as f64),
-                id_w_ua_um: id * 1e6 / WIDTH_UM,
+                id_w_ua_um: id * 1e6 / width_um,
                 gm_id_v: gm / id,
                 gm_gds: gm / gds,
                 ft_ghz: gm / (2.0 * std::f64::consts::PI * cgg) * 1e-9,
-                cgg_w_ff_um: cgg * 1e15 / WIDTH_UM,
-                cdd_w_ff_um: cdd * 1e15 / WIDTH_UM,
+                cgg_w_ff_um: cgg * 1e15 / width_um,
+                cdd_w_ff_um: cdd * 1e15 / width_um,
             };
             let values = [row.id_w_ua_um, row.gm_id_v, row.gm_gds, row.ft_ghz, row.cgg_w_ff_um];
             if values.iter().any(|v| !v.is_finite() || *v <= 0.0) || !row.cdd_w_ff_um.is_finite() {
@@ -185,20 +197,24 @@ pub fn characterise(plan: &Plan, runner: &Runner) -> Result<(Vec<Table>, RunStat
     plan.check()?;
     let jobs = plan.jobs();
     let lengths = plan.lengths_um.len();
-    let per_device = lengths * plan.corners.len() * plan.temps_c.len();
+    let per_finger = lengths * plan.corners.len() * plan.temps_c.len();
+    let per_device = per_finger * plan.fingers_um.len();
     let (runs, stats) = runner.run(&jobs, |job, folder| {
         let index = jobs.iter().position(|j| std::ptr::eq(j, job)).expect("job of this plan");
-        read_run(plan.devices[index / per_device], plan.lengths_um[index % lengths], folder)
+        let width_um = plan.fingers_um[index % per_device / per_finger] * FINGERS as f64;
+        read_run(plan.devices[index / per_device], width_um, plan.lengths_um[index % lengths], folder)
     })?;
 
-    // gather the lengths of each device, corner and temperature, in plan order
+    // gather the lengths of each device, finger, corner and temperature, in plan order
     let mut tables = Vec::new();
     let mut runs = runs.into_iter();
     for &device in &plan.devices {
-        for &corner in &plan.corners {
-            for &temp_c in &plan.temps_c {
-                let rows = runs.by_ref().take(lengths).flatten().collect();
-                tables.push(Table { device, corner, temp_c, width_um: WIDTH_UM, rows });
+        for &finger in &plan.fingers_um {
+            for &corner in &plan.corners {
+                for &temp_c in &plan.temps_c {
+                    let rows = runs.by_ref().take(lengths).flatten().collect();
+                    tables.push(Table { device, corner, temp_c, width_um: finger * FINGERS as f64, rows });
+                }
             }
         }
     }

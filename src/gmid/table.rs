@@ -11,9 +11,9 @@ const TITLE: &str = "# quevra char table: gm/ID, fT and self-gain of one device,
 const UNITS: &str = "# units: temperature C, lengths um, voltages V as magnitudes (VSG, VSD and VBS for the PMOS), \
 ID/W uA/um, gm/ID 1/V, fT GHz, Cgg/W and Cdd/W fF/um";
 
-/// File name of one table, such as sg13_lv_nmos.mos_ss.-40C.txt
-pub fn file_name(device: Device, corner: Corner, temp_c: f64) -> String {
-    format!("{}.{}.{}C.txt", device.name(), corner.name(), temp_text(temp_c))
+/// File name of one table, such as sg13_lv_nmos.2um.mos_ss.-40C.txt, by its finger width
+pub fn file_name(device: Device, width_um: f64, corner: Corner, temp_c: f64) -> String {
+    format!("{}.{}um.{}.{}C.txt", device.name(), grid_text(width_um / super::sweep::FINGERS as f64), corner.name(), temp_text(temp_c))
 }
 
 /// Temperature as names and messages print it
@@ -413,14 +413,14 @@ pub(super) mod tests {
 
     #[test]
     fn file_names_print_whole_temperatures() {
-        for (device, corner, temp_c, name) in [
-            (Device::LvNmos, Corner::Ss, -40.0, "sg13_lv_nmos.mos_ss.-40C.txt"),
-            (Device::LvPmos, Corner::Tt, 27.0, "sg13_lv_pmos.mos_tt.27C.txt"),
-            (Device::LvNmos, Corner::Ff, 27.5, "sg13_lv_nmos.mos_ff.27.5C.txt"),
-            (Device::LvNmos, Corner::Fs, -0.0, "sg13_lv_nmos.mos_fs.0C.txt"),
+        for (device, width_um, corner, temp_c, name) in [
+            (Device::LvNmos, 4.0, Corner::Ss, -40.0, "sg13_lv_nmos.2um.mos_ss.-40C.txt"),
+            (Device::LvPmos, 4.0, Corner::Tt, 27.0, "sg13_lv_pmos.2um.mos_tt.27C.txt"),
+            (Device::LvNmos, 4.0, Corner::Ff, 27.5, "sg13_lv_nmos.2um.mos_ff.27.5C.txt"),
+            (Device::LvNmos, 0.6, Corner::Fs, -0.0, "sg13_lv_nmos.0.3um.mos_fs.0C.txt"),
         ] {
-            println!("{temp_c} C -> {name}");
-            assert_eq!(file_name(device, corner, temp_c), name);
+            println!("{temp_c} C, {width_um} um wide -> {name}");
+            assert_eq!(file_name(device, width_um, corner, temp_c), name);
         }
     }
 
@@ -428,7 +428,7 @@ pub(super) mod tests {
     fn table_reads_back_equal() {
         let dir = scratch("round-trip");
         let table = ekv_table(Corner::Tt, 27.0);
-        let path = dir.join(file_name(table.device, table.corner, table.temp_c));
+        let path = dir.join(file_name(table.device, table.width_um, table.corner, table.temp_c));
 
         // write and read the file
         println!("writing {} rows to {}", table.rows.len(), path.display());

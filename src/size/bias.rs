@@ -8,8 +8,8 @@
 // depend on each other are found by a few fixed-point passes.
 
 use super::vm::{BlockSizing, DeviceSize, UnitSizing};
-use crate::gmid::Row;
-use crate::gmid::lookup::Curves;
+use crate::gmid::lookup::{Blend, Tables};
+use crate::gmid::{Corner, Device, Row};
 use serde::{Deserialize, Serialize};
 
 /// Fixed-point passes over node voltages that depend on each other
@@ -27,13 +27,30 @@ pub const UNITS_ON_FULL_SCALE: f64 = 15.0;
 /// Inverter pairs of the control bits, and the enable inverter
 const BIT_INVERTER_PAIRS: f64 = 10.0;
 
+/// Tables of one device type at one corner, read at each device's finger width
+#[derive(Clone, Copy)]
+pub struct Devices<'a> {
+    pub tables: &'a Tables,
+    pub device: Device,
+    pub corner: Corner,
+    pub temp_c: f64,
+}
+
+impl Devices<'_> {
+    pub fn curves(&self, size: &DeviceSize) -> Result<Blend<'_>, String> {
+        self.tables.blend(self.device, self.corner, self.temp_c, size.w_um / size.fingers as f64)
+    }
+}
+
 /// Devices of one corner and the resistor values there
 pub struct CornerModel<'a> {
     pub vdd: f64,
-    pub nmos: Curves<'a>,
-    pub pmos: Curves<'a>,
+    pub nmos: Devices<'a>,
+    pub pmos: Devices<'a>,
     pub rs_ohm: f64,
     pub rt_ohm: f64,
+    pub upper_ohm: f64,
+    pub lower_ohm: f64,
     pub load_ohm: f64,
 }
 
@@ -42,6 +59,7 @@ pub struct CornerModel<'a> {
 #[serde(deny_unknown_fields)]
 pub struct Disabled {
     pub core_ua: f64,
+    pub converter_ua: f64,
     pub startup_ua: f64,
     pub replica_trickle_ua: f64,
     pub follower_trickle_ua: f64,
@@ -57,6 +75,7 @@ pub struct Disabled {
 #[serde(deny_unknown_fields)]
 pub struct BiasPoint {
     pub reference_ua: f64,
+    pub converter_ua: f64,
     pub target_v: f64,
     pub gate_bias_v: f64,
     pub gate_bias_disabled_v: f64,
@@ -112,31 +131,31 @@ fn clamp_vds(v: f64) -> f64 {
 }
 
 /// VGS of a device carrying `amps` at its VDS and VSB
-fn vgs_for(table: Curves, size: &DeviceSize, vds: f64, vsb: f64, amps: f64) -> Result<Row, String> {
-    table.vgs_for_density(size.l_um, clamp_vds(vds), vsb, amps * 1e6 / size.w_um)
+fn vgs_for(devices: Devices, size: &DeviceSize, vds: f64, vsb: f64, amps: f64) -> Result<Row, String> {
+    devices.curves(size)?.vgs_for_density(size.l_um, clamp_vds(vds), vsb, amps * 1e6 / size.w_um)
 }
 
 /// Current of a device at its VGS, VDS and VSB
-fn current(table: Curves, size: &DeviceSize, vds: f64, vsb: f64, vgs: f64) -> Result<f64, String> {
-    Ok(table.at_vgs(size.l_um, clamp_vds(vds), vsb, vgs)?.id_w_ua_um * size.w_um * 1e-6)
+fn current(devices: Devices, size: &DeviceSize, vds: f64, vsb: f64, vgs: f64) -> Result<f64, String> {
+    Ok(devices.curves(size)?.at_vgs(size.l_um, clamp_vds(vds), vsb, vgs)?.id_w_ua_um * size.w_um * 1e-6)
 }
 
 /// Drop across a device in triode, scaled from its current at the table's least VDS
-fn triode_drop(table: Curves, size: &DeviceSize, vsb: f64, vgs: f64, amps: f64) -> Result<f64, String> {
-    let at_least = current(table, size, VDS_MIN, vsb, vgs)?;
+fn triode_drop(devices: Devices, size: &DeviceSize, vsb: f64, vgs: f64, amps: f64) -> Result<f64, String> {
+    let at_least = current(devices, size, VDS_MIN, vsb, vgs)?;
     Ok((amps / at_least * VDS_MIN).min(VDS_MIN))
 }
 
 /// Leakage of an off device at VGS = 0
-fn leakage(table: Curves, size: &DeviceSize, vds: f64) -> Result<f64, String> {
-    current(table, size, vds, 0.0, 0.0)
+fn leakage(devices: Devices, size: &DeviceSize, vds: f64) -> Result<f64, String> {
+    current(devices, size, vds, 0.0, 0.0)
 }
 
 /// Diode-connected device: VGS where VDS equals VGS
-fn diode(table: Curves, size: &DeviceSize, vsb: f64, amps: f64) -> Result<f64, String> {
+fn diode(devices: Devices, size: &DeviceSize, vsb: f64, amps: f64) -> Result<f64, String> {
     let mut v = 0.5;
     for _ in 0..PASSES {
-        v = vgs_for(table, size, v, vsb, amps)?.vgs_v;
+        v = vgs_for(devices, size, v, vsb, amps)?.vgs_v;
     }
     Ok(v)
 }
@@ -197,8 +216,16 @@ pub fn solve(model: &CornerModel, block: &BlockSizing, unit: &UnitSizing) -> Res
     // reference core
     let core_amps = core_current(model, block).map_err(|e| format!("reference core: {e}"))?;
     let core = core_state(model, block, core_amps).map_err(|e| format!("reference core: {e}"))?;
-    let target = core.target_v;
-    let vsg = core.vsg;
+    let lift = core.target_v;
+    let diode_gate = lift + core.vgs_diode;
+
+    // converter: the diode voltage across both resistors, copied on x3
+    let converter_amps = diode_gate / (model.upper_ohm + model.lower_ohm);
+    let target = diode_gate * model.lower_ohm / (model.upper_ohm + model.lower_ohm);
+    let vsg = vgs_for(model.pmos, &block.mirrors.finger, vdd - diode_gate, 0.0, converter_amps)
+        .map_err(|e| format!("converter: {e}"))?
+        .vgs_v;
+    let converter_bias = mirror(model, &block.mirrors.trickle, 1, core.vsg, vdd - 0.45)?;
 
     // tail-line master: the pair's drain feeds the tail gate, pair source at the target
     let master_stack = || -> Result<(f64, f64, f64), String> {
@@ -276,7 +303,7 @@ pub fn solve(model: &CornerModel, block: &BlockSizing, unit: &UnitSizing) -> Res
         (on.side, on.output_cm, on.source, on.pair_drain, on.switch_source, on.quad_drop, on.pair, on.switch);
     let unit_amps = 2.0 * side;
     let output_cm_fs = vdd - model.load_ohm * UNITS_ON_FULL_SCALE * side;
-    let quad = model.nmos.at_vgs(unit.quad.l_um, VDS_MIN, pair_drain, vdd - pair_drain)?;
+    let quad = model.nmos.curves(&unit.quad)?.at_vgs(unit.quad.l_um, VDS_MIN, pair_drain, vdd - pair_drain)?;
 
     // follower and error amplifier
     let follower = mirror(model, &mirrors.finger, mirrors.follower_fingers, vsg, vdd - gate_bias)?
@@ -284,13 +311,14 @@ pub fn solve(model: &CornerModel, block: &BlockSizing, unit: &UnitSizing) -> Res
     let amplifier = mirror(model, &mirrors.trickle, 1, vsg, vdd - target - 0.5)?;
 
     // enabled supply current
-    let idd = 2.0 * core_amps + master + UNITS * unit_amps + replica.fed + replica.amps + follower + amplifier;
+    let converter = converter_amps + 2.0 * converter_bias;
+    let idd = 2.0 * core_amps + converter + master + UNITS * unit_amps + replica.fed + replica.amps + follower + amplifier;
 
     // disabled supply current
     let reference = &block.reference;
-    let startup = current(model.pmos, &reference.startup_pull, vdd, 0.0, vdd - core.vgs_diode - target)?;
+    let startup = current(model.pmos, &reference.startup_pull, vdd, 0.0, vdd - diode_gate)?;
     let follower_trickle = mirror(model, &mirrors.trickle, 1, vsg, vdd - gate_bias_disabled)?;
-    let tail_leakage = UNITS * leakage(model.nmos, &unit.tail, target)?;
+    let tail_leakage = UNITS * leakage(model.nmos, &unit.tail, target.max(0.1))?;
     let trickle_gate = diode(model.nmos, &block.replica.tail, 0.0, trickle.fed)?;
     let switch_leakage = leakage(model.pmos, &mirrors.master_switch, vdd)?
         + leakage(model.pmos, &mirrors.switch, vdd - trickle_gate)?
@@ -300,6 +328,7 @@ pub fn solve(model: &CornerModel, block: &BlockSizing, unit: &UnitSizing) -> Res
         + leakage(model.nmos, &logic.nmos, vdd)?;
     let disabled = Disabled {
         core_ua: 2.0 * core_amps * 1e6,
+        converter_ua: converter * 1e6,
         startup_ua: startup * 1e6,
         replica_trickle_ua: (trickle.fed + trickle.amps) * 1e6,
         follower_trickle_ua: follower_trickle * 1e6,
@@ -307,11 +336,12 @@ pub fn solve(model: &CornerModel, block: &BlockSizing, unit: &UnitSizing) -> Res
         tail_leakage_ua: tail_leakage * 1e6,
         switch_leakage_ua: switch_leakage * 1e6,
         logic_leakage_ua: logic_leakage * 1e6,
-        total_ua: (2.0 * core_amps + startup + trickle.fed + trickle.amps + follower_trickle + amplifier + tail_leakage + switch_leakage + logic_leakage) * 1e6,
+        total_ua: (2.0 * core_amps + converter + startup + trickle.fed + trickle.amps + follower_trickle + amplifier + tail_leakage + switch_leakage + logic_leakage) * 1e6,
     };
 
     let point = BiasPoint {
         reference_ua: core_amps * 1e6,
+        converter_ua: converter_amps * 1e6,
         target_v: target,
         gate_bias_v: gate_bias,
         gate_bias_disabled_v: gate_bias_disabled,

@@ -4,12 +4,12 @@
 // procedure then predicts every corner with the bias model and the gain
 // chain, and keeps the unit current whose worst corner has the most gain.
 
-use super::bias::{self, BiasPoint, CornerModel, UNITS_ON_15_15};
+use super::bias::{self, BiasPoint, CornerModel, Devices, UNITS_ON_15_15};
 use super::passives::{Corner, Passives};
 use super::ppf::{self, C64, Filter};
 use super::states;
 use super::vm::{
-    Amplifier, BlockSizing, Capacitor, DeviceSize, Logic, Master, Mirrors, Polyphase, Prediction, Reference, Resistor, UnitSizing,
+    Amplifier, BlockSizing, Capacitor, Converter, DeviceSize, Logic, Master, Mirrors, Polyphase, Prediction, Reference, Resistor, UnitSizing,
     VmSizing, KIT,
 };
 use crate::gmid::lookup::{Curves, Query, Tables};
@@ -39,13 +39,17 @@ const LOAD_RPPD_UM: f64 = 4.0;
 pub const RPPD_WIDTHS_UM: [f64; 3] = [NARROW_RPPD_UM, FILTER_RPPD_UM, LOAD_RPPD_UM];
 
 /// Trickle finger as a share of a mirror finger; the replica draws it twice
-const TRICKLE_SHARE: f64 = 0.35;
+const TRICKLE_SHARE: f64 = 0.6;
 
 /// Follower current, a fifth of a unit's
 const FOLLOWER_SHARE: f64 = 0.2;
 
-/// Core current per branch as a share of the spec's core budget per branch
-const CORE_SHARE: f64 = 0.75;
+/// Core current per branch as a share of the spec's core budget per branch;
+/// the converter takes as much again from the same budget
+const CORE_SHARE: f64 = 0.45;
+
+/// Lift of the core's source legs at tt, which makes its diode voltage flat, V
+const LIFT_V: f64 = 0.3;
 
 /// Margin kept above the tail-VDS limit at the worst corner, V
 const TARGET_MARGIN_V: f64 = 0.03;
@@ -176,14 +180,17 @@ fn devices(inputs: &Inputs, unit_ua: f64) -> Result<(UnitSizing, Master, UnitSiz
 
 /// Corner model of a sizing
 fn model<'a>(inputs: &'a Inputs, corner: &Corner, block: &BlockSizing) -> Result<CornerModel<'a>, String> {
-    let (nmos, pmos) = curves(inputs.tables, corner)?;
+    let mos = mos_corner(&corner.process)?;
+    let devices = |device| Devices { tables: inputs.tables, device, corner: mos, temp_c: corner.temp };
     let passives = passives_at(inputs.passives, &corner.name)?;
     Ok(CornerModel {
         vdd: corner.vdd,
-        nmos,
-        pmos,
+        nmos: devices(Device::LvNmos),
+        pmos: devices(Device::LvPmos),
         rs_ohm: ohms_at(passives, &block.reference.rs)?,
         rt_ohm: ohms_at(passives, &block.reference.rt)?,
+        upper_ohm: ohms_at(passives, &block.converter.upper)?,
+        lower_ohm: ohms_at(passives, &block.converter.lower)?,
         load_ohm: ohms_at(passives, &block.load)?,
     })
 }
@@ -197,31 +204,43 @@ fn bias_points(inputs: &Inputs, block: &BlockSizing, unit: &UnitSizing) -> Resul
         .collect()
 }
 
-/// Set Rs for the core current at tt and Rt for the tail-VDS target at the worst corner
-fn size_reference(inputs: &Inputs, block: &mut BlockSizing, unit: &UnitSizing) -> Result<(), String> {
+/// Set Rt for the core's lift and Rs for its current, both at tt
+fn size_reference(inputs: &Inputs, block: &mut BlockSizing) -> Result<(), String> {
     let tt = typical(inputs)?;
     let line = *passives_at(inputs.passives, "tt")?.rppd(NARROW_RPPD_UM)?;
-    let core_amps = CORE_SHARE * inputs.spec.budget.reference_core_ua * 0.5e-6;
-    let floor = inputs.spec.headroom.tail_vds_v + TARGET_MARGIN_V;
-    let mut target_v = 1.4 * floor;
-    for _ in 0..4 {
-        block.reference.rt = resistor(&line, target_v / core_amps)?;
+    let core_amps = core_amps(inputs);
+    block.reference.rt = resistor(&line, LIFT_V / core_amps)?;
 
-        // solve Rs = (VGS1 - VGS2) / I at the wanted current; VGS2 moves with Rs
-        let mut ohms = 60e3;
-        for _ in 0..12 {
-            block.reference.rs = resistor(&line, ohms)?;
-            let residual = bias::core_residual(&model(inputs, tt, block)?, block, core_amps)?;
-            ohms = (ohms + residual / core_amps).max(1e3);
-        }
+    // solve Rs = (VGS1 - VGS2) / I at the wanted current; VGS2 moves with Rs
+    let mut ohms = 60e3;
+    for _ in 0..12 {
         block.reference.rs = resistor(&line, ohms)?;
-
-        // raise the target until the worst corner keeps the floor
-        let worst = bias_points(inputs, block, unit)?.iter().map(|p| p.target_v).fold(f64::INFINITY, f64::min);
-        target_v *= floor / worst;
+        let residual = bias::core_residual(&model(inputs, tt, block)?, block, core_amps)?;
+        ohms = (ohms + residual / core_amps).max(1e3);
     }
-    block.reference.rt = resistor(&line, target_v / core_amps)?;
+    block.reference.rs = resistor(&line, ohms)?;
     Ok(())
+}
+
+/// Set the converter's resistors: its current at tt, and a lower share that keeps the target's floor at every corner
+fn size_converter(inputs: &Inputs, block: &mut BlockSizing, unit: &UnitSizing) -> Result<(), String> {
+    let line = *passives_at(inputs.passives, "tt")?.rppd(NARROW_RPPD_UM)?;
+    let floor = inputs.spec.headroom.tail_vds_v + TARGET_MARGIN_V;
+    let mut share = 0.35;
+    for _ in 0..4 {
+        let points = bias_points(inputs, block, unit)?;
+        let tt = &points[inputs.corners.iter().position(|c| c.name == "tt").expect("tt is a corner")];
+        let total = (tt.converter_ua / (core_amps(inputs) * 1e6)) * (block.converter.upper.ohms + block.converter.lower.ohms);
+        let worst = points.iter().map(|p| p.target_v).fold(f64::INFINITY, f64::min);
+        share = (share * floor / worst).min(0.9);
+        block.converter.lower = resistor(&line, share * total)?;
+        block.converter.upper = resistor(&line, (1.0 - share) * total)?;
+    }
+    Ok(())
+}
+
+fn core_amps(inputs: &Inputs) -> f64 {
+    CORE_SHARE * inputs.spec.budget.reference_core_ua * 0.5e-6
 }
 
 /// Scale the mirror finger counts to the currents wanted at tt
@@ -359,7 +378,7 @@ pub fn misses(spec: &VmSpec, predictions: &[Prediction]) -> Vec<Miss> {
             ("switch_vds_v", b.switch_vds_v, b.switch_vds_v >= spec.headroom.switch_vds_v, format!(">= {} V", spec.headroom.switch_vds_v)),
             ("output_cm_v", b.output_cm_v, b.output_cm_v >= spec.headroom.output_cm_v - 1e-9, format!(">= {} V", spec.headroom.output_cm_v)),
             ("disabled_ua", b.disabled.total_ua, b.disabled.total_ua <= spec.budget.disabled_ua, format!("<= {} uA", spec.budget.disabled_ua)),
-            ("core_ua", b.disabled.core_ua, b.disabled.core_ua <= spec.budget.reference_core_ua, format!("<= {} uA", spec.budget.reference_core_ua)),
+            ("core_ua", b.disabled.core_ua + b.disabled.converter_ua, b.disabled.core_ua + b.disabled.converter_ua <= spec.budget.reference_core_ua, format!("<= {} uA with the converter", spec.budget.reference_core_ua)),
             ("replica_trickle_ua", b.disabled.replica_trickle_ua, b.disabled.replica_trickle_ua <= spec.budget.replica_trickle_ua, format!("<= {} uA", spec.budget.replica_trickle_ua)),
             ("idd_ma", b.idd_ma, b.idd_ma <= spec.budget.supply_ma, format!("<= {} mA", spec.budget.supply_ma)),
             ("gate_bias_droop_v", b.gate_bias_v - b.gate_bias_disabled_v, b.gate_bias_v - b.gate_bias_disabled_v <= spec.budget.gate_bias_droop_v, format!("<= {} V", spec.budget.gate_bias_droop_v)),
@@ -403,6 +422,14 @@ fn candidate(inputs: &Inputs, unit_ua: f64) -> Result<VmSizing, String> {
             rs: resistor(&narrow, 60e3)?,
             rt: resistor(&narrow, 200e3)?,
         },
+        converter: Converter {
+            pair: fingers(finger, 1, PMOS_L_UM),
+            load: fingers(finger, 1, TRICKLE_L_UM),
+            tail: fingers(1.0, 1, TRICKLE_L_UM),
+            upper: resistor(&narrow, 0.65 * 0.75 / (core_ua * 1e-6))?,
+            lower: resistor(&narrow, 0.35 * 0.75 / (core_ua * 1e-6))?,
+            compensation: capacitor(tt, 1e-12),
+        },
         mirrors: Mirrors {
             finger: pmos_finger,
             trickle: fingers(TRICKLE_SHARE * finger, 1, TRICKLE_L_UM),
@@ -433,8 +460,9 @@ fn candidate(inputs: &Inputs, unit_ua: f64) -> Result<VmSizing, String> {
         corners: Vec::new(),
     };
 
-    // fix the reference, the mirror fingers, then the load
-    size_reference(inputs, &mut block, &unit)?;
+    // fix the reference, the converter, the mirror fingers, then the load
+    size_reference(inputs, &mut block)?;
+    size_converter(inputs, &mut block, &unit)?;
     size_mirrors(inputs, &mut block, &unit, unit_ua)?;
     size_load(inputs, &mut block, &unit)?;
 
@@ -504,6 +532,7 @@ pub fn report(spec: &VmSpec, sizing: &VmSizing) -> Result<String, String> {
         ("I/Q balance dB", Box::new(|p| p.iq_balance_db)),
         ("I/Q quadrature deg", Box::new(|p| p.quadrature_deg)),
         ("reference core uA", Box::new(|p| p.bias.reference_ua)),
+        ("converter uA", Box::new(|p| p.bias.converter_ua)),
         ("tail-VDS target V", Box::new(|p| p.bias.target_v)),
         ("gate bias V", Box::new(|p| p.bias.gate_bias_v)),
         ("gate bias disabled V", Box::new(|p| p.bias.gate_bias_disabled_v)),
@@ -524,6 +553,7 @@ pub fn report(spec: &VmSpec, sizing: &VmSizing) -> Result<String, String> {
         ("gate load fF (to vdd)", Box::new(|p| p.gate_load_off_ff)),
         ("supply mA", Box::new(|p| p.bias.idd_ma)),
         ("disabled: core uA", Box::new(|p| p.bias.disabled.core_ua)),
+        ("disabled: converter uA", Box::new(|p| p.bias.disabled.converter_ua)),
         ("disabled: start-up uA", Box::new(|p| p.bias.disabled.startup_ua)),
         ("disabled: replica uA", Box::new(|p| p.bias.disabled.replica_trickle_ua)),
         ("disabled: follower uA", Box::new(|p| p.bias.disabled.follower_trickle_ua)),

@@ -60,6 +60,22 @@ pub struct Reference {
     pub rt: Resistor,
 }
 
+/// Converter that forces the core's diode voltage across an rppd resistor
+///
+/// Its current sets the mirrors, so the unit current follows 1/R and the
+/// load drop holds over corners. The resistor's lower part gives the tail-VDS
+/// target.
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Converter {
+    pub pair: DeviceSize,
+    pub load: DeviceSize,
+    pub tail: DeviceSize,
+    pub upper: Resistor,
+    pub lower: Resistor,
+    pub compensation: Capacitor,
+}
+
 /// PMOS mirrors from the core, in fingers of one size
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -130,6 +146,7 @@ pub struct BlockSizing {
     pub replica: UnitSizing,
     pub master: Master,
     pub reference: Reference,
+    pub converter: Converter,
     pub mirrors: Mirrors,
     pub amplifier: Amplifier,
     pub follower: DeviceSize,
