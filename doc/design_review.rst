@@ -372,3 +372,69 @@ small ngspice decks with the kit's models. The rules above already carry the fix
 The reviewer also tried whether the .ac reference of S4 is biased by the time step: an
 ideal two-stage polyphase filter at 2.4 GHz with a 10 ps step differed from .ac by
 0.065 degrees and 0.001 dB with trapezoidal integration, which is negligible.
+
+Review of the V/R bias
+----------------------
+
+With the constant-gm bias of the plan, the sized phase shifter missed gain_fs at ss_hot
+in a schematic .ac (-3.35 dB against -3 dB). The load resistor is sized for the corner
+that draws the most current, so the other corners use less of the available drop. The
+plan was changed so that the core's diode voltage, forced across an rppd resistor by
+an always-on amplifier through one PMOS mirror finger, sets the mirror current, and so
+that the lower part of that resistor gives the replica's tail-VDS target. The unit
+current then follows 1/R, which tracks the load, and the target is flat over the
+corners. One reviewer with only the specification and the plan tried to break the
+change before it was adopted, by hand calculation and small ngspice decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - finding and failing case
+     - severity
+     - disposition
+     - covered by
+   * - V1
+     - With ideal constant gm, ss_hot uses the largest drop of all corners. A drop held
+       equal at every corner then loses 0.7 to 1.4 dB at ss_hot, which would put it
+       below -3 dB.
+     - serious
+     - Does not hold for the circuit as built. The sized constant-gm bias drew its
+       largest current at ff_hot, and ss_hot used 0.35 V of drop. With the change,
+       the schematic .ac at ss_hot rose from -3.35 dB to -1.65 dB.
+     - The schematic .ac of commit 60c6698 at the seven corners, in the sizing
+       document, section Against ngspice.
+   * - V2
+     - The mirror gate is kicked when the master's enable switch closes, and the tail
+       line reached 5 percent of its current 56 to 73 ns after ``en`` in a model with a
+       drain switch, against 18 ns with the gate held.
+     - serious
+     - Open. The mirror gate is the converter amplifier's output with 1 pF on it,
+       which is not a low impedance at 10 ns. The wake bench must show it.
+     - Not built yet. Open as ``quevra:review:vr_wake`` and ``vm:spec:wake``.
+   * - V3
+     - Mismatch of a 2u/0.5u diode into about 60 fingers gave sigma 3.5 percent over
+       40 samples, which moves the load drop by up to 9 percent and the gain by about
+       0.5 dB.
+     - serious
+     - Open. The converter's own finger and the master's fingers are of one size,
+       but the Monte Carlo of the binding rows does not exist yet.
+     - Not built yet. Open as ``quevra:review:vr_mismatch`` and ``quevra:mc``.
+   * - V4
+     - An NMOS between the amplifier and the resistor needs its gate near vdd, so the
+       amplifier saturates at ss_cold and ss_hot.
+     - minor
+     - Already handled: the amplifier drives the gate of a PMOS mirror finger whose
+       drain feeds the resistor, as the reviewer suggested.
+     - ``quevra opcheck vm`` at tt, ss_cold, ss_hot and ff_hot holds the converter
+       current through the array tails within 10 percent.
+   * - V5
+     - The converter and its amplifier add 1.4 to 1.7 uA that stay on when disabled,
+       which brings the total near 8 to 9 uA at ff_hot.
+     - minor
+     - The core runs at 0.45 of its budget per branch, so that the core and the
+       converter together stay within the spec's 4 uA, and ``quevra size vm``
+       refuses a sizing that misses it.
+     - ``quevra opcheck vm`` measures the disabled current at ff_hot within 10 percent
+       of the sizing.

@@ -272,10 +272,13 @@ fn study_vm(spec: &Path, coupling: &[f64], filter: &[f64], check: &[String], tab
         let block = blocks::vm::block(&point.sizing)?;
         quevra::tile::write_block(&unit, &block, &folder)?;
         let simulated = study::simulate(&folder.join("vm.spice"), &corners, spec.interface.frequency_ghz * 1e9, &runner)?;
-        for (k, name) in study::CORNERS.iter().enumerate() {
+        let block = point.sizing.block()?;
+        for (corner, gain) in corners.iter().zip(&simulated) {
+            let predicted = block.corners.iter().find(|p| p.corner == corner.name).map(|p| p.gain_fs_db).ok_or("no prediction")?;
             println!(
-                "check coupling {c} pF, filter {f} pF at {name}: predicted {:.2} dB, .ac {:.2} dB, difference {:+.2} dB",
-                point.gain_fs_db[k], simulated[k], point.gain_fs_db[k] - simulated[k]
+                "check coupling {c} pF, filter {f} pF at {}: predicted {predicted:.2} dB, .ac {gain:.2} dB, difference {:+.2} dB",
+                corner.name,
+                predicted - gain
             );
         }
     }

@@ -236,11 +236,26 @@ impl Table {
         vsb_v: f64,
         id_w_ua_um: f64,
     ) -> Result<Row, String> {
-        // interpolate the density at every VGS grid point
-        let mut densities = Vec::with_capacity(grid.vgs_v.len());
-        for &vgs_v in &grid.vgs_v {
-            densities.push(self.at_vgs_on(grid, l_um, vds_v, vsb_v, vgs_v)?.id_w_ua_um);
+        // interpolate the density at every VGS grid point, in its logarithm
+        let l_weights = bracket(&grid.l_um, l_um, "l_um", true)?;
+        let vds_weights = bracket(&grid.vds_v, vds_v, "vds_v", false)?;
+        let vsb_weights = bracket(&grid.vsb_v, vsb_v, "vsb_v", false)?;
+        let mut logs = vec![0.0; grid.vgs_v.len()];
+        for &(l, l_weight) in &l_weights {
+            for &(vsb, vsb_weight) in &vsb_weights {
+                for &(vds, vds_weight) in &vds_weights {
+                    let weight = l_weight * vsb_weight * vds_weight;
+                    let start = grid.index(l, vsb, vds, 0);
+                    for (sum, ln_id_w) in logs.iter_mut().zip(&grid.ln_id_w[start..start + grid.vgs_v.len()]) {
+                        *sum += weight * ln_id_w;
+                    }
+                }
+            }
         }
+        if logs.iter().any(|v| !v.is_finite()) {
+            return Err(format!("id_w_ua_um is not positive somewhere at l_um {l_um}, vds_v {vds_v}, vsb_v {vsb_v}"));
+        }
+        let densities: Vec<f64> = logs.iter().map(|v| v.exp()).collect();
 
         // refuse a density the curve never reaches
         let lowest = densities.iter().copied().fold(f64::INFINITY, f64::min);
@@ -373,6 +388,8 @@ impl Blend<'_> {
 #[derive(Debug, Default)]
 pub struct Tables {
     tables: BTreeMap<(Device, Corner, i64, i64), Entry>,
+    /// Finger widths of each device, corner and temperature, in nm, rising
+    widths: BTreeMap<(Device, Corner, i64), Vec<i64>>,
 }
 
 impl Tables {
@@ -414,6 +431,9 @@ impl Tables {
         }
         let grid = Grid::of(&table.rows)
             .map_err(|(index, message)| format!("{}: row {}: {message}", source.display(), index + 1))?;
+        let widths = self.widths.entry((key.0, key.1, key.2)).or_default();
+        widths.push(key.3);
+        widths.sort();
         self.tables.insert(key, Entry { source, grid, table });
         Ok(())
     }
@@ -446,9 +466,8 @@ impl Tables {
     /// linear in 1/W missed by 7. A finger wider than every table reads the
     /// widest; none may be narrower than the narrowest.
     pub fn blend(&self, device: Device, corner: Corner, temp_c: f64, finger_um: f64) -> Result<Blend<'_>, String> {
-        let key = (device, corner, temp_key(temp_c));
-        let mut widths: Vec<i64> = self.tables.keys().filter(|k| (k.0, k.1, k.2) == key).map(|k| k.3).collect();
-        widths.sort();
+        let empty = Vec::new();
+        let widths = self.widths.get(&(device, corner, temp_key(temp_c))).unwrap_or(&empty);
         let nm = finger_key(finger_um);
         let (Some(&narrowest), Some(&widest)) = (widths.first(), widths.last()) else {
             return Err(format!("{} was not characterised", describe(device, corner, temp_c)));

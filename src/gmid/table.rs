@@ -36,6 +36,8 @@ pub(super) struct Grid {
     pub vsb_v: Vec<f64>,
     pub vds_v: Vec<f64>,
     pub vgs_v: Vec<f64>,
+    /// ln of each row's current density, for searches by density
+    pub ln_id_w: Vec<f64>,
 }
 
 impl Grid {
@@ -60,6 +62,7 @@ impl Grid {
             vsb_v: axis(|r| r.vsb_v),
             vds_v: axis(|r| r.vds_v),
             vgs_v: axis(|r| r.vgs_v),
+            ln_id_w: rows.iter().map(|r| r.id_w_ua_um.ln()).collect(),
         };
 
         // walk the rows in grid order

@@ -187,7 +187,7 @@ fn core_current(model: &CornerModel, block: &BlockSizing) -> Result<f64, String>
     if residual(low)? <= 0.0 || residual(high)? >= 0.0 {
         return Err(format!("the reference core has no operating point between 0.2 uA and {:.3} uA", ceiling * 1e6));
     }
-    for _ in 0..60 {
+    for _ in 0..40 {
         let middle = 0.5 * (low + high);
         if residual(middle)? > 0.0 {
             low = middle;

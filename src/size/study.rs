@@ -64,16 +64,10 @@ pub fn ac_deck(netlist: &Path, corner: &Corner, frequency_hz: f64) -> String {
     d
 }
 
-/// Simulated full-scale gain of a netlist at each study corner, dB
+/// Simulated full-scale gain of a netlist at every corner, dB
 pub fn simulate(netlist: &Path, corners: &[Corner], frequency_hz: f64, runner: &Runner) -> Result<Vec<f64>, String> {
     let netlist = std::fs::canonicalize(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
-    let jobs = CORNERS
-        .iter()
-        .map(|name| {
-            let corner = corners.iter().find(|c| c.name == *name).ok_or_else(|| format!("the corners have no {name}"))?;
-            Ok(Job { name: format!("ac {name}"), deck: ac_deck(&netlist, corner, frequency_hz) })
-        })
-        .collect::<Result<Vec<_>, String>>()?;
+    let jobs: Vec<Job> = corners.iter().map(|c| Job { name: format!("ac {}", c.name), deck: ac_deck(&netlist, c, frequency_hz) }).collect();
     let (gains, _) = runner.run(&jobs, |_, folder| {
         let log = std::fs::read_to_string(folder.join("ngspice.log")).map_err(|e| format!("ngspice.log: {e}"))?;
         Ok(crate::opcheck::read_printed(&log, &["gain_db"])?["gain_db"])

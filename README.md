@@ -32,7 +32,7 @@ make check    # run the tests, rebuild every view from source and sign off both 
 quevra char --device sg13_lv_nmos --corners mos_tt,mos_ss,mos_ff --out build/gmid
 ```
 
-The command sweeps one device of fixed width (4 um in two fingers) in ngspice and writes one table for each corner and temperature, such as `build/gmid/sg13_lv_nmos.mos_ss.-40C.txt`. `make` characterises both devices in one call, at all five corners and the three default temperatures.
+The command sweeps one two-finger device per run in ngspice and writes one table for each finger width, corner and temperature, such as `build/gmid/sg13_lv_nmos.2um.mos_ss.-40C.txt`. `make` characterises both devices in one call, in fingers of 2, 1 and 0.3 um, at all five corners and the three default temperatures.
 
 | option | meaning | default |
 |---|---|---|
@@ -40,6 +40,7 @@ The command sweeps one device of fixed width (4 um in two fingers) in ngspice an
 | `--corners` | any of `mos_tt`, `mos_ss`, `mos_ff`, `mos_sf`, `mos_fs` | all five |
 | `--temps` | temperatures in C, -55 to 150 (write `--temps=-40,27` when the list starts with a minus sign) | -40,27,85 |
 | `--lengths` | gate lengths in um, rising | 0.13,0.18,0.25,0.35,0.5,0.7,1.0 |
+| `--fingers` | finger widths in um | 2,1,0.3 |
 | `--out` | folder for the tables | required |
 | `--workers` | parallel ngspice runs | one per core |
 
@@ -53,7 +54,7 @@ Each table holds every combination of L, VSB (0 to 1 V in 0.2 V steps), VDS (0.1
 | `ft_ghz` | transit frequency gm/(2 pi Cgg), GHz |
 | `cgg_w_ff_um`, `cdd_w_ff_um` | gate and drain capacitance per width, fF/um |
 
-The tables are plain text. Lines that begin with `#` hold the device, corner, temperature, width and row count, and the next line names the columns, so `pandas.read_csv(path, sep=" ", comment="#")` loads one. quevra's look-up interpolates in L, VDS and VSB between grid points and solves for VGS at the requested gm/ID on the strong-inversion side. A query outside a table is refused, never extrapolated.
+The tables are plain text. Lines that begin with `#` hold the device, corner, temperature, width and row count, and the next line names the columns, so `pandas.read_csv(path, sep=" ", comment="#")` loads one. quevra's look-up interpolates in L, VDS and VSB between grid points and solves for VGS at the requested gm/ID on the strong-inversion side. A device of another finger width is read between the two nearest tables, linearly in the width, because narrow fingers carry noticeably less current than the 2 um tables say; a finger wider than 2 um reads the 2 um table. A query outside the tables is refused, never extrapolated.
 
 Each worker runs ngspice with one thread in its own folder below `--out`/runs. When a run fails, quevra stops, names that folder and leaves it as it was, and no table is written. The command prints the wall time of the runs against their summed CPU time, and `doc/performance.md` records what one full characterisation took.
 
@@ -63,7 +64,7 @@ Each worker runs ngspice with one thread in its own folder below `--out`/runs. W
 quevra size vm --spec specs/vm.toml
 ```
 
-The command reads the block's specification, the gm/ID tables in `build/gmid` and the corners of `signoff/vm.limits.toml`, characterises rppd and cap_cmim at each corner in ngspice, and writes `build/vm/sizing.toml`. It tries unit currents from the spec's value down to half of it and keeps the one whose worst corner has the most predicted full-scale gain. It prints a table of every corner: the gain chain, the operating point, the VDS of each stack device at code 15, 15, the output-node capacitance, the gate load on the filter and each part of the disabled current.
+The command reads the block's specification, the gm/ID tables in `build/gmid` and the corners of `signoff/vm.limits.toml`, characterises rppd and cap_cmim at each corner in ngspice, and writes `build/vm/sizing.toml`. The bias that it sizes holds the load drop nearly constant over the corners: an always-on constant-gm core, whose diode voltage is flat to a few percent, is forced across an rppd resistor, and that current sets the tail currents through a tail-line master. A replica at a small share of a unit's current sets the gate bias of the pairs and the filter, so that the array's tails keep the tail-VDS target. `doc/vm_sizing.md` describes the circuit and what it reaches. It tries unit currents from the spec's value down to half of it and keeps the one whose worst corner has the most predicted full-scale gain. It prints a table of every corner: the gain chain, the operating point, the VDS of each stack device at code 15, 15, the output-node capacitance, the gate load on the filter and each part of the disabled current.
 
 The sizing is refused, and nothing is written, when any corner misses one of these: gain_fs, the tail VDS of an array unit or of the replica, the pair's VDS, the steering switch's VDS, the output common mode, the disabled current, the core and replica trickle currents, the gate-bias droop when disabled, or the supply current. The message names each corner and figure. The gain margin reached is printed against the spec's aim.
 
