@@ -31,8 +31,9 @@ Findings
        at ss_cold). See the plan, section Phase shifter, Topology and Budgets.
      - ``quevra opcheck vm`` in ``make check`` prints the tail VDS of an array unit and of
        the replica and every tail current at ss_cold, and fails beyond 10 percent of the
-       sizing. At commit a47601d it measured 0.218 V of unit tail VDS at ss_cold (the sizing
-       keeps 30 mV over the 0.20 V floor there). The supply bench does not exist yet
+       sizing. At commit 572f807 it measured 0.252 V of unit tail VDS at ss_cold and 0.250
+       to 0.259 V at the other three corners (the sizing keeps 30 mV or more over the
+       0.20 V floor at every corner). The supply bench does not exist yet
        (``vm:spec:idd``).
    * - R2
      - ``quevra char`` swept three MOS corners at one temperature and had no VSB axis.
@@ -61,11 +62,10 @@ Findings
      - Topology: the drawn unit cell vm_unit has its quad at the pair drains under the
        steering switches, and its LVS in ``signoff run signoff/vm.toml`` holds the layout to
        that netlist. Sizing: ``quevra size vm`` prints the output-node capacitance at each
-       corner (99 to 101 fF at commit a47601d), and ``quevra study vm`` checks the predicted
-       gain against a schematic .ac. gain_fs itself is not met yet: the .ac gives -3.35 dB
-       at ss_hot, and the quad's triode resistance costs about 1.8 dB there (see the
-       sizing document, section The open gain shortfall). Open as ``vm:spec:gain_fs`` and
-       ``quevra:size:vm``.
+       corner (119 to 121 fF at commit 572f807), and ``quevra study vm`` checks the predicted
+       gain against a schematic .ac. At commit 572f807 the .ac gives -1.65 dB at ss_hot,
+       its worst corner, inside the -3 dB limit. gain_fs is not signed off: the states
+       bench and the drawn block do not exist, and ``vm:spec:gain_fs`` holds it open.
    * - R4
      - gain_fs keeps little margin. The model of R3 is only 0.2 dB inside the -3 dB
        limit at ss_hot, where gm/ID falls about 1.3 dB at 85 C and rppd bcs takes
@@ -75,11 +75,13 @@ Findings
        process and temperature. The sizing trades coupling and polyphase capacitance
        against gain (4 pF of coupling gave 0 dB at tt in the model) and aims for 1.5 dB
        of margin at every corner. See the plan, section Phase shifter, Budgets.
-     - The constant-gm core sets the tail currents, and ``quevra size vm`` prints gain_fs
-       and the margin against the aim at every corner. The capacitance study chose 6 pF of
-       coupling and 0.4 pF of filter capacitance. The margin reached is 0.07 dB by the
-       model, and a schematic .ac at ss_hot is 0.35 dB short of the limit, so the aim of
-       1.5 dB is not met. Open as ``vm:spec:gain_fs`` and ``quevra:size:vm``.
+     - The constant-gm core was replaced by the V/R bias (see section Review of the V/R
+       bias). ``quevra size vm`` prints gain_fs and the margin against the aim at every
+       corner. The capacitance study chose 6 pF of coupling and 0.4 pF of filter
+       capacitance. At commit 572f807 the margin is 1.55 dB by the model (ff_hot), and
+       the schematic .ac of ``quevra study vm`` keeps 1.35 dB at ss_hot, its worst
+       corner. The model reads up to 0.94 dB above the .ac, which
+       ``quevra:size:vm:gain_model`` keeps open.
    * - R5
      - The first wake bench (150 ns, a one-period DFT at 4 ps steps, about 480 PSP
        devices, 47 runs) needs 26 to 108 minutes on 2 cores by itself, against
@@ -199,8 +201,8 @@ Findings
        I/Q imbalance at I = 15, Q = 0 and 0.19 dB at 15, 15. See the plan, section Phase
        shifter, Topology.
      - ``gate_load_does_not_follow_the_code`` in ``tests/size_vm.rs`` compares the
-       predicted gate load with every unit steered to the outputs and to vdd (118.1 and
-       117.5 fF at tt, commit a47601d), and ``tail_currents_hold_at_codes_0_0_and_15_15``
+       predicted gate load with every unit steered to the outputs and to vdd (178.4 and
+       177.8 fF at tt, commit 572f807), and ``tail_currents_hold_at_codes_0_0_and_15_15``
        runs .op at both codes and holds every tail current within 2 percent. The I/Q
        balance over the code is not measured yet, because the states bench does not exist
        (``vm:spec:phase_rms``).
@@ -213,12 +215,13 @@ Findings
        1 uA or less.
        Tail leakage is budgeted from the drawn tail width (5 um tails leak about
        1.3 uA). See the plan, section Phase shifter, Budgets.
-     - The replica runs at 1/16 of a unit, and ``quevra size vm`` refuses a sizing whose
+     - The replica runs at 1/25 of a unit, and ``quevra size vm`` refuses a sizing whose
        disabled current, replica trickle or gate-bias droop misses the spec at any corner.
        ``quevra opcheck vm`` measures the disabled supply current at tt, ss_cold, ss_hot and
-       ff_hot (5.9 uA predicted at ff_hot, 9.8 percent below the measured value at commit
-       a47601d) and prints the droop (0.094 to 0.147 V). The supply bench does not exist yet
-       (``vm:spec:idd_off``).
+       ff_hot (6.41 uA predicted at ff_hot, 8.97 percent below the measured value at commit
+       572f807) and prints the droop (0.125 to 0.169 V). The droop at ss_hot is above the
+       plan's 0.15 V and stays open as ``quevra:size:vm:droop``. The supply bench does not
+       exist yet (``vm:spec:idd_off``).
    * - R16
      - With constant gm the load drop at code 15, 15 grows at hot corners (0.49 V at
        ff_hot, 0.50 V at ss_hot) while the switch VGS falls. An 8 um steering switch
@@ -231,8 +234,8 @@ Findings
        plan, section Phase shifter, Budgets.
      - ``quevra size vm`` checks the pair, tail and switch VDS of an array unit at every
        corner and refuses a sizing that misses, and ``quevra opcheck vm`` prints the VDS of
-       every stack device of an LSB unit. At commit a47601d the switch kept 0.169 V at
-       ff_hot and 0.362 V at ss_hot.
+       every stack device of an LSB unit. At commit 572f807 the switch kept 0.162 V at
+       ff_hot and 0.278 V at ss_hot.
    * - R17
      - A replica of pair and tail alone has its drain near VDD. DIBL then lowers its VGS
        by 35 to 50 mV against the array, and the array tails sit at 0.15 to 0.165 V
@@ -244,7 +247,7 @@ Findings
      - The replica's pair, quad and switch drain to vdd, so its pair drain sits where the
        array's do, and a diode sets its tail current. ``quevra opcheck vm`` prints the tail
        VDS of the replica and of an array unit at tt, ss_cold, ss_hot and ff_hot, within 10
-       percent of the sizing at commit a47601d.
+       percent of the sizing at commit 572f807 (0.250 to 0.259 V for the unit).
 
 Second review
 -------------

@@ -79,7 +79,7 @@ The sizing is refused, and nothing is written, when any corner misses one of the
 
 Every key is checked, and an unknown key or an out-of-range value is refused with the file and the key.
 
-`quevra study vm --spec specs/vm.toml` sizes the block over a grid of coupling and filter capacitance and prints the predicted gain_fs at tt and ss_hot with the capacitor area. At the points given by `--check` it writes the block's netlist and runs a schematic .ac at full-scale code, so that you can see how far the prediction is from ngspice.
+`quevra study vm --spec specs/vm.toml` sizes the block over a grid of coupling and filter capacitance and prints the predicted gain_fs at tt and ss_hot with the capacitor area. At the points given by `--check` it writes the block's netlist and runs a schematic .ac at full-scale code at every corner, so that you can see how far the prediction is from ngspice.
 
 ## Checking the sizing against ngspice
 
