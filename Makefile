@@ -9,8 +9,10 @@ CORNERS := mos_tt,mos_ss,mos_ff,mos_sf,mos_fs
 TABLES := build/gmid/tables.stamp
 VM_SPEC := specs/vm.toml
 VM_LIMITS := signoff/vm.limits.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all check test tables views opcheck signoff clean
+.PHONY: all check test pytest tables views opcheck fftcheck signoff corners clean
 
 all: build/vm/vm.spice
 
@@ -39,18 +41,38 @@ views: tables
 test:
 	$(CARGO) test --release --locked
 
+# Python for the benches' post-processing and its tests
+$(VENV)/stamp: benches/requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r benches/requirements.txt
+	touch $@
+
+pytest: $(VENV)/stamp
+	$(PYTHON) -m pytest -q tests/bench
+
 opcheck: views
 	$(QUEVRA) opcheck vm
 
+fftcheck: views
+	$(QUEVRA) fftcheck vm
+
 # sign off both blocks; a FAIL of either fails the target
-signoff: views
+signoff: views $(VENV)/stamp
 	status=0; \
 	for block in vm tia; do \
 		signoff run signoff/$$block.toml || status=1; \
 	done; \
 	exit $$status
 
-check: test opcheck signoff
+# Hold the binding rows at every corner, because signoff run judges a row that
+# has mismatch samples over its samples at tt alone. It reads the states runs
+# that signoff run made at each corner for the stretch row gain_range.
+corners: $(VENV)/stamp
+	signoff sim signoff/vm.toml supply --schematic --samples 0
+	$(PYTHON) benches/vm/corner_check.py --rows phase_rms,gain_rms,gain_fs,idd,idd_off \
+		build/signoff/vm/spec build/signoff/vm.sim.supply/spec
+
+check: test pytest opcheck fftcheck signoff corners
 
 clean:
 	rm -rf build target

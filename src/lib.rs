@@ -2,6 +2,7 @@
 
 pub mod blocks;
 pub mod centroid;
+pub mod fftcheck;
 pub mod gds;
 pub mod gmid;
 pub mod layout;

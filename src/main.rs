@@ -28,6 +28,11 @@ enum Command {
         #[command(subcommand)]
         block: OpcheckBlock,
     },
+    /// Check a block's .ac gain and phase against a single-tone .tran FFT
+    Fftcheck {
+        #[command(subcommand)]
+        block: FftcheckBlock,
+    },
     /// Size a block from its spec and the gm/ID tables
     Size {
         #[command(subcommand)]
@@ -108,6 +113,28 @@ enum OpcheckBlock {
         /// Folder for the run folders
         #[arg(long, default_value = "build/vm/opcheck")]
         out: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
+enum FftcheckBlock {
+    /// The vector-modulator phase shifter
+    Vm {
+        /// Sizing whose state table gives the codes
+        #[arg(long, default_value = "build/vm/sizing.toml")]
+        sizing: PathBuf,
+        /// Whole-block netlist
+        #[arg(long, default_value = "build/vm/vm.spice")]
+        netlist: PathBuf,
+        /// Limits file whose tt corner the check runs at
+        #[arg(long, default_value = "signoff/vm.limits.toml")]
+        corners: PathBuf,
+        /// Folder for the run folders
+        #[arg(long, default_value = "build/vm/fftcheck")]
+        out: PathBuf,
+        /// Parallel ngspice runs (default: one per core)
+        #[arg(long)]
+        workers: Option<usize>,
     },
 }
 
@@ -231,6 +258,10 @@ fn size_vm(spec: &Path, tables: &Path, corners: &Path, out: &Path) -> Result<(),
             print!("{}", procedure::report(&spec, &sizing)?);
             sizing.write(out)?;
             println!("quevra: wrote {}", out.display());
+            let script = folder.join("state_table.spice");
+            let table = quevra::size::states::ngspice_script(&sizing.block()?.states);
+            std::fs::write(&script, table).map_err(|e| format!("{}: {e}", script.display()))?;
+            println!("quevra: wrote {}", script.display());
             Ok(())
         }
         procedure::Outcome::Refused { best, misses } => {
@@ -323,8 +354,48 @@ fn opcheck_vm(sizing: &Path, netlist: &Path, corners: &Path, out: &Path) -> Resu
     if verdict.passed() { Ok(()) } else { Err("opcheck failed: the netlist does not hold its sizing".to_string()) }
 }
 
+fn fftcheck_vm(sizing: &Path, netlist: &Path, corners: &Path, out: &Path, workers: Option<usize>) -> Result<(), String> {
+    use quevra::fftcheck::{self, TRAN, vm};
+    let states = vm::read_states(sizing)?;
+    if !netlist.is_file() {
+        return Err(format!("{}: the netlist does not exist; write it with quevra tile vm", netlist.display()));
+    }
+    let corner = quevra::size::passives::read_corners(corners)?
+        .into_iter()
+        .find(|c| c.name == vm::CORNER)
+        .ok_or_else(|| format!("{}: no corner named {}", corners.display(), vm::CORNER))?;
+    writable_folder(out)?;
+    let runs = out.join("runs");
+    let runner = match workers {
+        Some(n) => Runner::new(runs, n),
+        None => Runner::per_core(runs),
+    };
+
+    // run the codes, printing each as it is read
+    println!(
+        "quevra: fftcheck of {} at {}: {} codes, {} dBm tone, {} periods settled, {} recorded at {} steps a period, on {} workers",
+        netlist.display(),
+        corner.name,
+        states.len(),
+        TRAN.tone_dbm,
+        TRAN.settle_periods,
+        TRAN.record_periods,
+        TRAN.steps_per_period,
+        runner.workers.min(states.len())
+    );
+    println!("{}", fftcheck::header());
+    let (pairs, stats) = vm::run(netlist, &corner, &states, &TRAN, &runner, &|pair| println!("{}", pair.row()))?;
+
+    // judge and time
+    let verdict = fftcheck::judge(pairs)?;
+    print!("{}", verdict.report());
+    println!("quevra: {} ngspice runs on {} workers: {:.1} s wall, {:.1} s ngspice CPU", stats.runs, stats.workers, stats.wall_s, stats.ngspice_cpu_s);
+    if verdict.passed() { Ok(()) } else { Err("fftcheck failed: the .ac and the .tran tone disagree".to_string()) }
+}
+
 fn run(cli: Cli) -> Result<(), String> {
     match cli.command {
+        Command::Fftcheck { block: FftcheckBlock::Vm { sizing, netlist, corners, out, workers } } => fftcheck_vm(&sizing, &netlist, &corners, &out, workers),
         Command::Opcheck { block: OpcheckBlock::Vm { sizing, netlist, corners, out } } => opcheck_vm(&sizing, &netlist, &corners, &out),
         Command::Study { block: StudyBlock::Vm { spec, coupling, filter, check, tables, corners, out } } => {
             study_vm(&spec, &coupling, &filter, &check, &tables, &corners, &out)

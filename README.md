@@ -2,7 +2,7 @@
 
 quevra sizes and lays out inductorless receive blocks for phased-array elements on IHP SG13G2 1.2 V CMOS. It draws every cell itself from the kit's layout rules, using only `sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`, and writes each cell's SPICE netlist, GDS and LEF from one placement. Two blocks are planned: a 10-bit Cartesian vector-modulator phase shifter at 2.4 GHz (`vm`) and the baseband transimpedance amplifier behind a passive mixer (`tia`).
 
-This release characterises the kit's 1.2 V transistors into gm/ID tables, sizes the phase shifter from its specification, writes the whole phase shifter's netlist and checks it against ngspice, and draws the VGA unit cell `vm_unit`. The layout of the whole phase shifter and the TIA are not built yet. What is still open is listed in `signoff/pending`.
+This release characterises the kit's 1.2 V transistors into gm/ID tables, sizes the phase shifter from its specification, writes the whole phase shifter's netlist and checks it against ngspice, runs the phase shifter's benches on that netlist, and draws the VGA unit cell `vm_unit`. The layout of the whole phase shifter and the TIA are not built yet. What is still open is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -16,6 +16,7 @@ You need the following on the machine:
 | Magic and netgen | extraction and LVS |
 | KLayout | the kit's DRC deck |
 | `signoff` | the project's sign-off command |
+| Python 3 with venv and pip | the benches' post-processing (numpy, matplotlib) and its tests (pytest), installed into `build/venv` |
 
 On a fresh clone, two commands do everything:
 
@@ -99,6 +100,23 @@ The command runs an ngspice .op of `build/vm/vm.spice` at tt, ss_cold, ss_hot an
 | output common mode | enabled |
 | supply current | disabled |
 
+## Checking the .ac against a single tone
+
+```
+quevra fftcheck vm
+```
+
+The command checks the gain and phase that an .ac gives the states bench against a single-tone .tran. It runs `build/vm/vm.spice` at tt at four states of the sizing's state table, k = 8, 24, 40 and 56 (45, 135, 225 and 315 degrees), so that every combination of `si` and `sq` is run. Each bench has the states bench's interface: the corner's supply, `en` high, a 100 ohm differential source made of 50 ohm from each input to an ideal source with the two sources in antiphase, and 50 fF from each output to ground. The gain is v(outp,outn) over v(inp,inn) at the input pins, at 2.4 GHz.
+
+Each state's run holds an .ac at 2.4 GHz and a .tran of a -40 dBm tone (available power from the source). The .tran settles for 12 carrier periods and then records 8 periods, with a step of at most 1/64 of a period. The record is resampled onto a uniform grid of that step, and a single-bin DFT at the tone frequency over the whole periods of the record gives the tone's bin of vin and of vout, which is the FFT's bin of the tone. The command prints both results of each state as its run is read, then the worst difference of each kind, and fails when any state is over a limit:
+
+| figure | .ac | .tran | limit |
+|---|---|---|---|
+| gain, dB | v(outp,outn)/v(inp,inn) at 2.4 GHz | bin of vout over bin of vin | 0.1 dB |
+| phase, degrees | phase of the same ratio | phase of the ratio of the bins | 1 degree, wrapped into -180 to 180 |
+
+A sizing whose table lacks one of the four states is refused with the file and the key (`block.states.states`). A failed run, a missing log or raw file, and a value that cannot be read fail the check as well. The decks find the operating point by 32 source steps alone (`optran 0 0 32 0 0 0`), as the benches do. The options `--sizing`, `--netlist`, `--corners` and `--out` (default `build/vm/fftcheck`) work as for opcheck, and `--workers` as for char.
+
 ## Drawing the cells
 
 ```
@@ -146,6 +164,30 @@ PART is one of `tail`, `pair`, `quad` and `switch`. Every size must lie on the k
 
 Every port is a labelled Metal2 track in the top cell. Sources and drains rise on Metal1 to tracks above the devices, and gates drop to tracks below them.
 
+## The phase shifter's benches
+
+The benches in `benches/vm` are plain ngspice decks that `signoff` runs at every corner, and at 40 mismatch samples for the binding rows. Each drives the block with the interface conditions of the plan: a 1.2 V supply, a 100 ohm differential source (50 ohm from each input to an ideal source), 50 fF from each output to ground, and the gain taken as v(outp,outn) over v(inp,inn) at the input pins. Each prints its figures as `name = value`, either from the deck or from its post-processing script.
+
+| bench | analysis | figures | post-processing |
+|---|---|---|---|
+| `states.sp` | an operating point and a one-point .ac at 2.4 GHz for each of the 64 states, the full-scale code and I = 1 | `phase_rms_deg`, `gain_rms_db`, `gain_fs_db`, `gain_range_db` | `states_post.py` |
+| `supply.sp` | .op at code 15, 15, enabled and disabled | `idd_ma`, `idd_off_ua` | none |
+| `wake.sp` | .ac at full-scale code, then a .tran to 57 ns with `en` rising at 2 ns and a -30 dBm tone | `t_wake_ns` | `wake_post.py` |
+| `p1db.sp` | .tran with the tone stepped from -16 to +2 dBm at full-scale code | `ip1db_dbm` | `p1db_post.py` |
+| `noise.sp` | .noise at 2.4 GHz at full-scale code | `nf_db` | none |
+
+The states bench reads the 64 codes from `build/vm/state_table.spice`, which `quevra size vm` writes from the sizing's state table. Its post-processing removes the circular mean of the 64 phase errors before it takes their RMS, and takes the gain error about the mean gain in dB. The wake bench measures the output tone relative to the input tone with a single-bin DFT over a sliding window of one carrier period, and takes the wake time as the last moment at which the amplitude is more than 0.5 dB or the phase more than 2 degrees from the .ac result at the same code. A wake run that has not settled by the end of its window, or whose last 5 ns differ from the .ac result by more than 0.2 dB or 1 degree, prints no figure. Every post-processing script prints no figure and exits non-zero on a missing, empty or garbled file.
+
+Every deck finds its operating point by source stepping alone, in 32 steps, with ngspice's transient fallback switched off (`optran 0 0 32 0 0 0`). ngspice's default search fails its first Newton attempt on this block and then steps gmin through about 420 iterations, while 32 source steps need about 120. With 16 steps some mismatch samples failed at every code, and the transient fallback ended at an operating point that was not settled. `benches/vm/states_cold_check.py` reruns a finished states run with the default search and compares every code.
+
+The post-processing runs in the Python environment `build/venv`, which `make build/venv/stamp` makes from `benches/requirements.txt`. To run one bench at one corner on the schematic:
+
+```
+signoff sim signoff/vm.toml states --schematic --corner tt --samples 0
+```
+
+The wake bench is kept out of `signoff/vm.toml`, and so out of CI, because its 47 runs do not fit the CI budget yet (`doc/ci_budget.md`). `signoff/vm_wake.toml` adds it, so `signoff sim signoff/vm_wake.toml wake --schematic` runs it. `doc/vm_datasheet.md` lists the figures of every bench at every corner.
+
 ## Signing off
 
-`make check` runs the tests, characterises, sizes and draws everything again from source, runs `quevra opcheck vm`, and signs off. `make signoff` runs `signoff run` on `signoff/vm.toml` and `signoff/tia.toml`. Each run writes its report to `build/signoff/NAME/report.json`, with each tool's script and log beside it. The specification's corners and rows are the locked copies `signoff/vm.limits.toml` and `signoff/tia.limits.toml`, which must stay equal to the project's locked specification.
+`make check` runs the Rust and Python tests, characterises, sizes and draws everything again from source, runs `quevra opcheck vm` and `quevra fftcheck vm`, and signs off. `make signoff` runs `signoff run` on `signoff/vm.toml` and `signoff/tia.toml`. Each run writes its report to `build/signoff/NAME/report.json`, with each tool's script and log beside it. The specification's corners and rows are the locked copies `signoff/vm.limits.toml` and `signoff/tia.limits.toml`, which must stay equal to the project's locked specification.
