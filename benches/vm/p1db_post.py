@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from table_file import TableError, read_columns
+
 HEADER = ["time", "amplitude", "vout"]
 CARRIER_HZ = 2.4e9
 SOURCE_OHM = 100.0
@@ -20,8 +22,8 @@ LEAST_SETTLE_PERIODS = 1
 SAME_AMPLITUDE = 1e-9
 
 
-class PostError(Exception):
-    """A power sweep that cannot be judged"""
+# A power sweep that cannot be judged
+PostError = TableError
 
 
 def report(message):
@@ -31,41 +33,12 @@ def report(message):
 
 def read_sweep(path):
     """Read time, amplitude and output columns of finite numbers"""
-
-    # read the file
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise PostError(f"{path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise PostError(f"{path}: not a text file") from None
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise PostError(f"{path}: empty file")
-
-    # check the header
-    header_number, header_line = lines[0]
-    if header_line.split() != HEADER:
-        raise PostError(f"{path} line {header_number}: header is not '{' '.join(HEADER)}'")
-
-    # parse each row
-    rows = []
-    for number, line in lines[1:]:
-        fields = line.split()
-        if len(fields) != len(HEADER):
-            raise PostError(f"{path} line {number}: {len(fields)} columns, not {len(HEADER)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise PostError(f"{path} line {number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PostError(f"{path} line {number}: not finite")
-        rows.append(values)
+    rows, _ = read_columns(path, HEADER)
     if len(rows) < 2:
         raise PostError(f"{path}: no waveform")
 
     # check the time axis
-    time, amplitude, vout = np.array(rows).T
+    time, amplitude, vout = rows.T
     if np.any(np.diff(time) <= 0):
         raise PostError(f"{path}: time does not rise")
     return time, amplitude, vout

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from table_file import TableError, read_columns
+
 HEADER = ["k", "si", "sq", "i", "q", "re", "im"]
 STATES = 64
 ROWS = STATES + 2
@@ -20,8 +22,8 @@ SMALLEST_CODE = (0, 0, 1, 0)
 GENERATOR = "quevra benches/vm/states_post.py"
 
 
-class PostError(Exception):
-    """A states.dat that cannot be judged"""
+# A states.dat that cannot be judged
+PostError = TableError
 
 
 def report(message):
@@ -32,45 +34,16 @@ def report(message):
 def read_table(path):
     """Read states.dat into complex gains, checking every row"""
 
-    # read the file
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise PostError(f"{path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise PostError(f"{path}: not a text file") from None
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise PostError(f"{path}: empty file")
+    # read the numbers and count the rows
+    table, numbers = read_columns(path, HEADER)
+    if len(table) != ROWS:
+        raise PostError(f"{path}: {len(table)} rows, expected {ROWS}")
 
-    # check the header
-    header_number, header = lines[0]
-    if header.split() != HEADER:
-        expected = " ".join(HEADER)
-        raise PostError(f"{path} line {header_number}: header is not '{expected}'")
-
-    # check the row count
-    rows = lines[1:]
-    if len(rows) != ROWS:
-        raise PostError(f"{path}: {len(rows)} rows, expected {ROWS}")
-
-    # parse each row
+    # check each row
     codes = np.zeros((ROWS, 5), dtype=int)
     gains = np.zeros(ROWS, dtype=complex)
-    for row, (number, line) in enumerate(rows):
+    for row, (number, values) in enumerate(zip(numbers, table)):
         where = f"{path} line {number}"
-        fields = line.split()
-        if len(fields) != len(HEADER):
-            raise PostError(f"{where}: {len(fields)} fields, expected {len(HEADER)}")
-        values = []
-        for column, field in zip(HEADER, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise PostError(f"{where}: {column} is not a number") from None
-            if not math.isfinite(value):
-                raise PostError(f"{where}: {column} is not finite")
-            values.append(value)
 
         # check the code columns
         for column, value in zip(HEADER[:5], values[:5]):
@@ -96,7 +69,7 @@ def read_table(path):
                              (SMALLEST_ROW, SMALLEST_CODE, "smallest")):
         if tuple(codes[row, 1:]) != code:
             expected = " ".join(str(value) for value in code)
-            raise PostError(f"{path} line {rows[row][0]}: {label} row must hold si sq i q {expected}")
+            raise PostError(f"{path} line {numbers[row]}: {label} row must hold si sq i q {expected}")
     return gains
 
 

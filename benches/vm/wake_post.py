@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
+from table_file import TableError, read_columns
+
 WAKE_HEADER = ["time", "en", "vin", "vout"]
 AC_HEADER = ["freq", "re", "im"]
 POINTS_PER_PERIOD = 64
@@ -25,54 +27,13 @@ LEAST_PERIODS_AFTER_ENABLE = 4
 LEAST_ENABLE_V = 0.3
 
 
-class PostError(Exception):
-    """A wake run that cannot be judged"""
+# A wake run that cannot be judged
+PostError = TableError
 
 
 def report(message):
     """Print one progress or error line on stderr"""
     print(f"wake_post: {message}", file=sys.stderr, flush=True)
-
-
-def read_columns(path, header):
-    """Read a table with the given header into rows of finite numbers"""
-
-    # read the file
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise PostError(f"{path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise PostError(f"{path}: not a text file") from None
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise PostError(f"{path}: empty file")
-
-    # check the header
-    header_number, header_line = lines[0]
-    if header_line.split() != header:
-        expected = " ".join(header)
-        raise PostError(f"{path} line {header_number}: header is not '{expected}'")
-
-    # parse each row
-    rows = []
-    for number, line in lines[1:]:
-        fields = line.split()
-        if len(fields) != len(header):
-            raise PostError(f"{path} line {number}: {len(fields)} fields, expected {len(header)}")
-        row = []
-        for column, field in zip(header, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise PostError(f"{path} line {number}: {column} is not a number") from None
-            if not math.isfinite(value):
-                raise PostError(f"{path} line {number}: {column} is not finite")
-            row.append(value)
-        rows.append(row)
-    if not rows:
-        raise PostError(f"{path}: no data rows")
-    return np.array(rows), [number for number, _ in lines[1:]]
 
 
 def read_wake(path):
