@@ -92,10 +92,13 @@ Findings
        result at the same code. One extracted run is timed before the CI budget is
        fixed, and the measured figures replace the estimate. See the plan, sections
        Benches and CI.
-     - Not covered yet. A timed ``signoff sim`` of the wake bench at tt on the extracted
-       netlist, scaled to 47 runs, will cover it. The wake bench and the full block do
-       not exist. No run has been timed, and the CI budget is still the plan's
-       estimate. The pending rows ``vm:spec:wake`` and ``quevra:tile:vm`` hold it open.
+     - Partly covered. ``benches/vm/wake.sp`` stops at 57 ns with an 18 ps step, the
+       largest of 10, 18, 20 and 40 ps that reproduced the 10 ps run within 0.1 dB and
+       0.5 degrees at tt (``benches/vm/wake_step_study.py``, commit 6403373, figures in
+       the CI budget document). One schematic run takes about 110 s, so the 47 runs do
+       not fit CI, and the bench runs from ``signoff/vm_wake.toml`` outside it
+       (``quevra:bench:wake_ci``). No extracted run exists, because the block is not
+       drawn (``quevra:tile:vm``).
    * - R6
      - The TIA loop closes inside the cell, where the OTA, R_F and C_F all meet at
        ``inp``, ``inn``, ``outp`` and ``outn``. No loop-gain probe can be inserted on the
@@ -317,8 +320,15 @@ rule is shown to hold.
        it within 0.2 dB and 1 degree stays. The TIA's wake is driven by a 50 uA DC input
        and judged against 1 percent of the enabled .op's differential output, with
        0.3 mV allowed over the last 5 ns (finding D5 below).
-     - Not built yet. Open as ``quevra:review:wake_reference``. The arithmetic of the
-       case is in the first column.
+     - Covered for the phase shifter. ``benches/vm/wake.sp`` runs the .ac at full-scale
+       code and then the .tran in one ngspice session, and ``wake_post.py`` measures
+       every window against that .ac result. Its test on an envelope still 0.95 degrees
+       off at the end of the window reports the time at which the phase error falls
+       below 2 degrees against the .ac reference, and a run that never settles prints
+       no figure (``tests/bench/test_wake_post.py``, in ``make check``). On the
+       schematic the bench prints no figure at any corner: the output is still 1.5 to
+       2.5 dB and 4 to 7 degrees from the .ac result at 57 ns. The TIA's rule is not
+       built (``quevra:review:tia_wake_from_off``).
 
 The four rules change the plan, so one reviewer with only the specification and the plan
 tried to break them before they were adopted. The reviewer worked by hand calculation and
@@ -415,7 +425,10 @@ change before it was adopted, by hand calculation and small ngspice decks.
      - serious
      - Open. The mirror gate is the converter amplifier's output with 1 pF on it,
        which is not a low impedance at 10 ns. The wake bench must show it.
-     - Not built yet. Open as ``quevra:review:vr_wake`` and ``vm:spec:wake``.
+     - Shown open by simulation. The wake bench on the schematic at commit 6403373
+       (datasheet document) finds the output 1.5 to 2.5 dB from its .ac result at
+       57 ns at every corner, with the gate bias still rising about 2.4 mV/ns at tt.
+       Open as ``quevra:review:vr_wake`` and ``vm:spec:wake``.
    * - V3
      - Mismatch of a 2u/0.5u diode into about 60 fingers gave sigma 3.5 percent over
        40 samples, which moves the load drop by up to 9 percent and the gain by about
@@ -423,7 +436,10 @@ change before it was adopted, by hand calculation and small ngspice decks.
      - serious
      - Open. The converter's own finger and the master's fingers are of one size,
        but the Monte Carlo of the binding rows does not exist yet.
-     - Not built yet. Open as ``quevra:review:vr_mismatch`` and ``quevra:mc``.
+     - Shown open by simulation. Over the 40 samples of ``signoff run`` at commit
+       6403373 the supply current spans 2.06 to 3.77 mA (15 percent standard
+       deviation) and gain_fs -3.33 to 0.10 dB, two samples below -3 dB. Open as
+       ``quevra:review:vr_mismatch``, ``vm:spec:gain_fs/schematic`` and ``quevra:mc``.
    * - V4
      - An NMOS between the amplifier and the resistor needs its gate near vdd, so the
        amplifier saturates at ss_cold and ss_hot.
@@ -441,3 +457,124 @@ change before it was adopted, by hand calculation and small ngspice decks.
        refuses a sizing that misses it.
      - ``quevra opcheck vm`` measures the disabled current at ff_hot within 10 percent
        of the sizing.
+
+Layout review
+-------------
+
+The layout part of the plan was reviewed by one more reviewer who had no part in it,
+before any of it was drawn. The reviewer extracted the drawn unit cell and 100 um test
+lines with Magic and the kit's rules, and ran short .ac decks on copies of the sized
+block's netlist with capacitors added. L1's fix was found afterwards, by running the same
+decks on a model of the folded stack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - L1
+     - The gain budget left out the unit's inner nodes. 5.4 fF on each pair drain and
+       switch source of every unit takes gain_fs at ss_hot from -1.65 to -2.63 dB, and
+       30 fF more on each output node and phase line to -3.34 dB.
+     - serious
+     - The quad is folded into the steering switches, each pair drain shares one
+       diffusion with its switches, and the sizing carries a wiring capacitance on every
+       node. See the plan, section Phase shifter, Topology and Layout.
+     - Not built yet. The unit cell still has the quad, and the sizing carries no
+       wiring (``vm:spec:gain_fs``, ``quevra:tile:vm``).
+   * - L2
+     - The 30 fF aims for each output node and phase line cannot be met: each such net
+       crosses the array, about 230 um, and at 60 fF on both gain_fs at ss_hot is about
+       -3.15 dB.
+     - serious
+     - The budgets come from a routed estimate and then from the extracted array, the
+       sizing holds its margin on a .ac with that wiring, and the long lines run on
+       upper metal at wide spacing.
+     - Not built yet (``quevra:tile:vm``).
+   * - L3
+     - The wake bench alone would use most of CI: 739 MOSFETs, 330 of them in dummies
+       and spares, 8.7 s for an operating point and a one-point .ac at ss_hot, and about
+       16 ms per .tran point at 10 ps.
+     - serious
+     - The wake window ends at 57 ns with the largest step that reproduces the 10 ps
+       run, dummy tiles extract as few devices as their rows allow, and each bench's
+       time is measured and summed against 60 minutes before it enters CI.
+     - Measured on the schematic, which still has the 739 MOSFETs, at commit 6403373:
+       the CI budget document gives each bench's time and the projected total. The
+       states, supply, p1db and noise benches fit and run in CI. The wake bench, at
+       its 18 ps step, does not, and stays outside CI (``quevra:bench:wake_ci``). The
+       dummy tiles are not drawn yet (``quevra:tile:vm``).
+   * - L4
+     - A tile with no ring and no tap fails the latch-up rule LU.b when signed off on
+       its own, and tap strips between rows would break abutment.
+     - serious
+     - Every tile has a ``vss`` tap strip along one edge, shared by abutment, and the
+       closed guard ring stays around the array.
+     - Not built yet. ``vm_unit`` still has its own guard ring (``quevra:tile:vm``).
+   * - L5
+     - The wake budget still said R_b of 4.5 kohm with 4 pF (27 ns with 6 pF), and an
+       18 ns time constant leaves 43 percent of the droop after 15 ns.
+     - minor
+     - R_b is 3.0 kohm or less with 6 pF, and the sizing shows from a simulated gain
+       and phase against gate bias that the droop left at the wake limit is inside the
+       wake tolerances.
+     - R_b is 3.0 kohm in the sizing (``block.bias_resistor``). The sensitivity is not
+       printed yet. The wake bench shows that the droop recovers through the replica
+       loop's slew, not through R_b C_c (``quevra:review:vr_wake``, ``vm:spec:wake``).
+
+Folded selector review
+----------------------
+
+The fix for L1 and the layout-aware sizing were reviewed by one more reviewer with only
+the requirements and the changed plan, who ran the quick schematic model of the folded
+stack at more corners, scaled its currents and timed its operating points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - F1
+     - The folded stack's evidence covered ss_hot only. With the same wiring it gives
+       -2.17 dB at tt and -2.80 dB at ff_hot, where the second switch drain per unit on
+       each output costs about 1.2 dB.
+     - serious
+     - The folded stack stays, the two switches that drain into one output share a
+       drain, and the comparison is made at every corner.
+     - Not built yet (``vm:spec:gain_fs``).
+   * - F2
+     - More unit current and a higher pair gm/ID cannot buy the margin: 1.5 times the
+       current gave 0.2 dB at ss_hot and ff_hot, and 1.75 times reached 6.02 mA.
+     - serious
+     - The search follows the measured sensitivities at the worst corner and raises the
+       current only while the worst corner's .ac still rises.
+     - Not built yet (``quevra:size:vm:gain_model``).
+   * - F3
+     - The states bench alone breaks CI: each .ac re-solves its operating point through
+       dynamic gmin stepping, 4.1 to 4.6 s per code at ss_hot, so 47 runs of 67
+       operating points take about 113 minutes on 2 cores.
+     - serious
+     - The states bench must reach 0.5 s per code or less on the extracted netlist,
+       and its timed run is shown in the CI budget document before it enters CI.
+     - Partly covered. ``benches/vm/states.sp`` reaches each operating point by 32
+       source steps alone, about 1.4 s per code on the schematic at commit 6403373
+       (the CI budget document), and ``states_cold_check.py`` showed the same gain
+       and phase as cold operating points at all 66 codes at ss_hot. The 47 runs fit
+       CI, but 0.5 s per code is not reached (``quevra:bench:states_speed``), and no
+       extracted netlist exists yet.
+   * - F4
+     - The margin was held on the model, which reads 0.94 dB high at ss_hot.
+     - serious
+     - The model steers the search only, and the margin is held on a schematic .ac of
+       the written netlist with the wiring in place, at every corner, and later on the
+       extracted netlist.
+     - Not built yet (``quevra:size:vm:gain_model``). The states bench now gives the
+       schematic's gain_fs at every corner (the datasheet document).

@@ -190,4 +190,4 @@ The wake bench is kept out of `signoff/vm.toml`, and so out of CI, because its 4
 
 ## Signing off
 
-`make check` runs the Rust and Python tests, characterises, sizes and draws everything again from source, runs `quevra opcheck vm` and `quevra fftcheck vm`, and signs off. `make signoff` runs `signoff run` on `signoff/vm.toml` and `signoff/tia.toml`. Each run writes its report to `build/signoff/NAME/report.json`, with each tool's script and log beside it. The specification's corners and rows are the locked copies `signoff/vm.limits.toml` and `signoff/tia.limits.toml`, which must stay equal to the project's locked specification.
+`make check` runs the Rust and Python tests, characterises, sizes and draws everything again from source, runs `quevra opcheck vm` and `quevra fftcheck vm`, signs off, and then holds the phase shifter's binding rows at every corner with `benches/vm/corner_check.py`. That last step stands in for signoff, which judges a row that has mismatch samples over those samples at tt alone (the `tool:` row in `signoff/pending`): it runs the supply bench at the seven corners and reads the states runs that `signoff run` made at each corner. `make signoff` runs `signoff run` on `signoff/vm.toml` and `signoff/tia.toml`. Each run writes its report to `build/signoff/NAME/report.json`, with each tool's script and log beside it. The specification's corners and rows are the locked copies `signoff/vm.limits.toml` and `signoff/tia.limits.toml`, which must stay equal to the project's locked specification.

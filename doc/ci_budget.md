@@ -1,0 +1,56 @@
+# CI budget
+
+CI must finish within 60 minutes on a 2-core machine. Most of that time goes to `signoff run signoff/vm.toml`, which runs every bench of the phase shifter at each corner and, for the binding rows, at 40 mismatch samples at tt. This page gives the time of one run of each bench, the projected total, and what was done to the benches to bring it down.
+
+## One run of each bench
+
+Each bench was run once at tt with ngspice alone, one thread, on the schematic `build/vm/vm.spice` of commit 6403373 (739 MOSFETs, 330 of them in the dummy and spare tiles), on an 8-core machine with one other ngspice process running. The decks are the ones that signoff wrote for runs A to C of the datasheet document.
+
+| bench | runs in CI | one run | what takes the time |
+|---|---|---|---|
+| states | 47 (7 corners and 40 samples) | 105 s | 66 operating points of about 123 Newton iterations each, about 12.8 ms an iteration, so about 1.6 s a code |
+| supply | 40 samples, and 7 corners in `make corners` | 6 s | two operating points |
+| p1db | 7 corners | 45 s | one .tran of 20 ns with the tone stepped in amplitude |
+| noise | 7 corners | 5 s | one operating point and one noise point |
+| wake | none (outside CI) | 115 s | an .ac, then a .tran of 57 ns at an 18 ps step: 3181 time points of about 36 ms |
+
+About 3.5 s of every run is ngspice reading the deck and expanding its subcircuits. Inside `signoff run` on 8 cores at once the states runs took 96 s on average (run A of the datasheet document).
+
+## Projected total on 2 cores
+
+| part | CPU time | on 2 cores |
+|---|---|---|
+| states, 47 runs | 82 min | 41 min |
+| supply, 47 runs | 5 min | 2.4 min |
+| p1db and noise, 7 runs each | 5.8 min | 2.9 min |
+| everything else in `make check`: building quevra, characterising, sizing, drawing, opcheck, fftcheck, the Rust and Python tests, DRC, LVS and PEX | | about 10 min |
+| total | | about 56 min |
+
+The measured run of `.ci/run` is in the last section. The wake bench would add 47 runs of 115 s, 90 minutes of CPU or 45 minutes on 2 cores, so it is kept out of CI (`signoff/vm_wake.toml`), and `signoff/pending` holds it open as `quevra:bench:wake_ci`.
+
+## What was done to the benches
+
+The operating point is what costs. ngspice re-solves the operating point of every .ac from scratch, and on this block its default search fails the direct Newton attempt, whose first iteration already returns NaN, and then steps gmin through about 420 iterations: 4 to 6 s a code. These attempts to start each code from the previous one failed. They were probes at ss_hot and tt on copies of the decks and of the netlist, run outside the project, and their decks are not kept:
+
+| attempt | result |
+|---|---|
+| `.nodeset` on every node from a solved code, set again with `alterparam` and `reset` | the code itself converged in 4 iterations and a code one bit away in 17, but a change of two bits or of a sign fell back to gmin stepping; each `reset` costs about 2 s |
+| one .ac swept over 66 frequencies 1 Hz apart, with the code sources as functions of `hertz` | each frequency solves the operating point again, but it starts from the previous .ac solution, not from the previous operating point, and fell back to gmin stepping every time |
+| the KLU solver | 12 percent faster on the operating points, but the .tran of the wake bench failed its operating point |
+| larger `gmin`, `gshunt`, `itl1` and `itl2`, fewer or more gmin steps | no fewer iterations, or a different answer |
+
+What works is source stepping alone: `optran 0 0 32 0 0 0` skips the direct attempt and gmin stepping, steps the sources in 32 steps, and switches off the transient fallback. With 16 steps it needed about 80 iterations, but six of the 40 mismatch samples failed at every code, and with 20 or 24 steps ss_cold failed; 32 steps converged at every corner and sample tried. The transient fallback is off because in one sample it ended at an operating point that gave 0.025 dB less gain than the converged one, and because signoff voids any run that prints an ngspice error, so a failed attempt cannot be retried inside a run.
+
+The wake bench's step of 18 ps is the largest of 10, 18, 20 and 40 ps that reproduced the 10 ps run within 0.1 dB and 0.5 degrees at tt, from the moment the output came within 3 dB of its .ac result to the end (`benches/vm/wake_step_study.py` on run C, commit 6403373):
+
+| step | largest amplitude difference | largest phase difference | verdict |
+|---|---|---|---|
+| 18 ps | -0.044 dB | -0.42 degrees | within |
+| 20 ps | -0.060 dB | -0.56 degrees | outside |
+| 40 ps | -0.33 dB | -2.94 degrees | outside |
+
+The difference grows with the square of the step, which is the trapezoidal rule's phase error at 2.4 GHz.
+
+The states bench reaches about 1.6 s a code, against the aim of 0.5 s, and `signoff/pending` keeps that open as `quevra:bench:states_speed`. Almost half of every Newton iteration is spent in the 330 MOSFETs of the dummy and spare tiles, whose terminals are all on `vss`: in one of the probes above, a copy of the netlist without those tiles took 5.3 ms an iteration against 9.8 ms with them (one operating point at ss_hot). The plan draws the dummy tiles so that they extract as few devices as their rows allow, which will cut that share once the array is drawn.
+
+## Measured run of CI
