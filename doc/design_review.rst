@@ -504,7 +504,8 @@ decks on a model of the folded stack.
        run, dummy tiles extract as few devices as their rows allow, and each bench's
        time is measured and summed against 60 minutes before it enters CI.
      - Measured on the schematic, which still has the 739 MOSFETs, at commit 6403373:
-       the CI budget document gives each bench's time and the projected total. The
+       the CI budget document gives each bench's time, the projected total and a
+       measured run of ``.ci/run`` on 2 cores (56 minutes at commit c425c4c). The
        states, supply, p1db and noise benches fit and run in CI. The wake bench, at
        its 18 ps step, does not, and stays outside CI (``quevra:bench:wake_ci``). The
        dummy tiles are not drawn yet (``quevra:tile:vm``).

@@ -36,9 +36,9 @@ pub struct Tran {
 
 /// Tone, settling and step of the check
 ///
-/// The tone's response at tt was steady within about 10 periods, and settling 8 or 72
-/// periods moved the result by less than 0.0002 dB, so 12 periods keep a margin.
-pub const TRAN: Tran = Tran { tone_dbm: -40.0, settle_periods: 12, record_periods: 8, steps_per_period: 64 };
+/// Settling 8 or 72 periods instead of 24 moved the result at tt by less than
+/// 0.0002 dB and 0.0001 degrees, so 8 periods are enough.
+pub const TRAN: Tran = Tran { tone_dbm: -40.0, settle_periods: 8, record_periods: 8, steps_per_period: 64 };
 
 impl Tran {
     /// Peak amplitude of each of the two antiphase sources, V

@@ -327,8 +327,11 @@ pub mod vm {
             }
         }
 
+        // Step the sources in 32 steps alone, as the benches do, because ngspice's
+        // default search takes several times longer on the whole block.
+        writeln!(d, ".control\nset num_threads=1\noptran 0 0 32 0 0 0\nop").unwrap();
+
         // print the figures by name
-        writeln!(d, ".control\nset num_threads=1\nop").unwrap();
         let mut figures: Vec<(String, String)> = vec![
             ("reference_ua".into(), format!("{}*1e6", device("xref_diode", "sg13_lv_nmos", "ids"))),
             ("gate_bias_v".into(), "v(xvm.vbias)".into()),

@@ -18,10 +18,10 @@ vq2 q2 0 0
 vq1 q1 0 0
 vq0 q0 0 0
 
-* power stair in dBm: 8 periods at the -30 dBm reference, then 4 periods
+* power stair in dBm: 4 periods at the -30 dBm reference, then 3 periods
 * at each 2 dB step from -16 to +2 dBm, each step on a zero crossing
 .param period = {1 / 2.4e9}
-bpow pow 0 v = time < 8 * period ? -30 : min(2, -16 + 2 * floor((time - 8 * period) / (4 * period)))
+bpow pow 0 v = time < 4 * period ? -30 : min(2, -16 + 2 * floor((time - 4 * period) / (3 * period)))
 
 * available power P = A^2 / (8 R) for R = 100 ohm, so the open-circuit
 * differential peak amplitude is A = sqrt(8 R P)
@@ -40,8 +40,8 @@ set num_threads=1
 * reach the operating point by 32 source steps alone (see states.sp)
 optran 0 0 32 0 0 0
 
-* run 48 periods at 20 steps a period
-tran 20.8333p 20n 0 20.8333p
+* run 34 periods at 20 steps a period
+tran 20.8333p 14.1667n 0 20.8333p
 
 * write the solved time points for the post, not a linearized copy, because
 * resampling them at 20 points a period moved the compression by 0.08 dB

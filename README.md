@@ -108,7 +108,7 @@ quevra fftcheck vm
 
 The command checks the gain and phase that an .ac gives the states bench against a single-tone .tran. It runs `build/vm/vm.spice` at tt at four states of the sizing's state table, k = 8, 24, 40 and 56 (45, 135, 225 and 315 degrees), so that every combination of `si` and `sq` is run. Each bench has the states bench's interface: the corner's supply, `en` high, a 100 ohm differential source made of 50 ohm from each input to an ideal source with the two sources in antiphase, and 50 fF from each output to ground. The gain is v(outp,outn) over v(inp,inn) at the input pins, at 2.4 GHz.
 
-Each state's run holds an .ac at 2.4 GHz and a .tran of a -40 dBm tone (available power from the source). The .tran settles for 12 carrier periods and then records 8 periods, with a step of at most 1/64 of a period. The record is resampled onto a uniform grid of that step, and a single-bin DFT at the tone frequency over the whole periods of the record gives the tone's bin of vin and of vout, which is the FFT's bin of the tone. The command prints both results of each state as its run is read, then the worst difference of each kind, and fails when any state is over a limit:
+Each state's run holds an .ac at 2.4 GHz and a .tran of a -40 dBm tone (available power from the source). The .tran settles for 8 carrier periods and then records 8 periods, with a step of at most 1/64 of a period. The record is resampled onto a uniform grid of that step, and a single-bin DFT at the tone frequency over the whole periods of the record gives the tone's bin of vin and of vout, which is the FFT's bin of the tone. The command prints both results of each state as its run is read, then the worst difference of each kind, and fails when any state is over a limit:
 
 | figure | .ac | .tran | limit |
 |---|---|---|---|

@@ -10,7 +10,7 @@ Each bench was run once at tt with ngspice alone, one thread, on the schematic `
 |---|---|---|---|
 | states | 47 (7 corners and 40 samples) | 105 s | 66 operating points of about 123 Newton iterations each, about 12.8 ms an iteration, so about 1.6 s a code |
 | supply | 40 samples, and 7 corners in `make corners` | 6 s | two operating points |
-| p1db | 7 corners | 45 s | one .tran of 20 ns with the tone stepped in amplitude |
+| p1db | 7 corners | 45 s, 29 s after the change below | one .tran of 20 ns with the tone stepped in amplitude, 14.2 ns after the change |
 | noise | 7 corners | 5 s | one operating point and one noise point |
 | wake | none (outside CI) | 115 s | an .ac, then a .tran of 57 ns at an 18 ps step: 3181 time points of about 36 ms |
 
@@ -54,3 +54,22 @@ The difference grows with the square of the step, which is the trapezoidal rule'
 The states bench reaches about 1.6 s a code, against the aim of 0.5 s, and `signoff/pending` keeps that open as `quevra:bench:states_speed`. Almost half of every Newton iteration is spent in the 330 MOSFETs of the dummy and spare tiles, whose terminals are all on `vss`: in one of the probes above, a copy of the netlist without those tiles took 5.3 ms an iteration against 9.8 ms with them (one operating point at ss_hot). The plan draws the dummy tiles so that they extract as few devices as their rows allow, which will cut that share once the array is drawn.
 
 ## Measured run of CI
+
+`.ci/run` on a clean clone of commit c425c4c, with an empty HOME and `taskset -c 0,1` to hold it to 2 cores of the 8-core machine, passed in 56 min 2 s (108 min of user CPU). Its parts:
+
+| part | wall time |
+|---|---|
+| fetching and building quevra | 3.4 min |
+| the Rust and Python tests, then characterising on 2 workers (173 s) | 3.8 min |
+| sizing, drawing, `quevra opcheck vm` (54 s) and `quevra fftcheck vm` (103 s) | 2.9 min |
+| `signoff run signoff/vm.toml`: DRC of `vm_unit` 127 s, then the spec check 2725 s | 45.6 min |
+| `signoff run signoff/tia.toml` and `make corners` | 0.5 min |
+
+That left 4 minutes. To widen the margin, three steps were then made cheaper, each checked against the run before:
+
+| step | change | time | effect on the result |
+|---|---|---|---|
+| `quevra opcheck vm` | operating points by 32 source steps, as in the benches | 54 s to 27 s | every figure still within 10 percent; the largest difference is still the disabled current at ff_hot, 8.97 percent |
+| `quevra fftcheck vm` | 8 periods of settling instead of 12 | 103 s to 78 s | the four codes move by 0.0001 dB or less |
+| p1db bench | 4 periods of reference and 3 periods a step instead of 8 and 4 | 45 s to 29 s a run | ip1db moved by +0.07 dB at tt (-6.19 to -6.12 dBm) and +0.05 dB at ss_cold, because each step now settles for 2 periods before the period that is measured |
+

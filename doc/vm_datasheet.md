@@ -24,7 +24,7 @@ These are the figures of the phase shifter's schematic, `build/vm/vm.spice` as `
 | nf_db | 15 at most (stretch) | 16.54 | 17.51 | 15.30 | 17.73 | 14.88 | 16.41 | 16.64 | A |
 | t_wake_ns | 50 at most | none | none | none | none | none | none | none | C |
 
-The noise figure misses its stretch row at six corners. At tt the load resistors give 28 percent of the output noise and the second-stage polyphase resistors 22 percent.
+The p1db bench was shortened after these runs, to 3 periods a step (the CI budget document), which moved ip1db by +0.07 dB at tt and +0.05 dB at ss_cold. The noise figure misses its stretch row at six corners. At tt the load resistors give 28 percent of the output noise and the second-stage polyphase resistors 22 percent.
 
 The wake bench prints no figure at any corner, because the output has not settled by the end of its 57 ns window. Over the last 5 ns the output tone stands this far from the .ac result at the same code:
 
