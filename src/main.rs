@@ -18,7 +18,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Study a block's predicted gain against its capacitors
+    /// Study a block's predicted gain against the .ac of its stacks
     Study {
         #[command(subcommand)]
         block: StudyBlock,
@@ -71,27 +71,18 @@ enum Command {
 
 #[derive(Subcommand)]
 enum StudyBlock {
-    /// Predicted gain_fs of the phase shifter against its capacitors, with .ac checks
+    /// Predicted gain_fs of the phase shifter against the .ac of the folded and the quad stack
     Vm {
-        /// The block's specification
-        #[arg(long)]
+        /// The block's specification, for its frequency
+        #[arg(long, default_value = "specs/vm.toml")]
         spec: PathBuf,
-        /// Coupling capacitances to try, pF
-        #[arg(long, value_delimiter = ',', default_value = "2,3,4,6")]
-        coupling: Vec<f64>,
-        /// Polyphase capacitances to try, pF
-        #[arg(long, value_delimiter = ',', default_value = "0.2,0.3,0.4,0.6")]
-        filter: Vec<f64>,
-        /// Points to simulate with .ac, as COUPLING:FILTER
-        #[arg(long, value_delimiter = ',', default_value = "2:0.2,4:0.4")]
-        check: Vec<String>,
-        /// Folder of the gm/ID tables
-        #[arg(long, default_value = "build/gmid")]
-        tables: PathBuf,
-        /// Limits file whose corners the sizing must hold
+        /// Sizing file to study
+        #[arg(long, default_value = "build/vm/sizing.toml")]
+        sizing: PathBuf,
+        /// Limits file whose corners the study runs
         #[arg(long, default_value = "signoff/vm.limits.toml")]
         corners: PathBuf,
-        /// Folder for the checked netlists and run folders
+        /// Folder for the netlists and run folders
         #[arg(long, default_value = "build/vm/study")]
         out: PathBuf,
     },
@@ -154,6 +145,9 @@ enum SizeBlock {
         /// Sizing file to write
         #[arg(long, default_value = "build/vm/sizing.toml")]
         out: PathBuf,
+        /// Wiring read from the extracted array, in place of the routed estimate
+        #[arg(long)]
+        wiring: Option<PathBuf>,
     },
 }
 
@@ -241,20 +235,34 @@ fn characterise(devices: &[String], fingers: Vec<f64>, corners: &[String], temps
     Ok(())
 }
 
-fn size_vm(spec: &Path, tables: &Path, corners: &Path, out: &Path) -> Result<(), String> {
-    use quevra::size::{passives, procedure};
+fn size_vm(spec: &Path, tables: &Path, corners: &Path, out: &Path, extracted: Option<&Path>) -> Result<(), String> {
+    use quevra::size::{passives, procedure, search, wiring};
     let spec = quevra::spec::VmSpec::read(spec)?;
     let corners = passives::read_corners(corners)?;
     let tables = quevra::gmid::lookup::Tables::load(tables)?;
     let folder = out.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
     writable_folder(folder)?;
+
+    // wiring: the routed estimate, or the extracted array's
+    let grid = wiring::Grid { active_rows: blocks::vm::ARRAY_ROWS, active_columns: blocks::vm::ARRAY_COLUMNS };
+    let rules = match extracted {
+        Some(_) => None,
+        None => Some(wiring::ExtractionRules::kit()?),
+    };
+    let wired = match (extracted, &rules) {
+        (Some(path), _) => wiring::read_extracted(path)?,
+        (None, Some(rules)) => wiring::estimate(&spec.layout, &grid, rules)?,
+        (None, None) => unreachable!("the kit's rules are read when no extracted wiring is given"),
+    };
+
     println!("quevra: characterising rppd and cap_cmim at {} corners", corners.len());
     let runner = Runner::per_core(folder.join("runs"));
     let passives = passives::characterise(&corners, &procedure::RPPD_WIDTHS_UM, &runner)?;
-    let inputs = procedure::Inputs { spec: &spec, tables: &tables, corners: &corners, passives: &passives };
-    let outcome = procedure::size(&inputs, &mut |line| println!("quevra: {line}"))?;
+    let inputs = procedure::Inputs { spec: &spec, tables: &tables, corners: &corners, passives: &passives, wiring: &wired };
+    let setting = search::Setting { inputs, rules: rules.as_ref(), grid, runner: &runner, folder: folder.join("ac") };
+    let outcome = search::search(&setting, &mut |line| println!("quevra: {line}"))?;
     match outcome {
-        procedure::Outcome::Sized(sizing) => {
+        search::Searched::Sized(sizing) => {
             print!("{}", procedure::report(&spec, &sizing)?);
             sizing.write(out)?;
             println!("quevra: wrote {}", out.display());
@@ -262,56 +270,36 @@ fn size_vm(spec: &Path, tables: &Path, corners: &Path, out: &Path) -> Result<(),
             let table = quevra::size::states::ngspice_script(&sizing.block()?.states);
             std::fs::write(&script, table).map_err(|e| format!("{}: {e}", script.display()))?;
             println!("quevra: wrote {}", script.display());
+            let netlist = folder.join("vm_wired.spice");
+            std::fs::write(&netlist, search::wired_netlist(&sizing)?).map_err(|e| format!("{}: {e}", netlist.display()))?;
+            println!("quevra: wrote {}", netlist.display());
             Ok(())
         }
-        procedure::Outcome::Refused { best, misses } => {
+        search::Searched::Refused { best, reason } => {
             print!("{}", procedure::report(&spec, &best)?);
-            let lines: Vec<String> = misses.iter().map(|m| m.to_string()).collect();
-            Err(format!("no sizing holds at every corner; the best one misses:\n  {}", lines.join("\n  ")))
+            Err(format!("refused: {reason}"))
         }
     }
 }
 
-fn study_vm(spec: &Path, coupling: &[f64], filter: &[f64], check: &[String], tables: &Path, corners: &Path, out: &Path) -> Result<(), String> {
-    use quevra::size::{passives, procedure, study};
+fn study_vm(spec: &Path, sizing: &Path, corners: &Path, out: &Path) -> Result<(), String> {
+    use quevra::size::study;
     let spec = quevra::spec::VmSpec::read(spec)?;
-    let corners = passives::read_corners(corners)?;
-    let tables = quevra::gmid::lookup::Tables::load(tables)?;
+    let sizing = VmSizing::read(sizing)?;
+    let corners = quevra::size::passives::read_corners(corners)?;
     writable_folder(out)?;
-    let runner = Runner::per_core(out.join("runs"));
-    let passives = passives::characterise(&corners, &procedure::RPPD_WIDTHS_UM, &runner)?;
-    let inputs = procedure::Inputs { spec: &spec, tables: &tables, corners: &corners, passives: &passives };
-
-    // predicted gain over the grid
-    println!("{:>12} {:>10} {:>12} {:>12} {:>12}", "coupling pF", "filter pF", "plates um2", "tt dB", "ss_hot dB");
-    for &c in coupling {
-        for &f in filter {
-            let point = study::point(&inputs, c, f)?;
-            println!("{c:>12} {f:>10} {:>12.0} {:>12.2} {:>12.2}", point.plate_um2, point.gain_fs_db[0], point.gain_fs_db[1]);
-        }
-    }
-
-    // schematic .ac at the checked points
-    for text in check {
-        let (c, f) = text
-            .split_once(':')
-            .and_then(|(c, f)| Some((c.parse::<f64>().ok()?, f.parse::<f64>().ok()?)))
-            .ok_or_else(|| format!("--check {text} is not COUPLING:FILTER in pF"))?;
-        let point = study::point(&inputs, c, f)?;
-        let folder = out.join(format!("coupling_{c}_filter_{f}"));
-        let unit = blocks::vm::unit_cell(&point.sizing)?;
-        let block = blocks::vm::block(&point.sizing)?;
-        quevra::tile::write_block(&unit, &block, &folder)?;
-        let simulated = study::simulate(&folder.join("vm.spice"), &corners, spec.interface.frequency_ghz * 1e9, &runner)?;
-        let block = point.sizing.block()?;
-        for (corner, gain) in corners.iter().zip(&simulated) {
-            let predicted = block.corners.iter().find(|p| p.corner == corner.name).map(|p| p.gain_fs_db).ok_or("no prediction")?;
-            println!(
-                "check coupling {c} pF, filter {f} pF at {}: predicted {predicted:.2} dB, .ac {gain:.2} dB, difference {:+.2} dB",
-                corner.name,
-                predicted - gain
-            );
-        }
+    println!("quevra: wiring of the study\n{}", sizing.block()?.wiring.describe());
+    let rows = study::compare(&sizing, &corners, spec.interface.frequency_ghz * 1e9, out, &Runner::per_core(out.join("runs")))?;
+    println!("{:<8} {:>14} {:>14} {:>14} {:>14}", "corner", "predicted dB", "folded .ac dB", "model - .ac dB", "quad .ac dB");
+    for row in &rows {
+        println!(
+            "{:<8} {:>14.2} {:>14.2} {:>14.2} {:>14.2}",
+            row.corner,
+            row.predicted_db,
+            row.folded_db,
+            row.predicted_db - row.folded_db,
+            row.quad_db
+        );
     }
     Ok(())
 }
@@ -331,18 +319,18 @@ fn opcheck_vm(sizing: &Path, netlist: &Path, corners: &Path, out: &Path) -> Resu
     println!("quevra: opcheck of {} at {} corners and {} states", netlist.display(), vm::CORNERS.len(), vm::STATES.len());
     let runs = vm::run(netlist, &corners, &Runner::per_core(out.join("runs")))?;
     let mut figures = Vec::new();
-    for (corner, state, enabled, measured) in &runs {
+    for run in &runs {
+        let (corner, state, measured) = (&run.corner, &run.state, &run.measured);
         let prediction = vm::prediction(&sizing, corner)?;
-        let found = vm::figures(corner, state, *enabled, measured, prediction);
+        let found = vm::figures(run, prediction);
         for figure in &found {
             println!("{}", opcheck::print_row(figure, OPCHECK_LIMIT));
         }
-        if *enabled {
-            let b = &prediction.bias;
+        if run.enabled {
+            let [tail, pair, switch] = vm::stack_vds(state, &prediction.bias);
             println!(
-                "{corner:<8} {state:<9} stack VDS of ui0_0: tail {:.3} V, pair {:.3} V, quad {:.3} V, switch {:.3} V (sized {:.3}, {:.3}, {:.3}, {:.3})",
-                measured["tail_vds_unit_v"], measured["pair_vds_v"], measured["quad_vds_v"], measured["switch_vds_v"],
-                b.tail_vds_v, b.pair_vds_v, b.quad_vds_v, b.switch_vds_v
+                "{corner:<8} {state:<9} stack VDS of ui0_0: tail {:.3} V, pair {:.3} V, switch {:.3} V (sized {tail:.3}, {pair:.3}, {switch:.3})",
+                measured["tail_vds_unit_v"], measured["pair_vds_v"], measured["switch_vds_v"]
             );
         } else {
             println!("{corner:<8} {state:<9} gate bias droop {:.3} V", prediction.bias.gate_bias_v - measured["gate_bias_v"]);
@@ -397,10 +385,10 @@ fn run(cli: Cli) -> Result<(), String> {
     match cli.command {
         Command::Fftcheck { block: FftcheckBlock::Vm { sizing, netlist, corners, out, workers } } => fftcheck_vm(&sizing, &netlist, &corners, &out, workers),
         Command::Opcheck { block: OpcheckBlock::Vm { sizing, netlist, corners, out } } => opcheck_vm(&sizing, &netlist, &corners, &out),
-        Command::Study { block: StudyBlock::Vm { spec, coupling, filter, check, tables, corners, out } } => {
-            study_vm(&spec, &coupling, &filter, &check, &tables, &corners, &out)
+        Command::Study { block: StudyBlock::Vm { spec, sizing, corners, out } } => {
+            study_vm(&spec, &sizing, &corners, &out)
         }
-        Command::Size { block: SizeBlock::Vm { spec, tables, corners, out } } => size_vm(&spec, &tables, &corners, &out),
+        Command::Size { block: SizeBlock::Vm { spec, tables, corners, out, wiring } } => size_vm(&spec, &tables, &corners, &out, wiring.as_deref()),
         Command::Char { device, corners, temps, lengths, fingers, out, workers } => {
             characterise(&device, fingers, &corners, temps, lengths, &out, workers)
         }

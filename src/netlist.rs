@@ -15,15 +15,29 @@ pub fn microns(nm: i64) -> String {
     }
 }
 
+/// Square nanometres as a SPICE area in square metres, such as 0.8602p
+pub fn square_microns(nm2: i64) -> String {
+    let whole = nm2 / 1_000_000;
+    let frac = nm2 % 1_000_000;
+    if frac == 0 {
+        format!("{whole}p")
+    } else {
+        let digits = format!("{frac:06}");
+        format!("{whole}.{}p", digits.trim_end_matches('0'))
+    }
+}
+
 /// Subcircuit of the placement, one kit device line per placed device
+///
+/// A device that shares its drain states its own source and drain diffusion,
+/// so that the model does not count a whole drain for each of the two.
 pub fn spice(placement: &Placement) -> String {
     let mut out = String::new();
     writeln!(out, "* {} netlist, written by quevra tile from its placement", placement.cell).unwrap();
     let ports: Vec<&str> = placement.ports.iter().map(|p| p.name.as_str()).collect();
     writeln!(out, ".subckt {} {}", placement.cell, ports.join(" ")).unwrap();
     for d in &placement.devices {
-        writeln!(
-            out,
+        let mut line = format!(
             "X{} {} {} {} {} sg13_lv_nmos w={} l={} ng={}",
             d.name,
             d.drain,
@@ -33,8 +47,13 @@ pub fn spice(placement: &Placement) -> String {
             microns(d.nmos.total_w()),
             microns(d.nmos.l),
             d.nmos.fingers
-        )
-        .unwrap();
+        );
+        if let Some(j) = d.junctions() {
+            let (source_area, drain_area) = (square_microns(j.source_area), square_microns(j.drain_area));
+            let (source_perimeter, drain_perimeter) = (microns(j.source_perimeter), microns(j.drain_perimeter));
+            write!(line, " as={source_area} ad={drain_area} ps={source_perimeter} pd={drain_perimeter}").unwrap();
+        }
+        writeln!(out, "{line}").unwrap();
     }
     for i in &placement.instances {
         let nets = i.nets.join(" ");
@@ -53,13 +72,21 @@ pub fn spice(placement: &Placement) -> String {
 
 #[cfg(test)]
 mod tests {
-    use super::microns;
+    use super::{microns, square_microns};
 
     #[test]
     fn lengths_print_in_microns() {
         for (nm, text) in [(5000, "5u"), (130, "0.13u"), (2500, "2.5u"), (1005, "1.005u"), (8000, "8u")] {
             println!("{nm} nm -> {text}");
             assert_eq!(microns(nm), text);
+        }
+    }
+
+    #[test]
+    fn areas_print_in_square_metres() {
+        for (nm2, text) in [(860_200, "0.8602p"), (480_700, "0.4807p"), (2_000_000, "2p"), (1_000_005, "1.000005p")] {
+            println!("{nm2} nm2 -> {text}");
+            assert_eq!(square_microns(nm2), text);
         }
     }
 }

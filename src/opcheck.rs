@@ -278,9 +278,11 @@ ngspice-45 done
 /// Operating-point check of the phase shifter
 pub mod vm {
     use super::{Figure, read_printed};
+    use crate::size::bias::BiasPoint;
     use crate::size::passives::Corner;
     use crate::size::vm::{Prediction, VmSizing};
     use crate::spice::{Job, Runner};
+    use std::collections::BTreeMap;
     use std::fmt::Write;
     use std::path::Path;
 
@@ -290,6 +292,48 @@ pub mod vm {
     /// States of the block: enable and the code (si, sq, I, Q)
     pub const STATES: [(&str, bool, [u8; 4]); 3] =
         [("15,15", true, [0, 0, 15, 15]), ("full_scale", true, [0, 0, 15, 0]), ("disabled", false, [0, 0, 15, 15])];
+
+    /// Decoded line of one magnitude bit: to the output of the same sign, of the opposite sign, or to vdd
+    #[derive(Clone, Copy, Debug, PartialEq, Eq)]
+    pub enum Line {
+        P,
+        N,
+        D,
+    }
+
+    impl Line {
+        pub const ALL: [Line; 3] = [Line::P, Line::N, Line::D];
+
+        /// Net of this line for one bit of one array, as the block netlist names it
+        pub fn net(self, array: &str, bit: usize) -> String {
+            let prefix = match self {
+                Line::P => 'p',
+                Line::N => 'n',
+                Line::D => 'd',
+            };
+            format!("{prefix}{array}{bit}")
+        }
+    }
+
+    /// Line that is high on each bit (index 0 to 3) of one array's sign and magnitude
+    pub fn high_lines(sign: u8, magnitude: u8) -> [Line; 4] {
+        std::array::from_fn(|bit| match (magnitude >> bit & 1 == 1, sign == 1) {
+            (false, _) => Line::D,
+            (true, false) => Line::P,
+            (true, true) => Line::N,
+        })
+    }
+
+    /// Nets of every decoded line of both arrays
+    pub fn line_nets() -> Vec<String> {
+        let mut nets = Vec::new();
+        for array in ["i", "q"] {
+            for bit in (0..4).rev() {
+                nets.extend(Line::ALL.map(|line| line.net(array, bit)));
+            }
+        }
+        nets
+    }
 
     /// The array units that carry current, as the block netlist names them
     pub fn units() -> Vec<String> {
@@ -327,9 +371,10 @@ pub mod vm {
             }
         }
 
-        // Step the sources in 32 steps alone, as the benches do, because ngspice's
-        // default search takes several times longer on the whole block.
-        writeln!(d, ".control\nset num_threads=1\noptran 0 0 32 0 0 0\nop").unwrap();
+        // Step the sources alone, because ngspice's default search takes several
+        // times longer on the whole block. Take 64 steps, because 32 do not
+        // converge at ss_cold with the block disabled.
+        writeln!(d, ".control\nset num_threads=1\noptran 0 0 64 0 0 0\nop").unwrap();
 
         // print the figures by name
         let mut figures: Vec<(String, String)> = vec![
@@ -342,8 +387,7 @@ pub mod vm {
                 ("replica_tail_vds_v".into(), "v(xvm.r_s)".into()),
                 ("tail_vds_unit_v".into(), "v(xvm.xui0_0.tail)".into()),
                 ("pair_vds_v".into(), "v(xvm.xui0_0.da)-v(xvm.xui0_0.tail)".into()),
-                ("quad_vds_v".into(), "v(xvm.xui0_0.ca)-v(xvm.xui0_0.da)".into()),
-                ("switch_vds_v".into(), "v(outp)-v(xvm.xui0_0.ca)".into()),
+                ("switch_vds_v".into(), "v(outp)-v(xvm.xui0_0.da)".into()),
                 ("output_cm_v".into(), "(v(outp)+v(outn))/2".into()),
                 ("gm_lsb_ms".into(), format!("{}*1e3", device("xui0_0.xpair_p", "sg13_lv_nmos", "gm"))),
                 ("tail_ua_master".into(), format!("{}*1e6", device("xm_tail", "sg13_lv_nmos", "ids"))),
@@ -351,6 +395,7 @@ pub mod vm {
             for unit in units() {
                 figures.push((format!("tail_ua_{unit}"), format!("{}*1e6", device(&format!("x{unit}.xtail"), "sg13_lv_nmos", "ids"))));
             }
+            figures.extend(line_nets().into_iter().map(|net| (format!("level_{net}"), format!("v(xvm.{net})"))));
         }
         for (name, expression) in &figures {
             writeln!(d, "let {name} = {expression}\nprint {name}").unwrap();
@@ -364,40 +409,91 @@ pub mod vm {
         let mut names: Vec<String> = ["reference_ua", "gate_bias_v", "supply_ua"].map(String::from).to_vec();
         if enabled {
             names.extend(
-                ["replica_tail_vds_v", "tail_vds_unit_v", "pair_vds_v", "quad_vds_v", "switch_vds_v", "output_cm_v", "gm_lsb_ms", "tail_ua_master"]
-                    .map(String::from),
+                ["replica_tail_vds_v", "tail_vds_unit_v", "pair_vds_v", "switch_vds_v", "output_cm_v", "gm_lsb_ms", "tail_ua_master"].map(String::from),
             );
             names.extend(units().into_iter().map(|u| format!("tail_ua_{u}")));
+            names.extend(line_nets().into_iter().map(|net| format!("level_{net}")));
         }
         names
     }
 
-    /// Figures of one run against the sizing's prediction; VDS above the tail's are printed, not judged
-    pub fn figures(corner: &str, state: &str, enabled: bool, measured: &std::collections::BTreeMap<String, f64>, p: &Prediction) -> Vec<Figure> {
+    /// Sized VDS of ui0_0's tail, pair and the switch that is on, in one enabled state
+    pub fn stack_vds(state: &str, b: &BiasPoint) -> [f64; 3] {
+        if state == "full_scale" { [b.tail_vds_v, b.pair_vds_fs_v, b.switch_vds_fs_v] } else { [b.tail_vds_v, b.pair_vds_v, b.switch_vds_v] }
+    }
+
+    /// Printed values of one corner and state
+    #[derive(Clone, Debug)]
+    pub struct Run {
+        pub corner: String,
+        pub vdd: f64,
+        pub state: String,
+        pub enabled: bool,
+        pub code: [u8; 4],
+        pub measured: BTreeMap<String, f64>,
+    }
+
+    /// Figures of one run against the sizing's prediction
+    ///
+    /// A decoded line that must be low is judged as its distance below vdd, so
+    /// that both kinds of line have vdd as their sized value.
+    pub fn figures(run: &Run, p: &Prediction) -> Vec<Figure> {
         let b = &p.bias;
-        let mut sized: Vec<(String, f64)> = vec![("reference_ua".into(), b.reference_ua)];
-        if enabled {
-            let output_cm = if state == "full_scale" { b.output_cm_fs_v } else { b.output_cm_v };
-            sized.extend([
-                ("gate_bias_v".to_string(), b.gate_bias_v),
-                ("replica_tail_vds_v".to_string(), b.replica_tail_vds_v),
-                ("tail_vds_unit_v".to_string(), b.tail_vds_v),
-                ("output_cm_v".to_string(), output_cm),
-                ("gm_lsb_ms".to_string(), b.gm_lsb_ms),
-                ("tail_ua_master".to_string(), b.master_ua),
-            ]);
-            sized.extend(units().into_iter().map(|u| (format!("tail_ua_{u}"), b.unit_ua)));
+        let measured = |name: &str| run.measured[name];
+        let mut triples: Vec<(String, f64, f64)> = vec![("reference_ua".into(), b.reference_ua, measured("reference_ua"))];
+        if run.enabled {
+            // bias, gain and currents
+            let output_cm = if run.state == "full_scale" { b.output_cm_fs_v } else { b.output_cm_v };
+            for (name, sized) in [
+                ("gate_bias_v", b.gate_bias_v),
+                ("replica_tail_vds_v", b.replica_tail_vds_v),
+                ("output_cm_v", output_cm),
+                ("gm_lsb_ms", b.gm_lsb_ms),
+                ("tail_ua_master", b.master_ua),
+            ] {
+                triples.push((name.to_string(), sized, measured(name)));
+            }
+            triples.extend(units().into_iter().map(|u| {
+                let name = format!("tail_ua_{u}");
+                let value = measured(&name);
+                (name, b.unit_ua, value)
+            }));
+
+            // stack of ui0_0
+            let names = ["tail_vds_unit_v", "pair_vds_v", "switch_vds_v"];
+            for (name, sized) in names.into_iter().zip(stack_vds(&run.state, b)) {
+                triples.push((name.to_string(), sized, measured(name)));
+            }
+
+            // decoded lines against vdd
+            for (array, sign, magnitude) in [("i", run.code[0], run.code[2]), ("q", run.code[1], run.code[3])] {
+                let high = high_lines(sign, magnitude);
+                for bit in (0..4).rev() {
+                    for line in Line::ALL {
+                        let net = line.net(array, bit);
+                        let level = measured(&format!("level_{net}"));
+                        if line == high[bit] {
+                            triples.push((format!("line_high_{net}"), run.vdd, level));
+                        } else {
+                            triples.push((format!("line_low_{net}"), run.vdd, run.vdd - level));
+                        }
+                    }
+                }
+            }
         } else {
-            sized.extend([("gate_bias_v".to_string(), b.gate_bias_disabled_v), ("supply_ua".to_string(), b.disabled.total_ua)]);
+            triples.extend([
+                ("gate_bias_v".to_string(), b.gate_bias_disabled_v, measured("gate_bias_v")),
+                ("supply_ua".to_string(), b.disabled.total_ua, measured("supply_ua")),
+            ]);
         }
-        sized
+        triples
             .into_iter()
-            .map(|(name, value)| Figure { measured: measured[&name], name, corner: corner.to_string(), state: state.to_string(), sized: value })
+            .map(|(name, sized, value)| Figure { name, corner: run.corner.clone(), state: run.state.clone(), sized, measured: value })
             .collect()
     }
 
-    /// One ngspice run per corner and state; returns each run's printed values in order
-    pub fn run(netlist: &Path, corners: &[Corner], runner: &Runner) -> Result<Vec<(String, String, bool, std::collections::BTreeMap<String, f64>)>, String> {
+    /// One ngspice run per corner and state, in the order of the corners and states
+    pub fn run(netlist: &Path, corners: &[Corner], runner: &Runner) -> Result<Vec<Run>, String> {
         let netlist = std::fs::canonicalize(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
         let mut jobs = Vec::new();
         let mut keys = Vec::new();
@@ -405,7 +501,7 @@ pub mod vm {
             let corner = corners.iter().find(|c| c.name == name).ok_or_else(|| format!("the corners have no {name}"))?;
             for (state, enabled, code) in STATES {
                 jobs.push(Job { name: format!("opcheck {name} {state}"), deck: deck(&netlist, corner, state, enabled, code) });
-                keys.push((name.to_string(), state.to_string(), enabled));
+                keys.push((corner, state, enabled, code));
             }
         }
         let (values, _) = runner.run(&jobs, |job, folder| {
@@ -415,11 +511,42 @@ pub mod vm {
             let refs: Vec<&str> = names.iter().map(String::as_str).collect();
             read_printed(&log, &refs)
         })?;
-        Ok(keys.into_iter().zip(values).map(|((c, s, e), v)| (c, s, e, v)).collect())
+        Ok(keys
+            .into_iter()
+            .zip(values)
+            .map(|((corner, state, enabled, code), measured)| Run {
+                corner: corner.name.clone(),
+                vdd: corner.vdd,
+                state: state.to_string(),
+                enabled,
+                code,
+                measured,
+            })
+            .collect())
     }
 
     /// Prediction of a corner in the sizing
     pub fn prediction<'a>(sizing: &'a VmSizing, corner: &str) -> Result<&'a Prediction, String> {
         sizing.block()?.corners.iter().find(|p| p.corner == corner).ok_or_else(|| format!("the sizing predicts no corner {corner}"))
+    }
+
+    #[cfg(test)]
+    mod tests {
+        use super::*;
+
+        #[test]
+        fn decodes_sign_and_magnitude() {
+            let expected = |sign: u8| {
+                let on = if sign == 1 { Line::N } else { Line::P };
+                [Line::D, on, Line::D, on]
+            };
+            for order in [[0, 1], [1, 0]] {
+                for sign in order {
+                    let lines = high_lines(sign, 0b1010);
+                    println!("sign {sign}, magnitude 0b1010: bits 0 to 3 high on {lines:?}");
+                    assert_eq!(lines, expected(sign));
+                }
+            }
+        }
     }
 }

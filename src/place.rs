@@ -6,10 +6,14 @@
 // of it alone.
 
 use crate::layout::geom::{Rect, bounding_box};
-use crate::layout::leaf::{self, Nmos, Terminal};
+use crate::layout::leaf::{self, Junctions, Nmos, Shape, SharedDrain, Side, Terminal};
 use crate::layout::rules::{Layer, Purpose};
 use serde::Serialize;
 
+/// One device where it is placed
+///
+/// The two devices of a shared drain have one origin, that of their Activ,
+/// and `shared` tells which side of the drain each is on.
 #[derive(Clone, Debug, Serialize)]
 pub struct PlacedDevice {
     pub name: String,
@@ -20,6 +24,7 @@ pub struct PlacedDevice {
     pub gate: String,
     pub source: String,
     pub body: String,
+    pub shared: Option<Side>,
 }
 
 impl PlacedDevice {
@@ -32,9 +37,47 @@ impl PlacedDevice {
         }
     }
 
-    /// Activ of the device where it is placed
+    /// Activ of the device where it is placed, shared or not
     pub fn activ(&self) -> Rect {
-        self.nmos.activ().moved(self.x, self.y)
+        match self.shared {
+            None => self.nmos.activ(),
+            Some(_) => SharedDrain::new(self.nmos).activ(),
+        }
+        .moved(self.x, self.y)
+    }
+
+    /// Shapes the device draws where it is placed
+    pub fn shapes(&self) -> Vec<Shape> {
+        let shapes = match self.shared {
+            None => self.nmos.shapes(),
+            Some(side) => SharedDrain::new(self.nmos).shapes(side),
+        };
+        shapes.into_iter().map(|s| Shape { rect: s.rect.moved(self.x, self.y), ..s }).collect()
+    }
+
+    /// Metal1 strips of the sources and drains the device draws, with their terminals
+    pub fn strips(&self) -> Vec<(Rect, Terminal)> {
+        let strips: Vec<(Rect, Terminal)> = match self.shared {
+            None => (0..=self.nmos.fingers).map(|j| (self.nmos.strip(j), Nmos::diffusion_terminal(j))).collect(),
+            Some(side) => {
+                let pair = SharedDrain::new(self.nmos);
+                pair.strips(side).into_iter().map(|j| (pair.strip(j), pair.diffusion_terminal(j))).collect()
+            }
+        };
+        strips.into_iter().map(|(rect, terminal)| (rect.moved(self.x, self.y), terminal)).collect()
+    }
+
+    pub fn gate_pad(&self) -> Rect {
+        match self.shared {
+            None => self.nmos.gate_pad(),
+            Some(side) => SharedDrain::new(self.nmos).gate_pad(side),
+        }
+        .moved(self.x, self.y)
+    }
+
+    /// Source and drain diffusion of a device that shares its drain
+    pub fn junctions(&self) -> Option<Junctions> {
+        self.shared.map(|side| SharedDrain::new(self.nmos).junctions(side))
     }
 }
 
@@ -122,11 +165,11 @@ impl Placement {
     pub fn shapes(&self) -> Vec<DrawnShape> {
         let mut shapes = Vec::new();
         for device in &self.devices {
-            for s in device.nmos.shapes() {
+            for s in device.shapes() {
                 shapes.push(DrawnShape {
                     layer: s.layer,
                     purpose: Purpose::Drawing,
-                    rect: s.rect.moved(device.x, device.y),
+                    rect: s.rect,
                     net: s.terminal.map(|t| device.net(t).to_string()),
                 });
             }
@@ -196,6 +239,13 @@ pub struct RowDevice {
     pub source: &'static str,
 }
 
+/// What one Activ of a row cell holds
+pub enum RowLeaf {
+    Single(RowDevice),
+    /// Two devices of one size, left and right of the drain they share
+    SharedDrain(RowDevice, RowDevice),
+}
+
 /// A cell of one row of devices inside a guard ring
 ///
 /// Sources and drains rise on Metal1 to Metal2 tracks above the row, in the
@@ -205,7 +255,7 @@ pub struct RowDevice {
 pub struct RowCell<'a> {
     pub cell: &'a str,
     pub ports: Vec<Port>,
-    pub devices: Vec<RowDevice>,
+    pub leaves: Vec<RowLeaf>,
     pub upper_tracks: &'a [&'static str],
     pub lower_tracks: &'a [&'static str],
     pub ring_net: &'static str,
@@ -240,24 +290,43 @@ impl RowCell<'_> {
                 .ok_or_else(|| format!("{}: net {net} has no track {side} the row", self.cell))
         };
 
-        // place devices left to right, Activ bottoms on y = 0
+        // place leaves left to right, Activ bottoms on y = 0
         let mut devices = Vec::new();
         let mut x = 0;
-        for d in &self.devices {
-            devices.push(PlacedDevice {
-                name: d.name.to_string(),
-                nmos: d.nmos,
-                x,
-                y: 0,
-                drain: d.drain.to_string(),
-                gate: d.gate.to_string(),
-                source: d.source.to_string(),
-                body: self.ring_net.to_string(),
-            });
-            x += d.nmos.activ().width() + DEVICE_GAP;
+        let placed = |d: &RowDevice, x, shared| PlacedDevice {
+            name: d.name.to_string(),
+            nmos: d.nmos,
+            x,
+            y: 0,
+            drain: d.drain.to_string(),
+            gate: d.gate.to_string(),
+            source: d.source.to_string(),
+            body: self.ring_net.to_string(),
+            shared,
+        };
+        for row_leaf in &self.leaves {
+            let activ = match row_leaf {
+                RowLeaf::Single(d) => {
+                    devices.push(placed(d, x, None));
+                    d.nmos.activ()
+                }
+                RowLeaf::SharedDrain(left, right) => {
+                    let pair = format!("{}: {} and {}", self.cell, left.name, right.name);
+                    if left.drain != right.drain {
+                        return Err(format!("{pair} share a drain but name it {} and {}", left.drain, right.drain));
+                    }
+                    if left.nmos != right.nmos {
+                        return Err(format!("{pair} share a drain but differ in finger width, length or count"));
+                    }
+                    devices.push(placed(left, x, Some(Side::Left)));
+                    devices.push(placed(right, x, Some(Side::Right)));
+                    SharedDrain::new(left.nmos).activ()
+                }
+            };
+            x += activ.width() + DEVICE_GAP;
         }
         let row_top = devices.iter().map(|d| d.activ().y1).max().unwrap_or(0) + crate::layout::rules::GAT_C;
-        let row_bottom = devices.iter().map(|d| d.nmos.gate_pad().y0).min().unwrap_or(0);
+        let row_bottom = devices.iter().map(|d| d.gate_pad().y0).min().unwrap_or(0);
         let upper_y = |k: usize| row_top + CHANNEL_CLEARANCE + TRACK_WIDTH / 2 + k as i64 * TRACK_PITCH;
         let lower_y = |k: usize| row_bottom - CHANNEL_CLEARANCE - TRACK_WIDTH / 2 - k as i64 * TRACK_PITCH;
 
@@ -265,15 +334,14 @@ impl RowCell<'_> {
         let mut wires = Vec::new();
         let mut vias: Vec<(String, i64, i64)> = Vec::new();
         for d in &devices {
-            for j in 0..=d.nmos.fingers {
-                let strip = d.nmos.strip(j).moved(d.x, d.y);
-                let net = d.net(Nmos::diffusion_terminal(j)).to_string();
+            for (strip, terminal) in d.strips() {
+                let net = d.net(terminal).to_string();
                 let y = upper_y(track_index(self.upper_tracks, &net, "above")?);
                 let cx = (strip.x0 + strip.x1) / 2;
                 wires.push(Wire { layer: Layer::Metal1, rect: Rect::new(strip.x0, strip.y0, strip.x1, y + via_reach), net: net.clone() });
                 vias.push((net, cx, y));
             }
-            let pad = d.nmos.gate_pad().moved(d.x, d.y);
+            let pad = d.gate_pad();
             let y = lower_y(track_index(self.lower_tracks, &d.gate, "below")?);
             let cx = leaf::floor_grid((pad.x0 + pad.x1) / 2);
             let half = leaf::STRIP_WIDTH / 2;
@@ -284,7 +352,7 @@ impl RowCell<'_> {
         // ring just outside everything drawn so far
         let mut drawn: Vec<Rect> = wires.iter().map(|w| w.rect).collect();
         for d in &devices {
-            drawn.extend(d.nmos.shapes().iter().map(|s| s.rect.moved(d.x, d.y)));
+            drawn.extend(d.shapes().iter().map(|s| s.rect));
         }
         let inner = bounding_box(&drawn).expect("a row cell has devices").grown(RING_CLEARANCE + TRACK_WIDTH);
         let ring_x = inner.x0 - leaf::RING_WIDTH / 2;

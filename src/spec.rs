@@ -20,6 +20,7 @@ pub struct VmSpec {
     pub headroom: Headroom,
     pub polyphase: Polyphase,
     pub gain: Gain,
+    pub layout: Layout,
 }
 
 /// Carrier, source, load and supply
@@ -79,6 +80,22 @@ pub struct Gain {
     pub margin_db: f64,
     pub phase_rms_limit_deg: f64,
     pub gain_rms_limit_db: f64,
+    pub least_ac_margin_db: f64,
+    pub ac_margin_aim_db: f64,
+}
+
+/// Array tile and the tracks that the routed wiring estimate assumes
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+pub struct Layout {
+    pub tile_width_um: f64,
+    pub tile_height_um: f64,
+    pub line_layer: String,
+    pub line_width_um: f64,
+    pub line_space_um: f64,
+    pub stack_layer: String,
+    pub stack_width_um: f64,
+    pub stack_space_um: f64,
+    pub stub_um: f64,
 }
 
 /// What a key holds
@@ -100,7 +117,7 @@ impl Kind {
 }
 
 // Keys of the specification, by table
-const KEYS: [(&str, Kind); 30] = [
+const KEYS: [(&str, Kind); 41] = [
     ("kit", Kind::Text),
     ("interface.frequency_ghz", Kind::Number),
     ("interface.source_ohm", Kind::Number),
@@ -131,6 +148,17 @@ const KEYS: [(&str, Kind); 30] = [
     ("gain.margin_db", Kind::Number),
     ("gain.phase_rms_limit_deg", Kind::Number),
     ("gain.gain_rms_limit_db", Kind::Number),
+    ("gain.least_ac_margin_db", Kind::Number),
+    ("gain.ac_margin_aim_db", Kind::Number),
+    ("layout.tile_width_um", Kind::Number),
+    ("layout.tile_height_um", Kind::Number),
+    ("layout.line_layer", Kind::Text),
+    ("layout.line_width_um", Kind::Number),
+    ("layout.line_space_um", Kind::Number),
+    ("layout.stack_layer", Kind::Text),
+    ("layout.stack_width_um", Kind::Number),
+    ("layout.stack_space_um", Kind::Number),
+    ("layout.stub_um", Kind::Number),
 ];
 
 /// Lower end of an allowed range
@@ -157,7 +185,7 @@ impl Low {
 }
 
 // Allowed ranges; the upper end is inclusive and a pair's limits hold for each of its numbers
-const RANGES: [(&str, Low, f64); 28] = [
+const RANGES: [(&str, Low, f64); 37] = [
     ("interface.frequency_ghz", Low::AtLeast(0.5), 10.0),
     ("interface.source_ohm", Low::AtLeast(10.0), 1000.0),
     ("interface.load_ff", Low::AtLeast(0.0), 1000.0),
@@ -186,6 +214,15 @@ const RANGES: [(&str, Low, f64); 28] = [
     ("gain.margin_db", Low::AtLeast(0.0), 20.0),
     ("gain.phase_rms_limit_deg", Low::Above(0.0), 45.0),
     ("gain.gain_rms_limit_db", Low::Above(0.0), 10.0),
+    ("gain.least_ac_margin_db", Low::AtLeast(0.0), 20.0),
+    ("gain.ac_margin_aim_db", Low::AtLeast(0.0), 20.0),
+    ("layout.tile_width_um", Low::AtLeast(1.0), 100.0),
+    ("layout.tile_height_um", Low::AtLeast(1.0), 100.0),
+    ("layout.line_width_um", Low::AtLeast(0.1), 10.0),
+    ("layout.line_space_um", Low::AtLeast(0.1), 50.0),
+    ("layout.stack_width_um", Low::AtLeast(0.1), 10.0),
+    ("layout.stack_space_um", Low::AtLeast(0.1), 50.0),
+    ("layout.stub_um", Low::AtLeast(0.0), 100.0),
 ];
 
 /// Names a table holds; the empty name is the top level

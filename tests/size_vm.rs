@@ -10,7 +10,9 @@ use quevra::layout::rules::ACT_A;
 use quevra::opcheck;
 use quevra::size::passives::{self, Corner, Passives};
 use quevra::size::procedure::{self, Inputs, Outcome};
+use quevra::size::search;
 use quevra::size::vm::{DeviceSize, Prediction, VmSizing};
+use quevra::size::wiring::{ExtractionRules, Grid, Wiring};
 use quevra::spec::VmSpec;
 use quevra::spice::{Job, Runner};
 use quevra::tile;
@@ -37,6 +39,7 @@ struct Fixture {
     tables: Tables,
     corners: Vec<Corner>,
     passives: Vec<Passives>,
+    wiring: Wiring,
 }
 
 fn manifest() -> &'static Path {
@@ -85,20 +88,23 @@ fn fixture() -> &'static Fixture {
             println!("fixture: rppd {} um at tt: {:.2} ohm/um, ends {:.2} ohm", line.w_um, line.ohm_per_um, line.ends_ohm);
         }
 
-        // read the spec
+        // read the spec and estimate its wiring
         let spec = VmSpec::read(&committed_spec()).unwrap();
         println!("fixture: read {}", committed_spec().display());
+        let grid = Grid { active_rows: blocks::vm::ARRAY_ROWS, active_columns: blocks::vm::ARRAY_COLUMNS };
+        let wiring = quevra::size::wiring::estimate(&spec.layout, &grid, &ExtractionRules::kit().unwrap()).unwrap();
+        println!("fixture: wiring\n{}", wiring.describe());
 
         // drop the scratch files; the tables stay in memory
         fs::remove_dir_all(&folder).unwrap();
-        Fixture { spec, tables, corners, passives }
+        Fixture { spec, tables, corners, passives, wiring }
     })
 }
 
 /// Run the procedure on the fixture with another spec
 fn size(spec: &VmSpec) -> Outcome {
     let fixture = fixture();
-    let inputs = Inputs { spec, tables: &fixture.tables, corners: &fixture.corners, passives: &fixture.passives };
+    let inputs = Inputs { spec, tables: &fixture.tables, corners: &fixture.corners, passives: &fixture.passives, wiring: &fixture.wiring };
     procedure::size(&inputs, &mut |line| println!("  size: {line}")).unwrap()
 }
 
@@ -256,10 +262,9 @@ fn sized_block_devices_hold_act_a() {
 
     // list the block's transistors
     let b = sizing.block().unwrap();
-    let devices: [(&str, &DeviceSize); 22] = [
+    let devices: [(&str, &DeviceSize); 24] = [
         ("replica.tail", &b.replica.tail),
         ("replica.pair", &b.replica.pair),
-        ("replica.quad", &b.replica.quad),
         ("replica.switch", &b.replica.switch),
         ("master.tail", &b.master.tail),
         ("master.pair", &b.master.pair),
@@ -279,6 +284,9 @@ fn sized_block_devices_hold_act_a() {
         ("logic.nmos", &b.logic.nmos),
         ("logic.pmos", &b.logic.pmos),
         ("logic.pulldown", &b.logic.pulldown),
+        ("logic.line_nmos", &b.logic.line_nmos),
+        ("logic.line_pmos", &b.logic.line_pmos),
+        ("logic.nor_pmos", &b.logic.nor_pmos),
     ];
 
     // compare each finger with Act.a
@@ -348,22 +356,20 @@ fn size_of_garbled_spec_names_the_file() {
     fs::remove_dir_all(&folder).unwrap();
 }
 
-// The model reads 0.5 to 1.2 dB above the schematic at the study's points;
-// a factor of 2 in gain is 6 dB, well past this allowance.
-const GAIN_ALLOWANCE_DB: f64 = 1.5;
+// The model reads within 0.2 dB of the wired .ac at the sized corners; a
+// factor of 2 in gain is 6 dB, far past this allowance.
+const GAIN_ALLOWANCE_DB: f64 = 0.5;
 
 #[test]
 fn predicted_gain_matches_a_schematic_ac() {
     let sizing = sizing();
     let folder = fresh_folder("predicted_gain");
 
-    // tile the block and run its .ac at full scale
-    let unit = blocks::vm::unit_cell(sizing).unwrap();
-    let block = blocks::vm::block(sizing).unwrap();
-    tile::write_block(&unit, &block, &folder).unwrap();
-    let netlist = fs::canonicalize(folder.join("vm.spice")).unwrap();
+    // write the wired netlist and run its .ac at full scale
+    fs::write(folder.join("vm_wired.spice"), search::wired_netlist(sizing).unwrap()).unwrap();
+    let netlist = fs::canonicalize(folder.join("vm_wired.spice")).unwrap();
     let corner = &fixture().corners[0];
-    let job = Job { name: "ac tt".to_string(), deck: quevra::size::study::ac_deck(&netlist, corner, 2.4e9) };
+    let job = Job { name: "ac tt".to_string(), deck: search::ac_deck(&netlist, corner, 2.4e9) };
     let (gains, _) = Runner::new(folder.join("runs"), 1)
         .run(&[job], |_, run| {
             let log = fs::read_to_string(run.join("ngspice.log")).map_err(|e| format!("ngspice.log: {e}"))?;
@@ -373,7 +379,122 @@ fn predicted_gain_matches_a_schematic_ac() {
 
     // compare with the sizing's gain chain
     let predicted = typical(sizing).gain_fs_db;
-    println!("gain_fs at tt: predicted {predicted:.3} dB, schematic .ac {:.3} dB, difference {:+.3} dB", gains[0], predicted - gains[0]);
+    println!("gain_fs at tt: predicted {predicted:.3} dB, wired schematic .ac {:.3} dB, difference {:+.3} dB", gains[0], predicted - gains[0]);
     assert!((predicted - gains[0]).abs() <= GAIN_ALLOWANCE_DB, "the predicted gain is {:+.3} dB from the .ac", predicted - gains[0]);
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+/// Sizing text with one line of the wiring table replaced
+fn edited_sizing(folder: &Path, table: &str, key: &str, line: &str) -> PathBuf {
+    let path = folder.join("sizing.toml");
+    sizing().write(&path).unwrap();
+    let text = fs::read_to_string(&path).unwrap();
+    let mut inside = false;
+    let mut replaced = 0;
+    let lines: Vec<String> = text
+        .lines()
+        .map(|l| {
+            if l.starts_with('[') {
+                inside = l == format!("[{table}]");
+            }
+            if inside && l.starts_with(key) {
+                replaced += 1;
+                line.to_string()
+            } else {
+                l.to_string()
+            }
+        })
+        .collect();
+    assert_eq!(replaced, 1, "{table}.{key} should be one line of the sizing");
+    fs::write(&path, lines.join("\n") + "\n").unwrap();
+    path
+}
+
+#[test]
+fn missing_or_garbled_wiring_entry_is_refused() {
+    let folder = fresh_folder("wiring_entry");
+    for (what, key, line, named) in [
+        ("missing", "ff", "", "block.wiring.output"),
+        ("garbled", "ff", "ff = \"x\"", "block.wiring.output.ff"),
+        ("no source", "source", "", "block.wiring.output"),
+    ] {
+        let path = edited_sizing(&folder, "block.wiring.output", key, line);
+        let result = VmSizing::read(&path);
+        println!("{what} block.wiring.output.{key}: {:?}", result.as_ref().err());
+        let message = result.expect_err("the sizing was read");
+        assert!(message.contains(named), "the message does not name {named}");
+        assert!(message.contains(path.to_str().unwrap()), "the message does not name the file");
+    }
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+/// The decode gates of the block alone, with the magnitude and sign inputs as sources
+fn decode_deck(sizing: &VmSizing, corner: &Corner, sign: u8, magnitude: u8) -> String {
+    let block = blocks::vm::block(sizing).unwrap();
+    let logic: Vec<_> = block
+        .instances
+        .iter()
+        .filter(|i| ["isi", "idi", "npi", "nni"].iter().any(|p| i.name.starts_with(p)))
+        .cloned()
+        .collect();
+    let placement = quevra::place::Placement { cell: "decode".to_string(), instances: logic, ..block };
+    let mut deck = format!("vm decode sign {sign} magnitude {magnitude}\n.lib cornerMOSlv.lib {}\n", corner.mos_section());
+    deck += &quevra::netlist::spice(&placement).replace(".subckt decode", "* decode").replace(".ends decode", "");
+    deck += "vdd vdd 0 1.2\nvss vss 0 0\n";
+    deck += &format!("vsi si 0 {}\n", if sign == 1 { 1.2 } else { 0.0 });
+    for bit in 0..4 {
+        deck += &format!("vi{bit} i{bit} 0 {}\n", if magnitude >> bit & 1 == 1 { 1.2 } else { 0.0 });
+    }
+    deck += ".control\nset num_threads=1\nop\n";
+    for bit in 0..4 {
+        for line in ["p", "n", "d"] {
+            deck += &format!("let {line}{bit} = v({line}i{bit})\nprint {line}{bit}\n");
+        }
+    }
+    deck + ".endc\n.end\n"
+}
+
+#[test]
+fn decode_truth_table_of_one_array() {
+    let sizing = sizing();
+    let folder = fresh_folder("decode");
+    let corner = &fixture().corners[0];
+
+    // one .op of the decode gates for each sign and magnitude
+    let mut jobs = Vec::new();
+    for sign in 0..2u8 {
+        for magnitude in 0..16u8 {
+            jobs.push(Job { name: format!("decode {sign} {magnitude}"), deck: decode_deck(sizing, corner, sign, magnitude) });
+        }
+    }
+    let names: Vec<String> = (0..4).flat_map(|bit| ["p", "n", "d"].map(|l| format!("{l}{bit}"))).collect();
+    let refs: Vec<&str> = names.iter().map(String::as_str).collect();
+    println!("running {} .op decks of the decode gates at tt", jobs.len());
+    let (levels, _) = Runner::new(folder.join("runs"), 2)
+        .run(&jobs, |_, run| {
+            let log = fs::read_to_string(run.join("ngspice.log")).map_err(|e| format!("ngspice.log: {e}"))?;
+            opcheck::read_printed(&log, &refs)
+        })
+        .unwrap();
+
+    // exactly the expected line high on every bit
+    let mut wrong = Vec::new();
+    for (index, measured) in levels.iter().enumerate() {
+        let (sign, magnitude) = (index / 16, index % 16);
+        for bit in 0..4 {
+            let on = magnitude >> bit & 1 == 1;
+            let expected = if !on { "d" } else if sign == 0 { "p" } else { "n" };
+            for line in ["p", "n", "d"] {
+                let level = measured[&format!("{line}{bit}")];
+                let high = line == expected;
+                if (high && level < 1.1) || (!high && level > 0.1) {
+                    wrong.push(format!("sign {sign} magnitude {magnitude:04b} bit {bit}: {line} at {level:.3} V"));
+                }
+            }
+        }
+        println!("sign {sign} magnitude {magnitude:04b}: checked");
+    }
+    println!("{} of {} line levels wrong", wrong.len(), 32 * 12);
+    assert!(wrong.is_empty(), "decode errors:\n  {}", wrong.join("\n  "));
     fs::remove_dir_all(&folder).unwrap();
 }

@@ -17,6 +17,12 @@ fn provisional() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/vm_sizing_provisional.toml")
 }
 
+/// Write a sizing file into a test's own folder
+fn sizing_file(folder: &Path, text: &str) -> PathBuf {
+    let path = folder.join("sizing.toml");
+    fs::write(&path, text).unwrap();
+    path
+}
 
 fn tile(sizing: &Path, out: &Path) -> Output {
     let output = Command::new(env!("CARGO_BIN_EXE_quevra"))
@@ -36,10 +42,14 @@ fn tile_views(sizing: &Path, out: &Path) {
 }
 
 /// Provisional sizing with one line of a table rewritten as `new_key = value`
+fn edited(table: &str, key: &str, new_key: &str, value: Option<&str>) -> String {
+    rewritten(&fs::read_to_string(provisional()).unwrap(), table, key, new_key, value)
+}
+
+/// Sizing text with one line of a table rewritten as `new_key = value`
 ///
 /// An empty `table` means the top level. Without `value` the old value stays.
-fn edited(table: &str, key: &str, new_key: &str, value: Option<&str>) -> String {
-    let text = fs::read_to_string(provisional()).unwrap();
+fn rewritten(text: &str, table: &str, key: &str, new_key: &str, value: Option<&str>) -> String {
     let mut current = String::new();
     let mut replaced = 0;
     let mut lines = Vec::new();
@@ -57,7 +67,7 @@ fn edited(table: &str, key: &str, new_key: &str, value: Option<&str>) -> String 
             _ => lines.push(line.to_string()),
         }
     }
-    assert_eq!(replaced, 1, "provisional sizing has no single {table}.{key}");
+    assert_eq!(replaced, 1, "sizing has no single {table}.{key}");
     lines.join("\n") + "\n"
 }
 
@@ -119,14 +129,14 @@ fn zero_fingers_are_refused() {
 
 #[test]
 fn length_off_grid_is_refused() {
-    let text = edited("unit.quad", "l_um", "l_um", Some("0.132"));
-    assert_refused("length_off_grid_is_refused", Some(&text), &["unit.quad.l_um"]);
+    let text = edited("unit.switch", "l_um", "l_um", Some("0.132"));
+    assert_refused("length_off_grid_is_refused", Some(&text), &["unit.switch.l_um"]);
 }
 
 #[test]
 fn length_below_minimum_is_refused() {
-    let text = edited("unit.quad", "l_um", "l_um", Some("0.12"));
-    assert_refused("length_below_minimum_is_refused", Some(&text), &["unit.quad.l_um", "Gat.a1"]);
+    let text = edited("unit.switch", "l_um", "l_um", Some("0.12"));
+    assert_refused("length_below_minimum_is_refused", Some(&text), &["unit.switch.l_um", "Gat.a1"]);
 }
 
 #[test]
@@ -142,16 +152,28 @@ struct Card {
     w: i64,
     l: i64,
     ng: i64,
+    /// as, ad, ps and pd in square nanometres and nanometres, where stated
+    diffusion: Option<[i64; 4]>,
+}
+
+/// SPICE number with a scale suffix as a whole count of `digits` decimals
+fn fixed_point(value: &str, suffix: char, digits: usize) -> i64 {
+    let number = value.strip_suffix(suffix).unwrap_or_else(|| panic!("{value} does not end in {suffix}"));
+    let (whole, fraction) = number.split_once('.').unwrap_or((number, ""));
+    assert!(fraction.len() <= digits, "{value} is finer than its unit");
+    let whole: i64 = whole.parse().unwrap();
+    let fraction: i64 = format!("{fraction:0<digits$}").parse().unwrap();
+    whole * 10_i64.pow(digits as u32) + fraction
 }
 
 /// SPICE length in micrometres, such as 0.13u, as whole nanometres
 fn nanometres(value: &str) -> i64 {
-    let number = value.strip_suffix('u').unwrap_or_else(|| panic!("{value} is not in micrometres"));
-    let (whole, fraction) = number.split_once('.').unwrap_or((number, ""));
-    assert!(fraction.len() <= 3, "{value} is finer than 1 nm");
-    let whole: i64 = whole.parse().unwrap();
-    let fraction: i64 = format!("{fraction:0<3}").parse().unwrap();
-    whole * 1000 + fraction
+    fixed_point(value, 'u', 3)
+}
+
+/// SPICE area in square metres, such as 0.8602p, as whole square nanometres
+fn square_nanometres(value: &str) -> i64 {
+    fixed_point(value, 'p', 6)
 }
 
 fn read_netlist(path: &Path) -> BTreeMap<String, Card> {
@@ -160,78 +182,169 @@ fn read_netlist(path: &Path) -> BTreeMap<String, Card> {
         let words: Vec<&str> = line.split_whitespace().collect();
         let parameter = |key: &str| {
             let prefix = format!("{key}=");
-            let word = words.iter().find(|w| w.starts_with(&prefix));
-            word.unwrap_or_else(|| panic!("{line}: no {key}="))[prefix.len()..].to_string()
+            words.iter().find(|w| w.starts_with(&prefix)).map(|w| w[prefix.len()..].to_string())
+        };
+        let required = |key: &str| parameter(key).unwrap_or_else(|| panic!("{line}: no {key}="));
+        let diffusion = match (parameter("as"), parameter("ad"), parameter("ps"), parameter("pd")) {
+            (Some(a), Some(b), Some(c), Some(d)) => Some([square_nanometres(&a), square_nanometres(&b), nanometres(&c), nanometres(&d)]),
+            (None, None, None, None) => None,
+            _ => panic!("{line}: as, ad, ps and pd go together"),
         };
         let card = Card {
             nets: words[1..5].iter().map(|n| n.to_string()).collect(),
-            w: nanometres(&parameter("w")),
-            l: nanometres(&parameter("l")),
-            ng: parameter("ng").parse().unwrap(),
+            w: nanometres(&required("w")),
+            l: nanometres(&required("l")),
+            ng: required("ng").parse().unwrap(),
+            diffusion,
         };
         assert!(cards.insert(words[0][1..].to_string(), card).is_none(), "{line}: name used twice");
     }
     cards
 }
 
+fn read_placement(out: &Path) -> serde_json::Value {
+    serde_json::from_str(&fs::read_to_string(out.join("vm_unit.place.json")).unwrap()).unwrap()
+}
+
 fn covers(outer: &[i64; 4], inner: &[i64; 4]) -> bool {
     outer[0] <= inner[0] && outer[1] <= inner[1] && outer[2] >= inner[2] && outer[3] >= inner[3]
 }
 
+/// Gates that cross an Activ from bottom to top, left to right
+fn crossing_gates(activ: &[i64; 4], gates: &[[i64; 4]]) -> Vec<[i64; 4]> {
+    let mut crossing: Vec<[i64; 4]> =
+        gates.iter().filter(|g| g[0] < activ[2] && g[2] > activ[0] && g[1] <= activ[1] && g[3] >= activ[3]).copied().collect();
+    crossing.sort();
+    crossing
+}
+
 #[test]
 fn netlist_and_gds_draw_the_same_devices() {
-    let out = common::fresh_folder("netlist_and_gds_draw_the_same_devices").join("views");
-    tile_views(&provisional(), &out);
+    let folder = common::fresh_folder("netlist_and_gds_draw_the_same_devices");
 
-    // compare device names of netlist and placement
-    let cards = read_netlist(&out.join("vm_unit.spice"));
-    let placement: serde_json::Value =
-        serde_json::from_str(&fs::read_to_string(out.join("vm_unit.place.json")).unwrap()).unwrap();
-    let devices = placement["devices"].as_array().expect("placement lists devices");
-    let placed: BTreeSet<&str> = devices.iter().map(|d| d["name"].as_str().unwrap()).collect();
-    let netlisted: BTreeSet<&str> = cards.keys().map(String::as_str).collect();
-    println!("netlist devices: {netlisted:?}");
-    assert_eq!(netlisted, placed);
+    // draw with one-finger and with two-finger switches
+    for fingers in ["1", "2"] {
+        println!("switches of {fingers} fingers");
+        let sizing = sizing_file(&folder, &edited("unit.switch", "fingers", "fingers", Some(fingers)));
+        let out = folder.join(format!("views_{fingers}"));
+        tile_views(&sizing, &out);
 
-    // read Activ, GatPoly and pSD back
+        // compare device names of netlist and placement
+        let cards = read_netlist(&out.join("vm_unit.spice"));
+        let placement = read_placement(&out);
+        let devices = placement["devices"].as_array().expect("placement lists devices");
+        let placed: BTreeSet<&str> = devices.iter().map(|d| d["name"].as_str().unwrap()).collect();
+        let netlisted: BTreeSet<&str> = cards.keys().map(String::as_str).collect();
+        println!("netlist devices: {netlisted:?}");
+        assert_eq!(netlisted, placed);
+
+        // read Activ, GatPoly and pSD back
+        let library = gds21::GdsLibrary::load(out.join("vm_unit.gds")).expect("GDS reads back");
+        let rects = |layer| read_rects(&library, "vm_unit", layer, Purpose::Drawing).unwrap();
+        let (activs, gates, selects) = (rects(Layer::Activ), rects(Layer::GatPoly), rects(Layer::PSd));
+        println!("GDS: {} Activ, {} GatPoly, {} pSD", activs.len(), gates.len(), selects.len());
+
+        // measure each device at its placed position, half a shared Activ each
+        let mut matched: BTreeMap<usize, Vec<&str>> = BTreeMap::new();
+        for device in devices {
+            let name = device["name"].as_str().unwrap();
+            let (x, y) = (device["x"].as_i64().unwrap(), device["y"].as_i64().unwrap());
+            let index = activs
+                .iter()
+                .position(|a| a[0] == x && a[1] == y)
+                .unwrap_or_else(|| panic!("{name}: no Activ at ({x}, {y})"));
+            let activ = activs[index];
+            matched.entry(index).or_default().push(device["shared"].as_str().unwrap_or("alone"));
+            let crossing = crossing_gates(&activ, &gates);
+            let half = crossing.len() / 2;
+            let fingers = match device["shared"].as_str() {
+                None => &crossing[..],
+                Some("Left") => &crossing[..half],
+                Some(side) => {
+                    assert_eq!(side, "Right", "{name}: side");
+                    &crossing[half..]
+                }
+            };
+            assert!(!fingers.is_empty(), "{name}: no gate crosses its Activ");
+            let l = fingers[0][2] - fingers[0][0];
+            assert!(fingers.iter().all(|g| g[2] - g[0] == l), "{name}: fingers of unequal length");
+            let count = fingers.len() as i64;
+            let drawn = ((activ[3] - activ[1]) * count, l, count);
+
+            // compare with the netlist line
+            let card = &cards[name];
+            println!("{name}: drawn W {} L {} ng {}, netlist {card:?}", drawn.0, drawn.1, drawn.2);
+            assert_eq!((card.w, card.l, card.ng), drawn, "{name}: W, L, ng");
+            let nets: Vec<&str> = ["drain", "gate", "source", "body"].iter().map(|t| device[t].as_str().unwrap()).collect();
+            assert_eq!(card.nets, nets, "{name}: nets");
+        }
+
+        // allow one device per Activ, or the two sides of a shared drain
+        for (index, sides) in &matched {
+            assert!(sides == &["alone"] || sides == &["Left", "Right"], "Activ {:?} holds {sides:?}", activs[*index]);
+        }
+
+        // leave only the guard ring's Activ unmatched
+        let unmatched = activs.iter().enumerate().filter(|(i, _)| !matched.contains_key(i));
+        for (_, activ) in unmatched {
+            assert!(selects.iter().any(|s| covers(s, activ)), "Activ {activ:?} belongs to no device and no ring");
+        }
+    }
+}
+
+#[test]
+fn shared_drains_draw_one_activ_per_pair() {
+    let folder = common::fresh_folder("shared_drains_draw_one_activ_per_pair");
+    let out = folder.join("views");
+
+    // draw one-finger switches 2.53 um wide
+    let wide = edited("unit.switch", "w_um", "w_um", Some("2.53"));
+    let text = rewritten(&wide, "unit.switch", "fingers", "fingers", Some("1"));
+    tile_views(&sizing_file(&folder, &text), &out);
+    let placement = read_placement(&out);
+    let devices = placement["devices"].as_array().unwrap();
+    let wires = placement["wires"].as_array().unwrap();
     let library = gds21::GdsLibrary::load(out.join("vm_unit.gds")).expect("GDS reads back");
-    let rects = |layer| read_rects(&library, "vm_unit", layer, Purpose::Drawing).unwrap();
-    let (activs, gates, selects) = (rects(Layer::Activ), rects(Layer::GatPoly), rects(Layer::PSd));
-    println!("GDS: {} Activ, {} GatPoly, {} pSD", activs.len(), gates.len(), selects.len());
+    let activs = read_rects(&library, "vm_unit", Layer::Activ, Purpose::Drawing).unwrap();
+    let gates = read_rects(&library, "vm_unit", Layer::GatPoly, Purpose::Drawing).unwrap();
 
-    // measure each device at its placed position
-    let mut matched = BTreeSet::new();
-    for device in devices {
-        let name = device["name"].as_str().unwrap();
-        let (x, y) = (device["x"].as_i64().unwrap(), device["y"].as_i64().unwrap());
-        let index = activs
+    // find each pair's one Activ and its two gates
+    let side = |d: &serde_json::Value, s: &str| d["shared"].as_str() == Some(s);
+    let lefts: Vec<&serde_json::Value> = devices.iter().filter(|d| side(d, "Left")).collect();
+    assert_eq!(lefts.len(), 3, "three shared drains");
+    for left in lefts {
+        let (x, y) = (left["x"].as_i64().unwrap(), left["y"].as_i64().unwrap());
+        let right = devices
             .iter()
-            .position(|a| a[0] == x && a[1] == y)
-            .unwrap_or_else(|| panic!("{name}: no Activ at ({x}, {y})"));
-        assert!(matched.insert(index), "{name}: Activ at ({x}, {y}) already taken");
-        let activ = activs[index];
-        let fingers: Vec<&[i64; 4]> = gates
-            .iter()
-            .filter(|g| g[0] < activ[2] && g[2] > activ[0] && g[1] <= activ[1] && g[3] >= activ[3])
-            .collect();
-        assert!(!fingers.is_empty(), "{name}: no gate crosses its Activ");
-        let l = fingers[0][2] - fingers[0][0];
-        assert!(fingers.iter().all(|g| g[2] - g[0] == l), "{name}: fingers of unequal length");
-        let count = fingers.len() as i64;
-        let drawn = ((activ[3] - activ[1]) * count, l, count);
+            .find(|d| side(d, "Right") && d["x"].as_i64() == Some(x) && d["y"].as_i64() == Some(y))
+            .expect("a right device beside each left one");
+        let names = (left["name"].as_str().unwrap(), right["name"].as_str().unwrap());
+        let at: Vec<&[i64; 4]> = activs.iter().filter(|a| a[0] == x && a[1] == y).collect();
+        assert_eq!(at.len(), 1, "{names:?}: one Activ");
+        let activ = at[0];
+        let crossing = crossing_gates(activ, &gates);
+        assert_eq!(crossing.len(), 2, "{names:?}: two gates");
 
-        // compare with the netlist line
-        let card = &cards[name];
-        println!("{name}: drawn W {} L {} ng {}, netlist {card:?}", drawn.0, drawn.1, drawn.2);
-        assert_eq!((card.w, card.l, card.ng), drawn, "{name}: W, L, ng");
-        let nets: Vec<&str> = ["drain", "gate", "source", "body"].iter().map(|t| device[t].as_str().unwrap()).collect();
-        assert_eq!(card.nets, nets, "{name}: nets");
+        // find the drain's Metal1 between the two gates
+        let drain = left["drain"].as_str().unwrap();
+        assert_eq!(right["drain"].as_str(), Some(drain), "{names:?}: one drain net");
+        let between = wires.iter().filter(|w| {
+            let r = &w["rect"];
+            let (x0, x1, y0, y1) = (r["x0"].as_i64().unwrap(), r["x1"].as_i64().unwrap(), r["y0"].as_i64().unwrap(), r["y1"].as_i64().unwrap());
+            w["layer"] == "Metal1" && w["net"] == drain && x0 >= crossing[0][2] && x1 <= crossing[1][0] && y0 < activ[3] && y1 > activ[1]
+        });
+        assert_eq!(between.count(), 1, "{names:?}: drain strip between the gates");
+        println!("{names:?}: one Activ {activ:?}, drain {drain} between gates at x {} and {}", crossing[0][0], crossing[1][0]);
     }
 
-    // leave only the guard ring's Activ unmatched
-    let unmatched = activs.iter().enumerate().filter(|(i, _)| !matched.contains(i));
-    for (_, activ) in unmatched {
-        assert!(selects.iter().any(|s| covers(s, activ)), "Activ {activ:?} belongs to no device and no ring");
+    // compare as, ad, ps and pd with the hand values for W = 2.53 um
+    let cards = read_netlist(&out.join("vm_unit.spice"));
+    let hand = [2530 * 340, 2530 * 380 / 2, 2 * (2530 + 340), 2530 + 380];
+    for device in devices {
+        let name = device["name"].as_str().unwrap();
+        let expected = device["shared"].as_str().map(|_| hand);
+        println!("{name}: as, ad, ps, pd {:?}, expected {expected:?}", cards[name].diffusion);
+        assert_eq!(cards[name].diffusion, expected, "{name}: diffusion");
     }
 }
 
@@ -265,12 +378,7 @@ fn drawn_devices_keep_the_requested_sizes() {
     let sizing = VmSizing::read(&provisional()).expect("provisional sizing reads");
     let devices = sizing.unit_devices().unwrap();
     let unit = &sizing.unit;
-    let parts = [
-        ("tail", unit.tail, devices.tail),
-        ("pair", unit.pair, devices.pair),
-        ("quad", unit.quad, devices.quad),
-        ("switch", unit.switch, devices.switch),
-    ];
+    let parts = [("tail", unit.tail, devices.tail), ("pair", unit.pair, devices.pair), ("switch", unit.switch, devices.switch)];
     for (part, size, nmos) in parts {
         // measure the drawn gates over the Activ
         let shapes = nmos.shapes();

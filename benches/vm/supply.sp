@@ -28,8 +28,9 @@ cl_n outn 0 50f
 
 .control
 set num_threads=1
-* reach the operating point by 32 source steps alone (see states.sp)
-optran 0 0 32 0 0 0
+* reach the operating point by source steps alone (see states.sp); take 64,
+* because 32 do not converge at ss_cold with the block disabled
+optran 0 0 64 0 0 0
 
 * solve enabled
 op

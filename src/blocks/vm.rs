@@ -1,53 +1,48 @@
 // Phase shifter cells
 
 use crate::centroid::Group;
-use crate::place::{Direction, Instance, Part, Placement, Port, RowCell, RowDevice};
+use crate::place::{Direction, Instance, Part, Placement, Port, RowCell, RowDevice, RowLeaf};
 use crate::size::vm::{Capacitor, DeviceSize, Logic, Resistor, VmSizing};
 
 /// Ports of the unit cell, in netlist order
-pub const UNIT_PORTS: [(&str, Direction); 11] = [
+pub const UNIT_PORTS: [(&str, Direction); 10] = [
     ("inp", Direction::Input),
     ("inn", Direction::Input),
     ("vtail", Direction::Input),
-    ("s", Direction::Input),
-    ("sb", Direction::Input),
-    ("m", Direction::Input),
-    ("mb", Direction::Input),
+    ("p", Direction::Input),
+    ("n", Direction::Input),
+    ("d", Direction::Input),
     ("outp", Direction::Output),
     ("outn", Direction::Output),
     ("vdd", Direction::Power),
     ("vss", Direction::Ground),
 ];
 
-/// VGA unit cell: tail, pair, commutating quad and steering switches
+/// VGA unit cell: tail, pair and three steering switches on each pair drain
 ///
-/// With `s` low the quad passes the pair's drain currents (da to ca, db to cb);
-/// with `s` high it crosses them. With `m` high the switches steer ca and cb to
-/// outp and outn; with `m` low they dump both into vdd. The tail is on at
-/// every code, so the pair always loads its gates the same way.
+/// With `p` high each pair drain goes straight to the output of its own sign,
+/// with `n` high it crosses to the other output, and with `d` high both are
+/// dumped into vdd. Exactly one of the three is high. The two switches that
+/// drain into one output share that drain, and so do the two dump switches.
+/// The tail is on at every code, so the pair always loads its gates the same way.
 pub fn unit_cell(sizing: &VmSizing) -> Result<Placement, String> {
     let parts = sizing.unit_devices()?;
     let device = |name, nmos, drain, gate, source| RowDevice { name, nmos, drain, gate, source };
-    let devices = vec![
-        device("tail", parts.tail, "tail", "vtail", "vss"),
-        device("pair_p", parts.pair, "da", "inp", "tail"),
-        device("pair_n", parts.pair, "db", "inn", "tail"),
-        device("quad_ap", parts.quad, "ca", "sb", "da"),
-        device("quad_bx", parts.quad, "ca", "s", "db"),
-        device("quad_ax", parts.quad, "cb", "s", "da"),
-        device("quad_bp", parts.quad, "cb", "sb", "db"),
-        device("steer_p", parts.switch, "outp", "m", "ca"),
-        device("dump_p", parts.switch, "vdd", "mb", "ca"),
-        device("dump_n", parts.switch, "vdd", "mb", "cb"),
-        device("steer_n", parts.switch, "outn", "m", "cb"),
+    let leaves = vec![
+        RowLeaf::Single(device("tail", parts.tail, "tail", "vtail", "vss")),
+        RowLeaf::Single(device("pair_p", parts.pair, "da", "inp", "tail")),
+        RowLeaf::Single(device("pair_n", parts.pair, "db", "inn", "tail")),
+        RowLeaf::SharedDrain(device("steer_ap", parts.switch, "outp", "p", "da"), device("steer_bn", parts.switch, "outp", "n", "db")),
+        RowLeaf::SharedDrain(device("steer_an", parts.switch, "outn", "n", "da"), device("steer_bp", parts.switch, "outn", "p", "db")),
+        RowLeaf::SharedDrain(device("dump_a", parts.switch, "vdd", "d", "da"), device("dump_b", parts.switch, "vdd", "d", "db")),
     ];
     let ports = UNIT_PORTS.iter().map(|(name, direction)| Port { name: name.to_string(), direction: *direction }).collect();
     RowCell {
         cell: "vm_unit",
         ports,
-        devices,
-        upper_tracks: &["tail", "da", "db", "ca", "cb", "vss", "vdd", "outp", "outn"],
-        lower_tracks: &["vtail", "inp", "inn", "s", "sb", "m", "mb"],
+        leaves,
+        upper_tracks: &["tail", "da", "db", "vss", "vdd", "outp", "outn"],
+        lower_tracks: &["vtail", "inp", "inn", "p", "n", "d"],
         ring_net: "vss",
     }
     .place()
@@ -124,6 +119,21 @@ impl Parts {
         self.pmos(&format!("{name}_p"), &logic.pmos, output, input, "vdd", "vdd");
         self.nmos(&format!("{name}_n"), &logic.nmos, output, input, "vss");
     }
+
+    /// Inverter that drives a decoded line
+    fn line_inverter(&mut self, name: &str, logic: &Logic, input: &str, output: &str) {
+        self.pmos(&format!("{name}_p"), &logic.line_pmos, output, input, "vdd", "vdd");
+        self.nmos(&format!("{name}_n"), &logic.line_nmos, output, input, "vss");
+    }
+
+    /// Two-input NOR that drives a decoded line: series PMOS, parallel NMOS
+    fn line_nor(&mut self, name: &str, logic: &Logic, a: &str, b: &str, output: &str) {
+        let inner = format!("{name}_m");
+        self.pmos(&format!("{name}_pa"), &logic.nor_pmos, &inner, a, "vdd", "vdd");
+        self.pmos(&format!("{name}_pb"), &logic.nor_pmos, output, b, &inner, "vdd");
+        self.nmos(&format!("{name}_na"), &logic.line_nmos, output, a, "vss");
+        self.nmos(&format!("{name}_nb"), &logic.line_nmos, output, b, "vss");
+    }
 }
 
 /// Name of the unit of a group, counted in grid order
@@ -138,8 +148,8 @@ fn unit_name(group: Group, index: usize) -> String {
 /// Nets on the ports of one array unit
 fn unit_nets(group: Group) -> Vec<String> {
     let nets: Vec<String> = match group {
-        Group::I(bit) => vec!["ph0".into(), "ph180".into(), "vtail".into(), "si_t".into(), "si_b".into(), format!("mi{bit}"), format!("mib{bit}")],
-        Group::Q(bit) => vec!["ph90".into(), "ph270".into(), "vtail".into(), "sq_t".into(), "sq_b".into(), format!("mq{bit}"), format!("mqb{bit}")],
+        Group::I(bit) => vec!["ph0".into(), "ph180".into(), "vtail".into(), format!("pi{bit}"), format!("ni{bit}"), format!("di{bit}")],
+        Group::Q(bit) => vec!["ph90".into(), "ph270".into(), "vtail".into(), format!("pq{bit}"), format!("nq{bit}"), format!("dq{bit}")],
         Group::Spare => return vec!["vss".to_string(); UNIT_PORTS.len()],
     };
     nets.into_iter().chain(["outp", "outn", "vdd", "vss"].map(String::from)).collect()
@@ -205,17 +215,17 @@ pub fn block(sizing: &VmSizing) -> Result<Placement, String> {
     parts.rppd("rl_p", &b.load, "vdd", "outp");
     parts.rppd("rl_n", &b.load, "vdd", "outn");
 
-    // enable and control inverters
+    // enable inverter, and the decode of sign and magnitude into p, n and d
     parts.inverter("ien", &b.logic, "en", "enb");
-    for (bit, low, high) in [("si", "si_b", "si_t"), ("sq", "sq_b", "sq_t")] {
-        parts.inverter(&format!("i{bit}_b"), &b.logic, bit, low);
-        parts.inverter(&format!("i{bit}_t"), &b.logic, low, high);
-    }
     for array in ["i", "q"] {
+        let sign = format!("s{array}");
+        let sign_b = format!("s{array}_b");
+        parts.inverter(&format!("is{array}"), &b.logic, &sign, &sign_b);
         for bit in 0..4 {
-            let (input, low, high) = (format!("{array}{bit}"), format!("m{array}b{bit}"), format!("m{array}{bit}"));
-            parts.inverter(&format!("i{array}{bit}_b"), &b.logic, &input, &low);
-            parts.inverter(&format!("i{array}{bit}_t"), &b.logic, &low, &high);
+            let (magnitude, p, n, d) = (format!("{array}{bit}"), format!("p{array}{bit}"), format!("n{array}{bit}"), format!("d{array}{bit}"));
+            parts.line_inverter(&format!("id{array}{bit}"), &b.logic, &magnitude, &d);
+            parts.line_nor(&format!("np{array}{bit}"), &b.logic, &sign, &d, &p);
+            parts.line_nor(&format!("nn{array}{bit}"), &b.logic, &sign_b, &d, &n);
         }
     }
 
@@ -261,13 +271,12 @@ pub fn block(sizing: &VmSizing) -> Result<Placement, String> {
     parts.nmos("m_off", &b.logic.pulldown, "vtail", "enb", "vss");
 
     // replica: its tail mirrors a diode fed by gated fingers and a trickle,
-    // and its stack drains to vdd through a quad and a switch at vdd
+    // and its stack drains to vdd through a switch at vdd
     parts.mirror("r_mirror", &m.finger, m.replica_fingers, "pr", "x3", "vdd");
     parts.pmos("r_enable", &m.switch, "vrt", "enb", "pr", "vdd");
     parts.mirror("r_trickle", &m.trickle, 1, "vrt", "x3", "vdd");
     parts.nmos("r_diode", &b.replica.tail, "vrt", "vrt", "vss");
-    parts.nmos("r_switch", &b.replica.switch, "vdd", "vdd", "r_c");
-    parts.nmos("r_quad", &b.replica.quad, "r_c", "vdd", "r_d");
+    parts.nmos("r_switch", &b.replica.switch, "vdd", "vdd", "r_d");
     parts.nmos("r_pair", &b.replica.pair, "r_d", "vbias", "r_s");
     parts.nmos("r_tail", &b.replica.tail, "r_s", "vrt", "vss");
 

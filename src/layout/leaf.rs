@@ -7,6 +7,7 @@
 use super::geom::Rect;
 use super::rules::*;
 use serde::Serialize;
+use std::ops::Range;
 
 /// Terminal of a leaf that a shape belongs to
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize)]
@@ -31,14 +32,17 @@ impl Shape {
     }
 }
 
-// Gate pitch pieces: Activ edge to first gate, and between two gates
-const OUTER_DIFFUSION: i64 = CNT_C + CNT_A + CNT_F;
-const INNER_DIFFUSION: i64 = 2 * CNT_F + CNT_A;
+/// Activ edge to first gate
+pub const OUTER_DIFFUSION: i64 = CNT_C + CNT_A + CNT_F;
+
+/// Gate to gate, across one contacted source or drain
+pub const INNER_DIFFUSION: i64 = 2 * CNT_F + CNT_A;
 
 // Gate bar below the Activ, with its contacts
 const BAR_GAP: i64 = 200;
 const BAR_HEIGHT: i64 = CNT_A + 2 * CNT_D;
 const CONTACT_PITCH: i64 = CNT_A + CNT_B;
+const PAD_LENGTH: i64 = ceil_grid(M1_D / BAR_HEIGHT + 1);
 
 /// Width of the Metal1 strip on each source or drain, wide enough to land Via1
 pub const STRIP_WIDTH: i64 = V1_A + 2 * V1_C;
@@ -53,6 +57,14 @@ const _: () = assert!(GAT_A1 + INNER_DIFFUSION - STRIP_WIDTH >= M1_B);
 const _: () = assert!(GAT_A1 + INNER_DIFFUSION - V1_A >= V1_B);
 const _: () = assert!(BAR_GAP >= GAT_D && BAR_GAP + CNT_D >= CNT_E);
 const _: () = assert!(BAR_GAP + CNT_D - M1_C1 >= M1_B);
+
+// Keep the two gate bars and pads of a shared drain apart, one gate pitch away
+const _: () = assert!(PAD_LENGTH >= BAR_HEIGHT);
+const _: () = assert!(GAT_A1 + INNER_DIFFUSION - BAR_HEIGHT - GRID >= GAT_B);
+const _: () = assert!(GAT_A1 + INNER_DIFFUSION - PAD_LENGTH - GRID >= M1_B);
+
+// Halve a shared drain's area in whole square nanometres
+const _: () = assert!(INNER_DIFFUSION % 2 == 0);
 
 /// Size that a device refused
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -144,10 +156,17 @@ impl Nmos {
         Rect::new(centre - STRIP_WIDTH / 2, y0, centre + STRIP_WIDTH / 2, y1)
     }
 
-    fn bar(&self) -> Rect {
-        let first = self.gate(0);
-        let last = self.gate(self.fingers - 1);
-        let (mut x0, mut x1) = (first.x0, last.x1);
+    /// Activ of source or drain j, between its gates or a gate and the edge
+    pub fn diffusion(&self, j: i64) -> Rect {
+        let activ = self.activ();
+        let x0 = if j == 0 { activ.x0 } else { self.gate(j - 1).x1 };
+        let x1 = if j == self.fingers { activ.x1 } else { self.gate(j).x0 };
+        Rect::new(x0, activ.y0, x1, activ.y1)
+    }
+
+    /// Gate bar joining a run of gates below the Activ
+    fn bar(&self, gates: Range<i64>) -> Rect {
+        let (mut x0, mut x1) = (self.gate(gates.start).x0, self.gate(gates.end - 1).x1);
         if x1 - x0 < BAR_HEIGHT {
             let centre = (x0 + x1) / 2;
             x0 = floor_grid(centre - BAR_HEIGHT / 2);
@@ -156,47 +175,181 @@ impl Nmos {
         Rect::new(x0, -BAR_GAP - BAR_HEIGHT, x1, -BAR_GAP)
     }
 
-    fn bar_contacts_x(&self) -> Vec<i64> {
-        let bar = self.bar();
+    fn bar_contacts_x(bar: Rect) -> Vec<i64> {
         let count = (bar.width() - 2 * CNT_D - CNT_A) / CONTACT_PITCH + 1;
         contact_row(bar.x0, bar.x1, count)
     }
 
+    /// Metal1 pad over a gate bar, where the gate is routed from
+    fn pad(bar: Rect) -> Rect {
+        let xs = Nmos::bar_contacts_x(bar);
+        let x0 = xs[0] - CNT_D;
+        let x1 = (xs[xs.len() - 1] + CNT_A + CNT_D).max(x0 + PAD_LENGTH);
+        Rect::new(x0, bar.y0, x1, bar.y1)
+    }
+
     /// Metal1 pad over the gate bar, where the gate is routed from
     pub fn gate_pad(&self) -> Rect {
-        let xs = self.bar_contacts_x();
-        let bar = self.bar();
-        let x0 = xs[0] - CNT_D;
-        let x1 = (xs[xs.len() - 1] + CNT_A + CNT_D).max(x0 + ceil_grid(M1_D / BAR_HEIGHT + 1));
-        Rect::new(x0, bar.y0, x1, bar.y1)
+        Nmos::pad(self.bar(0..self.fingers))
+    }
+
+    /// A run of gates with their own bar, contacts and pad
+    fn gate_shapes(&self, gates: Range<i64>) -> Vec<Shape> {
+        let gate = Some(Terminal::Gate);
+        let mut shapes: Vec<Shape> = gates.clone().map(|i| Shape::new(Layer::GatPoly, self.gate(i), gate)).collect();
+        let bar = self.bar(gates);
+        shapes.push(Shape::new(Layer::GatPoly, bar, gate));
+        for x in Nmos::bar_contacts_x(bar) {
+            let y = bar.y0 + CNT_D;
+            shapes.push(Shape::new(Layer::Cont, Rect::new(x, y, x + CNT_A, y + CNT_A), gate));
+        }
+        shapes.push(Shape::new(Layer::Metal1, Nmos::pad(bar), gate));
+        shapes
+    }
+
+    /// Contacts and Metal1 strip of source or drain j
+    fn strip_shapes(&self, j: i64, terminal: Terminal) -> Vec<Shape> {
+        let x = self.diffusion_contact_x(j);
+        let mut shapes: Vec<Shape> = self
+            .diffusion_contacts_y()
+            .into_iter()
+            .map(|y| Shape::new(Layer::Cont, Rect::new(x, y, x + CNT_A, y + CNT_A), Some(terminal)))
+            .collect();
+        shapes.push(Shape::new(Layer::Metal1, self.strip(j), Some(terminal)));
+        shapes
     }
 
     pub fn shapes(&self) -> Vec<Shape> {
         let mut shapes = vec![Shape::new(Layer::Activ, self.activ(), None)];
-
-        // gates and their bar
-        for i in 0..self.fingers {
-            shapes.push(Shape::new(Layer::GatPoly, self.gate(i), Some(Terminal::Gate)));
-        }
-        let bar = self.bar();
-        shapes.push(Shape::new(Layer::GatPoly, bar, Some(Terminal::Gate)));
-        for x in self.bar_contacts_x() {
-            let y = bar.y0 + CNT_D;
-            shapes.push(Shape::new(Layer::Cont, Rect::new(x, y, x + CNT_A, y + CNT_A), Some(Terminal::Gate)));
-        }
-        shapes.push(Shape::new(Layer::Metal1, self.gate_pad(), Some(Terminal::Gate)));
-
-        // sources and drains
-        let rows = self.diffusion_contacts_y();
+        shapes.extend(self.gate_shapes(0..self.fingers));
         for j in 0..=self.fingers {
-            let terminal = Some(Nmos::diffusion_terminal(j));
-            let x = self.diffusion_contact_x(j);
-            for &y in &rows {
-                shapes.push(Shape::new(Layer::Cont, Rect::new(x, y, x + CNT_A, y + CNT_A), terminal));
-            }
-            shapes.push(Shape::new(Layer::Metal1, self.strip(j), terminal));
+            shapes.extend(self.strip_shapes(j, Nmos::diffusion_terminal(j)));
         }
         shapes
+    }
+}
+
+/// One of the two devices of a shared drain
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize)]
+pub enum Side {
+    Left,
+    Right,
+}
+
+/// Source and drain diffusion of one device, in square nanometres and nanometres
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Serialize)]
+pub struct Junctions {
+    pub source_area: i64,
+    pub drain_area: i64,
+    pub source_perimeter: i64,
+    pub drain_perimeter: i64,
+}
+
+/// Two equal devices in one Activ, on either side of the drain they share
+///
+/// The left device's gates come first, then the shared drain strip, then the
+/// right device's gates, so one finger each draws [source | gate | drain | gate
+/// | source]. An even finger count puts drains at both ends. Each device has
+/// its own gate bar and pad below the Activ.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize)]
+pub struct SharedDrain {
+    pub device: Nmos,
+}
+
+impl SharedDrain {
+    pub fn new(device: Nmos) -> SharedDrain {
+        SharedDrain { device }
+    }
+
+    /// Both devices as one finger row
+    fn row(&self) -> Nmos {
+        Nmos { fingers: 2 * self.device.fingers, ..self.device }
+    }
+
+    /// Index of the shared drain strip
+    fn middle(&self) -> i64 {
+        self.device.fingers
+    }
+
+    pub fn activ(&self) -> Rect {
+        self.row().activ()
+    }
+
+    /// Gate i of the row, counted from the left over both devices
+    pub fn gate(&self, i: i64) -> Rect {
+        self.row().gate(i)
+    }
+
+    /// Drain where an even number of strips lies between it and the middle
+    pub fn diffusion_terminal(&self, j: i64) -> Terminal {
+        if (j - self.middle()) % 2 == 0 { Terminal::Drain } else { Terminal::Source }
+    }
+
+    /// Gates of one side, counted over the row
+    fn gates(&self, side: Side) -> Range<i64> {
+        match side {
+            Side::Left => 0..self.middle(),
+            Side::Right => self.middle()..2 * self.middle(),
+        }
+    }
+
+    /// Strips one side draws: the left side takes the shared drain
+    pub fn strips(&self, side: Side) -> Vec<i64> {
+        match side {
+            Side::Left => (0..=self.middle()).collect(),
+            Side::Right => (self.middle() + 1..=2 * self.middle()).collect(),
+        }
+    }
+
+    pub fn strip(&self, j: i64) -> Rect {
+        self.row().strip(j)
+    }
+
+    pub fn gate_pad(&self, side: Side) -> Rect {
+        Nmos::pad(self.row().bar(self.gates(side)))
+    }
+
+    /// Shapes of one side; the Activ goes with the left side
+    pub fn shapes(&self, side: Side) -> Vec<Shape> {
+        let row = self.row();
+        let mut shapes = Vec::new();
+        if side == Side::Left {
+            shapes.push(Shape::new(Layer::Activ, row.activ(), None));
+        }
+        shapes.extend(row.gate_shapes(self.gates(side)));
+        for j in self.strips(side) {
+            shapes.extend(row.strip_shapes(j, self.diffusion_terminal(j)));
+        }
+        shapes
+    }
+
+    /// Areas and perimeters of one side's source and drain, as the kit model counts them
+    ///
+    /// Every strip counts its whole rectangle, gate edges included, and each
+    /// device takes half of the shared drain.
+    pub fn junctions(&self, side: Side) -> Junctions {
+        let row = self.row();
+        let gates = self.gates(side);
+        let mut junctions = Junctions::default();
+        for j in gates.start..=gates.end {
+            let diffusion = row.diffusion(j);
+            let (mut area, mut perimeter) = (diffusion.area(), 2 * (diffusion.width() + diffusion.height()));
+            if j == self.middle() {
+                area /= 2;
+                perimeter /= 2;
+            }
+            match self.diffusion_terminal(j) {
+                Terminal::Drain => {
+                    junctions.drain_area += area;
+                    junctions.drain_perimeter += perimeter;
+                }
+                _ => {
+                    junctions.source_area += area;
+                    junctions.source_perimeter += perimeter;
+                }
+            }
+        }
+        junctions
     }
 }
 
@@ -268,11 +421,11 @@ fn contact_row(lo: i64, hi: i64, count: i64) -> Vec<i64> {
     (0..count).map(|i| first + i * CONTACT_PITCH).collect()
 }
 
-pub fn floor_grid(v: i64) -> i64 {
+pub const fn floor_grid(v: i64) -> i64 {
     v - v.rem_euclid(GRID)
 }
 
-pub fn ceil_grid(v: i64) -> i64 {
+pub const fn ceil_grid(v: i64) -> i64 {
     floor_grid(v + GRID - 1)
 }
 
@@ -337,6 +490,41 @@ mod tests {
                 let gap = (b.x0 - a.x1).max(a.x0 - b.x1).max(b.y0 - a.y1).max(a.y0 - b.y1);
                 assert!(gap >= CNT_B, "Cnt.b between {a:?} and {b:?}");
             }
+        }
+    }
+
+    #[test]
+    fn shared_drain_keeps_its_gates_apart() {
+        for (w, l, nf) in [(2530, 130, 1), (1265, 130, 2), (1000, 135, 3), (2000, 500, 1)] {
+            let pair = SharedDrain::new(Nmos::new(w, l, nf).unwrap());
+            let shapes = |side| pair.shapes(side);
+            let (left, right) = (shapes(Side::Left), shapes(Side::Right));
+            println!("shared drain w {w} l {l} nf {nf}: {} and {} shapes", left.len(), right.len());
+
+            // check one Activ and the drain strip between the two sides' gates
+            let activs = left.iter().chain(&right).filter(|s| s.layer == Layer::Activ).count();
+            assert_eq!(activs, 1);
+            let middle = pair.strip(nf);
+            assert_eq!(pair.diffusion_terminal(nf), Terminal::Drain);
+            assert!(pair.gate(nf - 1).x1 < middle.x0 && middle.x1 < pair.gate(nf).x0);
+
+            // check the bars and pads of the two gates
+            let bar = |shapes: &[Shape]| {
+                shapes.iter().filter(|s| s.layer == Layer::GatPoly && s.rect.y1 <= 0).map(|s| s.rect).next().unwrap()
+            };
+            let (left_pad, right_pad) = (pair.gate_pad(Side::Left), pair.gate_pad(Side::Right));
+            assert!(bar(&right).x0 - bar(&left).x1 >= GAT_B, "Gat.b between bars");
+            assert!(right_pad.x0 - left_pad.x1 >= M1_B, "M1.b between pads");
+            assert!(left_pad.area() >= M1_D && right_pad.area() >= M1_D, "M1.d");
+            for shape in left.iter().chain(&right) {
+                assert!(shape.rect.on_grid(GRID), "{shape:?} off grid");
+            }
+
+            // count every source and drain once, the shared drain half each
+            let (a, b) = (pair.junctions(Side::Left), pair.junctions(Side::Right));
+            let gates = 2 * nf * l * w;
+            assert_eq!(a.source_area + a.drain_area + b.source_area + b.drain_area, pair.activ().area() - gates);
+            assert_eq!((a.drain_area, a.source_area), (b.drain_area, b.source_area));
         }
     }
 

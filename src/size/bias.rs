@@ -24,8 +24,9 @@ pub const UNITS: f64 = 30.0;
 pub const UNITS_ON_15_15: f64 = 30.0;
 pub const UNITS_ON_FULL_SCALE: f64 = 15.0;
 
-/// Inverter pairs of the control bits, and the enable inverter
-const BIT_INVERTER_PAIRS: f64 = 10.0;
+/// Small inverters (enable and both signs), and the gates that drive a decoded line
+const SMALL_INVERTERS: f64 = 3.0;
+const LINE_GATES: f64 = 24.0;
 
 /// Tables of one device type at one corner, read at each device's finger width
 #[derive(Clone, Copy)]
@@ -87,8 +88,9 @@ pub struct BiasPoint {
     pub replica_tail_vds_v: f64,
     pub tail_vds_v: f64,
     pub pair_vds_v: f64,
-    pub quad_vds_v: f64,
     pub switch_vds_v: f64,
+    pub pair_vds_fs_v: f64,
+    pub switch_vds_fs_v: f64,
     pub output_cm_v: f64,
     pub output_cm_fs_v: f64,
     pub gm_lsb_ms: f64,
@@ -111,8 +113,6 @@ struct UnitPoint {
     output_cm: f64,
     source: f64,
     pair_drain: f64,
-    switch_source: f64,
-    quad_drop: f64,
     pair: Row,
     switch: Row,
 }
@@ -121,9 +121,15 @@ struct UnitPoint {
 pub struct UnitRows {
     pub pair: Row,
     pub switch: Row,
-    pub quad: Row,
     /// Pair of a unit whose current goes to vdd
     pub pair_off: Row,
+    /// Pair, switch and side current of a steering unit at the full-scale code
+    pub pair_fs: Row,
+    pub switch_fs: Row,
+    pub side_fs: f64,
+    /// Switch and side current of a unit whose current goes to vdd
+    pub switch_off: Row,
+    pub side_off: f64,
 }
 
 fn clamp_vds(v: f64) -> f64 {
@@ -163,19 +169,36 @@ fn diode(devices: Devices, size: &DeviceSize, vsb: f64, amps: f64) -> Result<f64
 /// Constant-gm core at one current
 struct CoreState {
     target_v: f64,
+    diode_amps: f64,
     vgs_diode: f64,
     vsg: f64,
     residual: f64,
 }
 
+/// Core at a current `amps` in its mirror leg
+///
+/// The two legs do not carry equal currents: the mirror leg's PMOS diode also
+/// carries the start-up kick's leakage, and the diode leg's PMOS copies it at
+/// a larger VSD. Through Rt a few percent of leg current is several mV of the
+/// core's balance.
 fn core_state(model: &CornerModel, block: &BlockSizing, amps: f64) -> Result<CoreState, String> {
     let reference = &block.reference;
-    let target_v = amps * model.rt_ohm;
-    let vgs_diode = diode(model.nmos, &reference.diode, target_v, amps)?;
-    let vsg = diode(model.pmos, &reference.pmos, 0.0, amps)?;
+    let kick = leakage(model.nmos, &reference.startup_kick, model.vdd - 0.4)?;
+    let vsg = diode(model.pmos, &reference.pmos, 0.0, amps + kick)?;
+    let copied = current(model.pmos, &reference.pmos, vsg, 0.0, vsg)?;
+
+    // diode leg at the PMOS copy's own VSD
+    let mut diode_amps = amps;
+    let mut vgs_diode = diode(model.nmos, &reference.diode, amps * model.rt_ohm, amps)?;
+    for _ in 0..PASSES {
+        let vsd = model.vdd - diode_amps * model.rt_ohm - vgs_diode;
+        diode_amps = (amps + kick) * current(model.pmos, &reference.pmos, vsd, 0.0, vsg)? / copied;
+        vgs_diode = diode(model.nmos, &reference.diode, diode_amps * model.rt_ohm, diode_amps)?;
+    }
+    let target_v = diode_amps * model.rt_ohm;
     let source = amps * (model.rs_ohm + model.rt_ohm);
     let vgs_mirror = vgs_for(model.nmos, &reference.mirror, model.vdd - vsg - source, source, amps)?.vgs_v;
-    Ok(CoreState { target_v, vgs_diode, vsg, residual: vgs_diode - vgs_mirror - amps * model.rs_ohm })
+    Ok(CoreState { target_v, diode_amps, vgs_diode, vsg, residual: vgs_diode + target_v - vgs_mirror - source })
 }
 
 /// Core current: the root of VGS1 - VGS2 - I Rs, bisected in ln I
@@ -216,6 +239,7 @@ pub fn solve(model: &CornerModel, block: &BlockSizing, unit: &UnitSizing) -> Res
     // reference core
     let core_amps = core_current(model, block).map_err(|e| format!("reference core: {e}"))?;
     let core = core_state(model, block, core_amps).map_err(|e| format!("reference core: {e}"))?;
+    let legs = core_amps + core.diode_amps;
     let lift = core.target_v;
     let diode_gate = lift + core.vgs_diode;
 
@@ -257,14 +281,12 @@ pub fn solve(model: &CornerModel, block: &BlockSizing, unit: &UnitSizing) -> Res
         }
         let amps = current(model.nmos, &block.replica.tail, target, 0.0, gate)?;
 
-        // switch as a diode to vdd, quad in triode below it
+        // switch as a diode to vdd, its source on the pair's drain
         let mut switch_vgs = 0.5;
         for _ in 0..PASSES {
             switch_vgs = vgs_for(model.nmos, &block.replica.switch, switch_vgs, vdd - switch_vgs, amps)?.vgs_v;
         }
-        let switch_source = vdd - switch_vgs;
-        let quad_drop = triode_drop(model.nmos, &block.replica.quad, switch_source, switch_vgs, amps)?;
-        Ok(Replica { fed, amps, pair_drain: switch_source - quad_drop })
+        Ok(Replica { fed, amps, pair_drain: vdd - switch_vgs })
     };
     let replica = replica_point(false).map_err(|e| format!("replica: {e}"))?;
     let trickle = replica_point(true).map_err(|e| format!("replica trickle: {e}"))?;
@@ -276,34 +298,31 @@ pub fn solve(model: &CornerModel, block: &BlockSizing, unit: &UnitSizing) -> Res
     let gate_bias = target + pair_vgs(&replica).map_err(|e| format!("replica pair: {e}"))?;
     let gate_bias_disabled = target + pair_vgs(&trickle).map_err(|e| format!("replica pair disabled: {e}"))?;
 
-    // array unit with its switch drain at the output or at vdd
-    let unit_point = |switch_drain_at_vdd: bool| -> Result<UnitPoint, String> {
-        let (mut source, mut pair_drain, mut switch_source) = (target, 0.5, 0.55);
+    // array unit with its switch drain at an output carrying `units_on`
+    // units, or at vdd when it has none
+    let unit_point = |units_on: Option<f64>| -> Result<UnitPoint, String> {
+        let (mut source, mut pair_drain) = (target, 0.55);
         let mut side = master * unit.tail.w_um / block.master.tail.w_um / 2.0;
         let mut pair = vgs_for(model.nmos, &unit.pair, 0.3, target, side)?;
         let mut switch = vgs_for(model.nmos, &unit.switch, 0.2, 0.55, side)?;
-        let mut quad_drop = 0.0;
         let mut output_cm = vdd;
         for _ in 0..PASSES {
             side = current(model.nmos, &unit.tail, source, 0.0, tail_line)? / 2.0;
-            output_cm = vdd - model.load_ohm * UNITS_ON_15_15 * side;
-            let switch_drain = if switch_drain_at_vdd { vdd } else { output_cm };
-            switch = vgs_for(model.nmos, &unit.switch, switch_drain - switch_source, switch_source, side)?;
-            switch_source = vdd - switch.vgs_v;
-            quad_drop = triode_drop(model.nmos, &unit.quad, pair_drain, vdd - pair_drain, side)?;
-            pair_drain = switch_source - quad_drop;
+            output_cm = vdd - model.load_ohm * units_on.unwrap_or(UNITS_ON_15_15) * side;
+            let switch_drain = if units_on.is_some() { output_cm } else { vdd };
+            switch = vgs_for(model.nmos, &unit.switch, switch_drain - pair_drain, pair_drain, side)?;
+            pair_drain = vdd - switch.vgs_v;
             pair = vgs_for(model.nmos, &unit.pair, pair_drain - source, source, side)?;
             source = gate_bias - pair.vgs_v;
         }
-        Ok(UnitPoint { side, output_cm, source, pair_drain, switch_source, quad_drop, pair, switch })
+        Ok(UnitPoint { side, output_cm, source, pair_drain, pair, switch })
     };
-    let on = unit_point(false).map_err(|e| format!("array unit: {e}"))?;
-    let off = unit_point(true).map_err(|e| format!("array unit steered to vdd: {e}"))?;
-    let (side, output_cm, source, pair_drain, switch_source, quad_drop, pair, switch) =
-        (on.side, on.output_cm, on.source, on.pair_drain, on.switch_source, on.quad_drop, on.pair, on.switch);
+    let on = unit_point(Some(UNITS_ON_15_15)).map_err(|e| format!("array unit: {e}"))?;
+    let full_scale = unit_point(Some(UNITS_ON_FULL_SCALE)).map_err(|e| format!("array unit at full scale: {e}"))?;
+    let off = unit_point(None).map_err(|e| format!("array unit steered to vdd: {e}"))?;
+    let (side, output_cm, source, pair_drain, pair, switch) = (on.side, on.output_cm, on.source, on.pair_drain, on.pair, on.switch);
     let unit_amps = 2.0 * side;
     let output_cm_fs = vdd - model.load_ohm * UNITS_ON_FULL_SCALE * side;
-    let quad = model.nmos.curves(&unit.quad)?.at_vgs(unit.quad.l_um, VDS_MIN, pair_drain, vdd - pair_drain)?;
 
     // follower and error amplifier
     let follower = mirror(model, &mirrors.finger, mirrors.follower_fingers, vsg, vdd - gate_bias)?
@@ -312,7 +331,7 @@ pub fn solve(model: &CornerModel, block: &BlockSizing, unit: &UnitSizing) -> Res
 
     // enabled supply current
     let converter = converter_amps + 2.0 * converter_bias;
-    let idd = 2.0 * core_amps + converter + master + UNITS * unit_amps + replica.fed + replica.amps + follower + amplifier;
+    let idd = legs + converter + master + UNITS * unit_amps + replica.fed + replica.amps + follower + amplifier;
 
     // disabled supply current
     let reference = &block.reference;
@@ -324,10 +343,10 @@ pub fn solve(model: &CornerModel, block: &BlockSizing, unit: &UnitSizing) -> Res
         + leakage(model.pmos, &mirrors.switch, vdd - trickle_gate)?
         + leakage(model.pmos, &mirrors.switch, vdd - gate_bias_disabled)?;
     let logic = &block.logic;
-    let logic_leakage = BIT_INVERTER_PAIRS * (leakage(model.nmos, &logic.nmos, vdd)? + leakage(model.pmos, &logic.pmos, vdd)?)
-        + leakage(model.nmos, &logic.nmos, vdd)?;
+    let logic_leakage = SMALL_INVERTERS * leakage(model.nmos, &logic.nmos, vdd)?.max(leakage(model.pmos, &logic.pmos, vdd)?)
+        + LINE_GATES * (2.0 * leakage(model.nmos, &logic.line_nmos, vdd)?).max(leakage(model.pmos, &logic.line_pmos, vdd)?);
     let disabled = Disabled {
-        core_ua: 2.0 * core_amps * 1e6,
+        core_ua: legs * 1e6,
         converter_ua: converter * 1e6,
         startup_ua: startup * 1e6,
         replica_trickle_ua: (trickle.fed + trickle.amps) * 1e6,
@@ -336,11 +355,11 @@ pub fn solve(model: &CornerModel, block: &BlockSizing, unit: &UnitSizing) -> Res
         tail_leakage_ua: tail_leakage * 1e6,
         switch_leakage_ua: switch_leakage * 1e6,
         logic_leakage_ua: logic_leakage * 1e6,
-        total_ua: (2.0 * core_amps + converter + startup + trickle.fed + trickle.amps + follower_trickle + amplifier + tail_leakage + switch_leakage + logic_leakage) * 1e6,
+        total_ua: (legs + converter + startup + trickle.fed + trickle.amps + follower_trickle + amplifier + tail_leakage + switch_leakage + logic_leakage) * 1e6,
     };
 
     let point = BiasPoint {
-        reference_ua: core_amps * 1e6,
+        reference_ua: core.diode_amps * 1e6,
         converter_ua: converter_amps * 1e6,
         target_v: target,
         gate_bias_v: gate_bias,
@@ -353,8 +372,9 @@ pub fn solve(model: &CornerModel, block: &BlockSizing, unit: &UnitSizing) -> Res
         replica_tail_vds_v: target,
         tail_vds_v: source,
         pair_vds_v: pair_drain - source,
-        quad_vds_v: quad_drop,
-        switch_vds_v: output_cm - switch_source,
+        switch_vds_v: output_cm - pair_drain,
+        pair_vds_fs_v: full_scale.pair_drain - full_scale.source,
+        switch_vds_fs_v: full_scale.output_cm - full_scale.pair_drain,
         output_cm_v: output_cm,
         output_cm_fs_v: output_cm_fs,
         gm_lsb_ms: pair.gm_id_v * side * 1e3,
@@ -363,5 +383,15 @@ pub fn solve(model: &CornerModel, block: &BlockSizing, unit: &UnitSizing) -> Res
         idd_ma: idd * 1e3,
         disabled,
     };
-    Ok((point, UnitRows { pair, switch, quad, pair_off: off.pair }))
+    let rows = UnitRows {
+        pair,
+        switch,
+        pair_off: off.pair,
+        pair_fs: full_scale.pair,
+        switch_fs: full_scale.switch,
+        side_fs: full_scale.side,
+        switch_off: off.switch,
+        side_off: off.side,
+    };
+    Ok((point, rows))
 }

@@ -132,6 +132,11 @@ impl Response {
 /// inputs are A, A, B, B, so it splits the differential input into quadrature.
 /// I is output 0 less output 2, Q is output 1 less output 3.
 pub fn respond(filter: &Filter, frequency_hz: f64) -> Result<Response, String> {
+    respond_loaded(filter, frequency_hz, [C64::new(0.0, 0.0); 4])
+}
+
+/// Filter into a complex load admittance on each output phase, added to `load_f`
+pub fn respond_loaded(filter: &Filter, frequency_hz: f64, loads: [C64; 4]) -> Result<Response, String> {
     let w = 2.0 * PI * frequency_hz;
     let g = |ohm: f64| C64::new(1.0 / ohm, 0.0);
     let b = |farad: f64| C64::new(0.0, w * farad);
@@ -167,7 +172,7 @@ pub fn respond(filter: &Filter, frequency_hz: f64) -> Result<Response, String> {
 
     // load the outputs with the gates
     for k in 6..10 {
-        y[k][k] = y[k][k] + b(filter.load_f);
+        y[k][k] = y[k][k] + b(filter.load_f) + loads[k - 6];
     }
 
     let v = solve(y, i)?;

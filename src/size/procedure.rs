@@ -14,6 +14,7 @@ use super::vm::{
 };
 use crate::gmid::lookup::{Curves, Query, Tables};
 use crate::gmid::{Corner as MosCorner, Device};
+use super::wiring::Wiring;
 use crate::spec::VmSpec;
 use std::f64::consts::PI;
 
@@ -26,9 +27,16 @@ const PMOS_L_UM: f64 = 0.5;
 const TRICKLE_L_UM: f64 = 1.0;
 const SWITCH_L_UM: f64 = 0.13;
 
-// Wiring allowances on the filter outputs and on each output node
-const GATE_WIRING_FF: f64 = 10.0;
-const OUTPUT_WIRING_FF: f64 = 15.0;
+/// Gate-drain capacitance of the pair per um of width at L = 0.13 um, fF:
+/// the drain overlap and the intrinsic Cgd that a PSP .op of the pair gives
+const PAIR_CGD_FF_UM: f64 = 0.47;
+
+/// Overlap at the ends of one device, fF; the tables' 2-finger devices hold
+/// it once per two fingers, so a device of more fingers has less per um
+const OVERLAP_END_FF: f64 = 0.72;
+
+/// Edge that a decoded line's driver must reach, from the gate's saturation current, ns
+const LINE_EDGE_NS: f64 = 0.5;
 
 // rppd widths: high-value bias resistors, filter resistors and the load
 const NARROW_RPPD_UM: f64 = 0.5;
@@ -63,15 +71,13 @@ const MASTER_PAIR_VDS_V: f64 = 0.1;
 /// Least VDS of an array pair: saturated at its gm/ID, and inside the tables
 const PAIR_VDS_V: f64 = 0.12;
 
-/// Quad width over the switch's
-const QUAD_RATIO: f64 = 1.0;
-
 /// Everything the procedure reads
 pub struct Inputs<'a> {
     pub spec: &'a VmSpec,
     pub tables: &'a Tables,
     pub corners: &'a [Corner],
     pub passives: &'a [Passives],
+    pub wiring: &'a Wiring,
 }
 
 /// A figure that missed its limit at one corner
@@ -161,7 +167,6 @@ fn devices(inputs: &Inputs, unit_ua: f64) -> Result<(UnitSizing, Master, UnitSiz
     let unit = UnitSizing {
         tail: about(tail.w_um, spec.finger_um, spec.tail_l_um),
         pair: about(pair.w_um, spec.finger_um, spec.pair_l_um),
-        quad: about(QUAD_RATIO * switch.w_um, spec.finger_um, spec.switch_l_um),
         switch: about(switch.w_um, spec.finger_um, spec.switch_l_um),
     };
 
@@ -172,7 +177,6 @@ fn devices(inputs: &Inputs, unit_ua: f64) -> Result<(UnitSizing, Master, UnitSiz
     let replica = UnitSizing {
         tail: scaled(&unit.tail, share),
         pair: scaled(&unit.pair, 2.0 * share),
-        quad: scaled(&unit.quad, 2.0 * share),
         switch: scaled(&unit.switch, 2.0 * share),
     };
     Ok((unit, master, replica))
@@ -278,50 +282,95 @@ fn size_load(inputs: &Inputs, block: &mut BlockSizing, unit: &UnitSizing) -> Res
     Ok(())
 }
 
+/// Drivers of the decoded lines, sized for the load of the most significant bit's lines
+///
+/// Each line of bit 3 takes two switch gates in each of its 8 units and runs
+/// across the array like a phase line. Its driver's saturation current at tt
+/// must swing the line by half the supply within the line edge; the NOR's two
+/// series PMOS are each twice the inverter's.
+fn size_logic(inputs: &Inputs, block: &mut BlockSizing, unit: &UnitSizing) -> Result<(), String> {
+    let tt = typical(inputs)?;
+    let (nmos, pmos) = curves(inputs.tables, tt)?;
+    let vdd = tt.vdd;
+    let switch_gate = nmos.lookup(&Query {
+        gm_id: inputs.spec.devices.switch_gm_id,
+        id_a: 1e-6,
+        l_um: unit.switch.l_um,
+        vds_v: 0.2,
+        vsb_v: 0.55,
+    })?;
+    let load_ff = 16.0 * unit.switch.w_um * switch_gate.cgg_ff / switch_gate.w_um + inputs.wiring.phase.ff;
+    let wanted_a = load_ff * 1e-15 * 0.5 * vdd / (LINE_EDGE_NS * 1e-9);
+    let per_um = |curves: &Curves, l_um: f64| -> Result<f64, String> { Ok(curves.at_vgs(l_um, 0.5 * vdd, 0.0, vdd)?.id_w_ua_um * 1e-6) };
+    let least = crate::layout::leaf::MIN_FINGER_WIDTH as f64 / 1000.0;
+    let finger = inputs.spec.devices.finger_um;
+    let n_um = (wanted_a / per_um(&nmos, SWITCH_L_UM)?).max(least);
+    let p_um = (wanted_a / per_um(&pmos, SWITCH_L_UM)?).max(least);
+    let logic = &mut block.logic;
+    logic.line_nmos = about(n_um, finger, SWITCH_L_UM);
+    logic.line_pmos = about(p_um, finger, SWITCH_L_UM);
+    logic.nor_pmos = about(2.0 * p_um, finger, SWITCH_L_UM);
+    logic.line_load_ff = load_ff;
+    Ok(())
+}
+
 /// Body effect on the switch's source transconductance
-const SWITCH_BODY_SHARE: f64 = 0.2;
+const SWITCH_BODY_SHARE: f64 = 0.1;
 
-/// Small-signal conductance of the on quad device in triode at `vds`
+/// Pair drain and output of the stack at one operating point
 ///
-/// The table stops at 0.1 V, so its current and output conductance there fix
-/// the square-law triode I = k (Vov V - V^2 / 2), whose conductance k (Vov - V)
-/// is taken at the quad's own VDS. A table point that is no square law gives
-/// its own conductance.
-fn quad_conductance(row: &crate::gmid::Row, w_um: f64, vds: f64) -> f64 {
-    let v1 = 0.1;
-    let current = row.id_w_ua_um * w_um * 1e-6;
-    let conductance = row.gm_id_v * current / row.gm_gds;
-    let k = (current - v1 * conductance) / (0.5 * v1 * v1);
-    if k > 0.0 { conductance + k * (v1 - vds.min(v1)) } else { conductance }
+/// The pair drain carries the pair's drain, the sources of its three
+/// switches and its wiring; the switch that is on couples it to the output by
+/// its source transconductance and its gds. Each output carries the load, two
+/// switch drains of every unit and its wiring, and the 15 steering units feed
+/// back into it through their switches' gds. The tables' 2-finger switch has
+/// the shared middle drain that the drawn unit gives each switch, so its cdd
+/// is taken as it is.
+struct Stack {
+    /// Pair drain voltage over gate voltage of one steering unit
+    drain_gain: C64,
+    /// Output voltage over gate voltage of the 15 steering units together
+    vga: C64,
+    output_node_ff: f64,
 }
 
-/// Share of the pair's signal current that reaches the switch's drain
-///
-/// The pair's drain node carries the pair's drain and the source sides of
-/// both quad devices; the on quad, in triode, is a resistor up to the switch's
-/// source node, which also carries the quads' drain sides and the switch and
-/// dump device sources. The switch takes its signal current by its source
-/// transconductance. In triode each quad device splits its gate capacitance
-/// between source and drain.
-fn cascode(unit: &UnitSizing, rows: &bias::UnitRows, point: &BiasPoint, w: f64) -> C64 {
-    let side = point.unit_ua * 0.5e-6;
-    let quad_side_ff = unit.quad.w_um * (0.5 * rows.quad.cgg_w_ff_um + 2.0 * rows.quad.cdd_w_ff_um);
-    let drain_ff = unit.pair.w_um * rows.pair.cdd_w_ff_um + quad_side_ff;
-    let source_ff = quad_side_ff + unit.switch.w_um * (rows.switch.cgg_w_ff_um + 2.0 * rows.switch.cdd_w_ff_um);
-    let quad_ohm = 1.0 / quad_conductance(&rows.quad, unit.quad.w_um, point.quad_vds_v);
-    let switch_gs = rows.switch.gm_id_v * side * (1.0 + SWITCH_BODY_SHARE);
-
-    // node equations: drain (Y_d) and source (Y_s), joined by the quad
-    let y_drain = C64::new(0.0, w * drain_ff * 1e-15);
-    let y_source = C64::new(switch_gs, w * source_ff * 1e-15);
-    let g_quad = C64::new(1.0 / quad_ohm, 0.0);
-    let one = C64::new(1.0, 0.0);
-    let source_per_drain = g_quad / (g_quad + y_source);
-    let drain_per_input = one / (y_drain + g_quad - g_quad * source_per_drain);
-    drain_per_input * source_per_drain * C64::new(switch_gs, 0.0)
+fn node_ff(unit: &UnitSizing, pair: &crate::gmid::Row, switch: &crate::gmid::Row, wiring: &Wiring) -> f64 {
+    unit.pair.w_um * pair.cdd_w_ff_um + unit.switch.w_um * (switch.cgg_w_ff_um + 2.0 * switch.cdd_w_ff_um) + wiring.pair_drain.ff
 }
 
-/// Gain chain at one corner
+fn stack(spec: &VmSpec, unit: &UnitSizing, rows: &bias::UnitRows, load_ohm: f64, wiring: &Wiring, w: f64) -> Stack {
+    let re = |x: f64| C64::new(x, 0.0);
+    let (pair, switch, side) = (&rows.pair_fs, &rows.switch_fs, rows.side_fs);
+    let gm = pair.gm_id_v * side;
+    let gm_switch = switch.gm_id_v * side;
+    let gds_switch = gm_switch / switch.gm_gds;
+    let g_source = gm_switch * (1.0 + SWITCH_BODY_SHARE) + gds_switch;
+    let cgd = PAIR_CGD_FF_UM * unit.pair.w_um * 1e-15;
+
+    // output node and the pair drain, solved together
+    let output_node_ff = spec.interface.load_ff + 60.0 * unit.switch.w_um * switch.cdd_w_ff_um + wiring.output.ff;
+    let y_output = C64::new(1.0 / load_ohm, w * output_node_ff * 1e-15) + re(15.0 * gds_switch);
+    let y_drain = C64::new(g_source + gm / pair.gm_gds, w * node_ff(unit, pair, switch, wiring) * 1e-15);
+    let feedback = re(15.0 * gds_switch * g_source) / y_output;
+    let drain_gain = -(re(gm) - C64::new(0.0, w * cgd)) / (y_drain - feedback);
+    let vga = re(15.0 * g_source) * drain_gain / y_output;
+    Stack { drain_gain, vga, output_node_ff }
+}
+
+/// Gate admittance of one phase: 15 pair gates, each with its Cgd multiplied
+/// by the swing at its drain, and the phase line
+fn gate_load(unit: &UnitSizing, pair: &crate::gmid::Row, drain_gain: C64, wiring: &Wiring, w: f64) -> C64 {
+    let end_ff = OVERLAP_END_FF * (unit.pair.fingers as f64 / 2.0 - 1.0);
+    let cgg = (unit.pair.w_um * pair.cgg_w_ff_um - end_ff) * 1e-15;
+    let cgd = PAIR_CGD_FF_UM * unit.pair.w_um * 1e-15;
+    let per_gate = C64::new(0.0, w * cgg) - C64::new(0.0, w * cgd) * drain_gain;
+    C64::new(15.0, 0.0) * per_gate + C64::new(0.0, w * wiring.phase.ff * 1e-15)
+}
+
+/// Gain chain at one corner, at the full-scale code
+///
+/// The I phases drive 15 steering units and the Q phases 15 units dumped
+/// into vdd, so the filter sees two loads.
 fn predict(inputs: &Inputs, corner: &Corner, block: &BlockSizing, unit: &UnitSizing) -> Result<Prediction, String> {
     let spec = inputs.spec;
     let passives = passives_at(inputs.passives, &corner.name)?;
@@ -329,37 +378,38 @@ fn predict(inputs: &Inputs, corner: &Corner, block: &BlockSizing, unit: &UnitSiz
     let (point, rows) = bias::solve(&model, block, unit)?;
     let f0 = spec.interface.frequency_ghz * 1e9;
     let w = 2.0 * PI * f0;
+    let wiring = inputs.wiring;
 
-    // gate load of one phase: 15 pair devices of one side
-    let gate_load_ff = 15.0 * unit.pair.w_um * rows.pair.cgg_w_ff_um + GATE_WIRING_FF;
-    let gate_load_off_ff = 15.0 * unit.pair.w_um * rows.pair_off.cgg_w_ff_um + GATE_WIRING_FF;
+    // stack of a steering unit and of a dumped one
+    let steering = stack(spec, unit, &rows, model.load_ohm, wiring, w);
+    let (pair_off, switch_off, side_off) = (&rows.pair_off, &rows.switch_off, rows.side_off);
+    let gm_off = pair_off.gm_id_v * side_off;
+    let g_off = switch_off.gm_id_v * side_off * (1.0 + SWITCH_BODY_SHARE) + switch_off.gm_id_v * side_off / switch_off.gm_gds;
+    let y_off = C64::new(g_off + gm_off / pair_off.gm_gds, w * node_ff(unit, pair_off, switch_off, wiring) * 1e-15);
+    let dumped_gain = -(C64::new(gm_off, 0.0) - C64::new(0.0, w * PAIR_CGD_FF_UM * unit.pair.w_um * 1e-15)) / y_off;
 
-    // filter into that load
+    // filter into both loads
+    let load_i = gate_load(unit, &rows.pair_fs, steering.drain_gain, wiring, w);
+    let load_q = gate_load(unit, pair_off, dumped_gain, wiring, w);
     let filter = Filter {
         coupling_f: farads_at(passives, &block.coupling),
         bias_ohm: ohms_at(passives, &block.bias_resistor)?,
         r_ohm: [ohms_at(passives, &block.polyphase.r[0])?, ohms_at(passives, &block.polyphase.r[1])?],
         c_f: [farads_at(passives, &block.polyphase.c[0]), farads_at(passives, &block.polyphase.c[1])],
-        load_f: gate_load_ff * 1e-15,
+        load_f: 0.0,
     };
-    let response = ppf::respond(&filter, f0)?;
-
-    // VGA: 15 units into the load, through the cascode node
-    let output_node_ff = spec.interface.load_ff + 30.0 * unit.switch.w_um * rows.switch.cdd_w_ff_um + OUTPUT_WIRING_FF;
-    let load = C64::new(1.0 / model.load_ohm, w * output_node_ff * 1e-15);
-    let cascode = cascode(unit, &rows, &point, w);
-    let vga = C64::new(15.0 * point.gm_lsb_ms * 1e-3, 0.0) / load * cascode;
+    let response = ppf::respond_loaded(&filter, f0, [load_i, load_q, load_i, load_q])?;
     let db = |x: f64| 20.0 * x.log10();
     Ok(Prediction {
         corner: corner.name.clone(),
-        gate_load_ff,
-        gate_load_off_ff,
-        output_node_ff,
+        gate_load_ff: load_i.im / w * 1e15,
+        gate_load_off_ff: load_q.im / w * 1e15,
+        output_node_ff: steering.output_node_ff,
         filter_db: db(response.i.abs()),
         iq_balance_db: response.balance_db(),
         quadrature_deg: response.quadrature_deg(),
-        vga_db: db(vga.abs()),
-        gain_fs_db: db(response.i.abs() * vga.abs()),
+        vga_db: db(steering.vga.abs()),
+        gain_fs_db: db(response.i.abs() * steering.vga.abs()),
         bias: point,
     })
 }
@@ -445,7 +495,15 @@ fn candidate(inputs: &Inputs, unit_ua: f64) -> Result<VmSizing, String> {
             compensation: capacitor(tt, 0.15e-12),
         },
         follower: fingers(finger, 2, SWITCH_L_UM),
-        logic: Logic { nmos: fingers(1.0, 1, SWITCH_L_UM), pmos: fingers(finger, 1, SWITCH_L_UM), pulldown: fingers(1.0, 1, SWITCH_L_UM) },
+        logic: Logic {
+            nmos: fingers(1.0, 1, SWITCH_L_UM),
+            pmos: fingers(finger, 1, SWITCH_L_UM),
+            pulldown: fingers(1.0, 1, SWITCH_L_UM),
+            line_nmos: fingers(1.0, 1, SWITCH_L_UM),
+            line_pmos: fingers(finger, 1, SWITCH_L_UM),
+            nor_pmos: fingers(finger, 2, SWITCH_L_UM),
+            line_load_ff: 0.0,
+        },
         load: resistor(tt.rppd(LOAD_RPPD_UM)?, 300.0)?,
         polyphase: Polyphase {
             r: [
@@ -457,7 +515,9 @@ fn candidate(inputs: &Inputs, unit_ua: f64) -> Result<VmSizing, String> {
         coupling,
         bias_resistor: resistor(&narrow, spec.polyphase.bias_time_ns * 1e-9 / (coupling.pf * 1e-12))?,
         states: states::best_table(spec.gain.phase_rms_limit_deg, spec.gain.gain_rms_limit_db),
+        wiring: inputs.wiring.clone(),
         corners: Vec::new(),
+        ac_check: Vec::new(),
     };
 
     // fix the reference, the converter, the mirror fingers, then the load
@@ -465,6 +525,7 @@ fn candidate(inputs: &Inputs, unit_ua: f64) -> Result<VmSizing, String> {
     size_converter(inputs, &mut block, &unit)?;
     size_mirrors(inputs, &mut block, &unit, unit_ua)?;
     size_load(inputs, &mut block, &unit)?;
+    size_logic(inputs, &mut block, &unit)?;
 
     // predict every corner
     block.corners = inputs.corners.iter().map(|c| predict(inputs, c, &block, &unit).map_err(|e| format!("{}: {e}", c.name))).collect::<Result<_, _>>()?;
@@ -544,7 +605,6 @@ pub fn report(spec: &VmSpec, sizing: &VmSizing) -> Result<String, String> {
         ("LSB pair gm mS", Box::new(|p| p.bias.gm_lsb_ms)),
         ("tail VDS V (15,15)", Box::new(|p| p.bias.tail_vds_v)),
         ("pair VDS V (15,15)", Box::new(|p| p.bias.pair_vds_v)),
-        ("quad VDS V (15,15)", Box::new(|p| p.bias.quad_vds_v)),
         ("switch VDS V (15,15)", Box::new(|p| p.bias.switch_vds_v)),
         ("output CM V (15,15)", Box::new(|p| p.bias.output_cm_v)),
         ("output CM V (full scale)", Box::new(|p| p.bias.output_cm_fs_v)),

@@ -1,76 +1,91 @@
-// Gain against filter and coupling capacitance
+// Folded stack against the quad stack
+
+// Both netlists carry the same sizes and the same wiring capacitors. The quad
+// stack puts a commutating quad of switch-sized devices at the pair drains,
+// under one steering switch and one dump switch on each side, so each side
+// has a second high-impedance node, which gets the pair drain's wiring too.
 
 use super::passives::Corner;
-use super::procedure::{self, Inputs, Outcome};
+use super::search;
 use super::vm::VmSizing;
-use crate::spec::VmSpec;
+use crate::netlist::microns;
 use crate::spice::{Job, Runner};
 use std::fmt::Write;
 use std::path::Path;
 
-/// Corners of the study
-pub const CORNERS: [&str; 2] = ["tt", "ss_hot"];
-
-/// One point of the study
-pub struct Point {
-    pub coupling_pf: f64,
-    pub filter_pf: f64,
-    /// Plate area of the two coupling and eight filter capacitors, um2
-    pub plate_um2: f64,
-    /// Predicted gain_fs at each study corner, dB
-    pub gain_fs_db: Vec<f64>,
-    pub sizing: VmSizing,
-}
-
-/// Size the block at one coupling and filter capacitance
-pub fn point(inputs: &Inputs, coupling_pf: f64, filter_pf: f64) -> Result<Point, String> {
-    let mut spec: VmSpec = inputs.spec.clone();
-    spec.polyphase.coupling_pf = coupling_pf;
-    spec.polyphase.capacitance_pf = filter_pf;
-    let changed = Inputs { spec: &spec, ..*inputs };
-    let sizing = match procedure::size(&changed, &mut |_| {})? {
-        Outcome::Sized(sizing) => sizing,
-        Outcome::Refused { best, .. } => *best,
+/// Unit cell of the quad stack with the folded cell's ports
+///
+/// Two small inverters make the quad's straight gate from `n` and the
+/// steering gate from `d`, so the block's decoded lines drive it unchanged.
+pub fn quad_unit(sizing: &VmSizing) -> Result<String, String> {
+    let unit = &sizing.unit;
+    let logic = &sizing.block()?.logic;
+    let wiring = &sizing.block()?.wiring;
+    let mos = |kind: &str, name: &str, d: &str, g: &str, s: &str, b: &str, size: &super::vm::DeviceSize| {
+        let nm = |um: f64| (um * 1000.0).round() as i64;
+        format!("X{name} {d} {g} {s} {b} sg13_lv_{kind} w={} l={} ng={}\n", microns(nm(size.w_um)), microns(nm(size.l_um)), size.fingers)
     };
-    let block = sizing.block()?;
-    let plate = |w: f64, l: f64| w * l;
-    let plate_um2 = 2.0 * plate(block.coupling.w_um, block.coupling.l_um)
-        + 4.0 * block.polyphase.c.iter().map(|c| plate(c.w_um, c.l_um)).sum::<f64>();
-    let gain_fs_db = CORNERS
-        .iter()
-        .map(|name| block.corners.iter().find(|p| p.corner == *name).map(|p| p.gain_fs_db).ok_or_else(|| format!("no prediction at {name}")))
-        .collect::<Result<_, _>>()?;
-    Ok(Point { coupling_pf, filter_pf, plate_um2, gain_fs_db, sizing })
-}
-
-/// Schematic .ac of the block at full-scale code: gain and phase at the frequency
-pub fn ac_deck(netlist: &Path, corner: &Corner, frequency_hz: f64) -> String {
-    let mut d = String::new();
-    writeln!(d, "vm full-scale gain at {}", corner.name).unwrap();
-    writeln!(d, ".lib cornerMOSlv.lib {}\n.lib cornerRES.lib res_{}\n.lib cornerCAP.lib cap_{}", corner.mos_section(), corner.res, corner.cap).unwrap();
-    writeln!(d, ".temp {}\n.include {}", corner.temp, netlist.display()).unwrap();
-    writeln!(d, "xvm inp inn outp outn en si sq i3 i2 i1 i0 q3 q2 q1 q0 vdd vss vm").unwrap();
-    writeln!(d, "vdd vdd 0 {0}\nvss vss 0 0\nven en 0 {0}\nvsi si 0 0\nvsq sq 0 0", corner.vdd).unwrap();
-    for bit in 0..4 {
-        writeln!(d, "vi{bit} i{bit} 0 {}\nvq{bit} q{bit} 0 0", corner.vdd).unwrap();
+    let mut text = String::from("* vm_unit with a commutating quad, written by quevra study vm\n");
+    text += ".subckt vm_unit inp inn vtail p n d outp outn vdd vss\n";
+    text += &mos("nmos", "tail", "tail", "vtail", "vss", "vss", &unit.tail);
+    text += &mos("nmos", "pair_p", "da", "inp", "tail", "vss", &unit.pair);
+    text += &mos("nmos", "pair_n", "db", "inn", "tail", "vss", &unit.pair);
+    text += &mos("nmos", "quad_ap", "ca", "st", "da", "vss", &unit.switch);
+    text += &mos("nmos", "quad_bx", "ca", "n", "db", "vss", &unit.switch);
+    text += &mos("nmos", "quad_ax", "cb", "n", "da", "vss", &unit.switch);
+    text += &mos("nmos", "quad_bp", "cb", "st", "db", "vss", &unit.switch);
+    text += &mos("nmos", "steer_p", "outp", "m", "ca", "vss", &unit.switch);
+    text += &mos("nmos", "dump_p", "vdd", "d", "ca", "vss", &unit.switch);
+    text += &mos("nmos", "dump_n", "vdd", "d", "cb", "vss", &unit.switch);
+    text += &mos("nmos", "steer_n", "outn", "m", "cb", "vss", &unit.switch);
+    text += &mos("pmos", "straight_p", "st", "n", "vdd", "vdd", &logic.pmos);
+    text += &mos("nmos", "straight_n", "st", "n", "vss", "vss", &logic.nmos);
+    text += &mos("pmos", "steer_gate_p", "m", "d", "vdd", "vdd", &logic.pmos);
+    text += &mos("nmos", "steer_gate_n", "m", "d", "vss", "vss", &logic.nmos);
+    for node in ["da", "db", "ca", "cb"] {
+        writeln!(text, "cw_{node} {node} 0 {:.4}f", wiring.pair_drain.ff).unwrap();
     }
-
-    // differential source of 100 ohm and the specified load
-    writeln!(d, "vs_p src_p 0 dc 0 ac 0.5\nvs_n src_n 0 dc 0 ac 0.5 180").unwrap();
-    writeln!(d, "rs_p src_p inp 50\nrs_n src_n inn 50\ncl_p outp 0 50f\ncl_n outn 0 50f").unwrap();
-    writeln!(d, ".control\nset num_threads=1\nac lin 1 {frequency_hz} {frequency_hz}").unwrap();
-    writeln!(d, "let gain = (v(outp)-v(outn))/(v(inp)-v(inn))\nlet gain_db = db(gain)\nlet phase_deg = cph(gain)*180/pi").unwrap();
-    writeln!(d, "print gain_db phase_deg\n.endc\n.end").unwrap();
-    d
+    writeln!(text, "cw_tail tail 0 {:.4}f\n.ends vm_unit", wiring.tail.ff).unwrap();
+    Ok(text)
 }
 
-/// Simulated full-scale gain of a netlist at every corner, dB
-pub fn simulate(netlist: &Path, corners: &[Corner], frequency_hz: f64, runner: &Runner) -> Result<Vec<f64>, String> {
-    let netlist = std::fs::canonicalize(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
-    let jobs: Vec<Job> = corners.iter().map(|c| Job { name: format!("ac {}", c.name), deck: ac_deck(&netlist, c, frequency_hz) }).collect();
-    let (gains, _) = runner.run(&jobs, |_, folder| {
-        let log = std::fs::read_to_string(folder.join("ngspice.log")).map_err(|e| format!("ngspice.log: {e}"))?;
+/// The wired block with the quad stack in place of the folded unit
+pub fn quad_netlist(sizing: &VmSizing) -> Result<String, String> {
+    let folded = search::wired_netlist(sizing)?;
+    let start = folded.find(".subckt vm_unit").ok_or("the wired netlist has no vm_unit")?;
+    let end = folded.find(".ends vm_unit").ok_or("the wired netlist has no end of vm_unit")? + ".ends vm_unit".len();
+    Ok(format!("{}{}{}", &folded[..start], quad_unit(sizing)?, &folded[end..]))
+}
+
+/// One row of the study
+pub struct Row {
+    pub corner: String,
+    pub predicted_db: f64,
+    pub folded_db: f64,
+    pub quad_db: f64,
+}
+
+/// Predicted gain_fs against the .ac of both stacks at every corner
+pub fn compare(sizing: &VmSizing, corners: &[Corner], frequency_hz: f64, folder: &Path, runner: &Runner) -> Result<Vec<Row>, String> {
+    std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    let mut jobs = Vec::new();
+    for (name, text) in [("folded", search::wired_netlist(sizing)?), ("quad", quad_netlist(sizing)?)] {
+        let path = folder.join(format!("vm_{name}.spice"));
+        std::fs::write(&path, text).map_err(|e| format!("{}: {e}", path.display()))?;
+        let path = std::fs::canonicalize(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+        for corner in corners {
+            jobs.push(Job { name: format!("ac {name} {}", corner.name), deck: search::ac_deck(&path, corner, frequency_hz) });
+        }
+    }
+    let (gains, _) = runner.run(&jobs, |_, run| {
+        let log = std::fs::read_to_string(run.join("ngspice.log")).map_err(|e| format!("ngspice.log: {e}"))?;
         Ok(crate::opcheck::read_printed(&log, &["gain_db"])?["gain_db"])
     })?;
-    Ok(gains)
+    let block = sizing.block()?;
+    let mut rows = Vec::new();
+    for (k, corner) in corners.iter().enumerate() {
+        let predicted = block.corners.iter().find(|p| p.corner == corner.name).ok_or_else(|| format!("the sizing predicts no {}", corner.name))?;
+        rows.push(Row { corner: corner.name.clone(), predicted_db: predicted.gain_fs_db, folded_db: gains[k], quad_db: gains[corners.len() + k] });
+    }
+    Ok(rows)
 }

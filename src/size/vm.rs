@@ -2,6 +2,7 @@
 
 use super::bias::BiasPoint;
 use super::states::StateTable;
+use super::wiring::Wiring;
 use crate::layout::leaf::{Nmos, SizeField};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
@@ -18,13 +19,12 @@ pub struct DeviceSize {
     pub fingers: i64,
 }
 
-/// The four parts of a VGA unit cell
+/// The three parts of a VGA unit cell; every steering switch has one size
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct UnitSizing {
     pub tail: DeviceSize,
     pub pair: DeviceSize,
-    pub quad: DeviceSize,
     pub switch: DeviceSize,
 }
 
@@ -98,13 +98,21 @@ pub struct Amplifier {
     pub compensation: Capacitor,
 }
 
-/// Inverters of the control bits and the tail-line pull-down
+/// Gates of the control logic and the tail-line pull-down
+///
+/// The enable and sign inverters are small. The gates that drive a decoded
+/// line (an inverter for `d`, two-input NORs for `p` and `n`) are sized for
+/// the largest line's load.
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Logic {
     pub nmos: DeviceSize,
     pub pmos: DeviceSize,
     pub pulldown: DeviceSize,
+    pub line_nmos: DeviceSize,
+    pub line_pmos: DeviceSize,
+    pub nor_pmos: DeviceSize,
+    pub line_load_ff: f64,
 }
 
 /// Two-stage RC polyphase filter
@@ -129,6 +137,15 @@ pub struct Prediction {
     pub vga_db: f64,
     pub gain_fs_db: f64,
     pub bias: BiasPoint,
+}
+
+/// Full-scale gain of the written netlist with the wiring capacitors in place, by .ac
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct AcCheck {
+    pub corner: String,
+    pub gain_fs_db: f64,
+    pub margin_db: f64,
 }
 
 /// Tail and pair of the tail-line master
@@ -156,7 +173,10 @@ pub struct BlockSizing {
     pub coupling: Capacitor,
     pub bias_resistor: Resistor,
     pub states: StateTable,
+    pub wiring: Wiring,
     pub corners: Vec<Prediction>,
+    #[serde(default)]
+    pub ac_check: Vec<AcCheck>,
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
@@ -173,7 +193,6 @@ pub struct VmSizing {
 pub struct UnitDevices {
     pub tail: Nmos,
     pub pair: Nmos,
-    pub quad: Nmos,
     pub switch: Nmos,
 }
 
@@ -211,7 +230,7 @@ fn device(size: &DeviceSize, part: &str) -> Result<Nmos, String> {
 
 // Keys of the sizing file, by table
 const TOP_KEYS: [&str; 3] = ["kit", "unit", "block"];
-const UNIT_KEYS: [&str; 4] = ["tail", "pair", "quad", "switch"];
+const UNIT_KEYS: [&str; 3] = ["tail", "pair", "switch"];
 const DEVICE_KEYS: [&str; 3] = ["w_um", "l_um", "fingers"];
 
 /// Refuse a key that the sizing file does not know, naming its whole path
@@ -272,7 +291,6 @@ impl VmSizing {
         Ok(UnitDevices {
             tail: device(&self.unit.tail, "tail")?,
             pair: device(&self.unit.pair, "pair")?,
-            quad: device(&self.unit.quad, "quad")?,
             switch: device(&self.unit.switch, "switch")?,
         })
     }

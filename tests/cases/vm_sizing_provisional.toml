@@ -15,11 +15,6 @@ w_um = 8.0
 l_um = 0.13
 fingers = 4
 
-[unit.quad]
-w_um = 4.0
-l_um = 0.13
-fingers = 2
-
 [unit.switch]
 w_um = 4.0
 l_um = 0.13

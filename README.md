@@ -65,9 +65,31 @@ Each worker runs ngspice with one thread in its own folder below `--out`/runs. W
 quevra size vm --spec specs/vm.toml
 ```
 
-The command reads the block's specification, the gm/ID tables in `build/gmid` and the corners of `signoff/vm.limits.toml`, characterises rppd and cap_cmim at each corner in ngspice, and writes `build/vm/sizing.toml`. The bias that it sizes holds the load drop nearly constant over the corners: an always-on constant-gm core, whose diode voltage is flat to a few percent, is forced across an rppd resistor, and that current sets the tail currents through a tail-line master. A replica at a small share of a unit's current sets the gate bias of the pairs and the filter, so that the array's tails keep the tail-VDS target. `doc/vm_sizing.md` describes the circuit and what it reaches. It tries unit currents from the spec's value down to half of it and keeps the one whose worst corner has the most predicted full-scale gain. It prints a table of every corner: the gain chain, the operating point, the VDS of each stack device at code 15, 15, the output-node capacitance, the gate load on the filter and each part of the disabled current.
+The command reads the block's specification, the gm/ID tables in `build/gmid` and the corners of `signoff/vm.limits.toml`, characterises rppd and cap_cmim at each corner in ngspice, and writes `build/vm/sizing.toml`. The bias that it sizes holds the load drop nearly constant over the corners: an always-on constant-gm core, whose diode voltage is flat to a few percent, is forced across an rppd resistor, and that current sets the tail currents through a tail-line master. A replica at a small share of a unit's current sets the gate bias of the pairs and the filter, so that the array's tails keep the tail-VDS target. `doc/vm_sizing.md` describes the circuit and what it reaches.
 
-The sizing is refused, and nothing is written, when any corner misses one of these: gain_fs, the tail VDS of an array unit or of the replica, the pair's VDS, the steering switch's VDS, the output common mode, the disabled current, the core and replica trickle currents, the gate-bias droop when disabled, or the supply current. The message names each corner and figure. The gain margin reached is printed against the spec's aim.
+The sizing counts the layout's wiring. Before it sizes anything it estimates the wiring capacitance of each pair drain, each tail node, each output node and each phase line from the array's grid, the tile pitch and the tracks of the spec's `layout` table, with the capacitance per um of each layer read from the kit's Magic extraction rules (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech`). The gain model carries these capacitances, and the sizing file records each value with the text that says where it came from (`[block.wiring]`). With `--wiring FILE` the sizing reads extracted values in place of the estimate:
+
+```toml
+# wiring from the extracted array
+source = "signoff extract of vm_array"
+pair_drain_ff = 4.1
+tail_ff = 2.0
+output_ff = 35.2
+phase_ff = 28.0
+```
+
+The model steers the search, and the margin is held on ngspice. For each candidate the command writes the block's netlist with the wiring as capacitors (`build/vm/vm_wired.spice`) and runs a schematic .ac at full-scale code. It starts from the model's choice of unit current at every corner, then follows the worst corner through these steps, in order, and keeps each change only while that corner's .ac rises by 0.02 dB or more:
+
+| step | figure it moves | tried |
+|---|---|---|
+| switch gm/ID | output-node capacitance, through the switch width | the spec's value less 1, 2 and 3 |
+| line spacing | output bus and phase-line wiring | 1.5 and 2 times the spec's |
+| filter capacitance | the filter's impedance (its resistors scale down) | 1.25 and 1.5 times the spec's |
+| unit current | gm and the load | 1.1, 1.2 and 1.3 times the spec's, within the supply row |
+
+After each step that kept a change it runs all seven corners again and follows the worst one. It prints which figure set each choice, the .ac of every corner, and the least margin over the spec's gain limit. A sizing whose .ac keeps less than `gain.least_ac_margin_db` at any corner is refused and nothing is written; `gain.ac_margin_aim_db` is the aim.
+
+The model alone also refuses a sizing when any corner misses one of these: gain_fs, the tail VDS of an array unit or of the replica, the pair's VDS, the steering switch's VDS, the output common mode, the disabled current, the core and replica trickle currents, the gate-bias droop when disabled, or the supply current. The message names each corner and figure.
 
 | spec table | what it sets |
 |---|---|
@@ -76,11 +98,12 @@ The sizing is refused, and nothing is written, when any corner misses one of the
 | `devices` | gm/ID of the pair, tail and switches, their lengths, and the finger width |
 | `headroom` | least tail VDS, switch VDS and output common mode |
 | `polyphase` | stagger of the two poles, filter and coupling capacitance, and the bias time constant R_b C_c |
-| `gain` | limit and margin of gain_fs, and the RMS limits that weigh the state table |
+| `gain` | limit and model margin of gain_fs, the least and aimed .ac margin, and the RMS limits that weigh the state table |
+| `layout` | tile pitch, the layer, width and spacing of the phase lines and output buses, of the stack nodes, and the stub of each tile |
 
 Every key is checked, and an unknown key or an out-of-range value is refused with the file and the key.
 
-`quevra study vm --spec specs/vm.toml` sizes the block over a grid of coupling and filter capacitance and prints the predicted gain_fs at tt and ss_hot with the capacitor area. At the points given by `--check` it writes the block's netlist and runs a schematic .ac at full-scale code at every corner, so that you can see how far the prediction is from ngspice.
+`quevra study vm` reads `build/vm/sizing.toml` and runs a schematic .ac at full-scale code at every corner of two netlists with the same sizes and the same wiring capacitors: the folded stack that the block uses, and a stack with a commutating quad at the pair drains under one steering and one dump switch on each side. It prints the model's prediction beside both.
 
 ## Checking the sizing against ngspice
 
@@ -88,7 +111,7 @@ Every key is checked, and an unknown key or an out-of-range value is refused wit
 quevra opcheck vm
 ```
 
-The command runs an ngspice .op of `build/vm/vm.spice` at tt, ss_cold, ss_hot and ff_hot, at code 15, 15, at the full-scale code and disabled. It prints each figure beside the sizing's prediction as it goes, with the VDS of every device of one LSB unit, and fails when any figure differs by more than 10 percent:
+The command runs an ngspice .op of `build/vm/vm.spice` at tt, ss_cold, ss_hot and ff_hot, at code 15, 15, at the full-scale code and disabled. It prints each figure beside the sizing's prediction as it goes, with the VDS of every stack device of one LSB unit, and fails when any figure differs by more than 10 percent:
 
 | figure | states |
 |---|---|
@@ -97,8 +120,12 @@ The command runs an ngspice .op of `build/vm/vm.spice` at tt, ss_cold, ss_hot an
 | gm of one LSB pair device | enabled |
 | every array tail current and the master's | enabled |
 | tail VDS of the replica and of an array unit | enabled |
+| VDS of the pair and of the switch that is on, in one LSB unit | enabled |
+| level of every decoded line: the line that must be high against `vdd`, and `vdd` less each line that must be low | enabled |
 | output common mode | enabled |
 | supply current | disabled |
+
+The decks step the sources in 64 steps (`optran 0 0 64 0 0 0`), because 32 did not converge at ss_cold with the block disabled.
 
 ## Checking the .ac against a single tone
 
@@ -138,7 +165,7 @@ A run that fails writes nothing. Every error names the file and, for a bad sizin
 
 ## The sizing file
 
-The sizing file is TOML, written by `quevra size vm` under a generated-file notice. Its `[unit]` tables size the unit cell, and its `[block]` tables hold everything else: the replica, the tail-line master, the reference core, the mirrors, the error amplifier and follower, the logic, the load, filter, coupling and bias resistors, the state table, and the prediction at each corner. Each of the four parts of the unit cell takes the same three keys.
+The sizing file is TOML, written by `quevra size vm` under a generated-file notice. Its `[unit]` tables size the unit cell, and its `[block]` tables hold everything else: the replica, the tail-line master, the reference core, the mirrors, the error amplifier and follower, the logic, the load, filter, coupling and bias resistors, the state table, and the prediction at each corner. Each of the three parts of the unit cell takes the same three keys.
 
 | key | meaning |
 |---|---|
@@ -147,18 +174,19 @@ The sizing file is TOML, written by `quevra size vm` under a generated-file noti
 | `unit.PART.l_um` | gate length in um, 0.13 or more |
 | `unit.PART.fingers` | number of gate fingers |
 
-PART is one of `tail`, `pair`, `quad` and `switch`. Every size must lie on the kit's 5 nm grid after it is split into fingers, and each finger must be at least 0.3 um wide so that it holds a contact. The committed file `tests/cases/vm_sizing_provisional.toml` holds the unit cell alone, and the tests draw from it.
+PART is one of `tail`, `pair` and `switch`; all six steering switches of a unit take the `switch` size. Every size must lie on the kit's 5 nm grid after it is split into fingers, and each finger must be at least 0.3 um wide so that it holds a contact. The committed file `tests/cases/vm_sizing_provisional.toml` holds the unit cell alone, and the tests draw from it.
 
 ## The unit cell
 
-`vm_unit` stacks an NMOS tail current source, a differential pair, a commutating quad at the pair drains and four cascode switches, all inside a p+ guard ring tied to `vss`. The tail is on at every code, so the pair loads the polyphase filter the same way at every code. The sign bit selects whether the quad passes or crosses the pair's currents, and the magnitude bit steers them to the outputs or dumps them into `vdd`.
+`vm_unit` stacks an NMOS tail current source, a differential pair and three NMOS steering switches on each pair drain, all inside a p+ guard ring tied to `vss`. The tail is on at every code, so the pair loads the polyphase filter the same way at every code. Each bit of each array has three decoded lines, and exactly one is high: `p` steers each pair drain to the output of its own sign, `n` crosses it to the other output, and `d` dumps both into `vdd`. The block's logic decodes `si`, `sq`, `i3` to `i0` and `q3` to `q0` into these lines with static CMOS gates (an inverter for `d`, two-input NORs for `p` and `n`).
+
+The two switches that drain into one output share one Activ with their drain between their gates, and so do the two dump switches, so each output sees half a drain diffusion per switch. The netlist gives each of these devices the source and drain areas and perimeters of its drawn diffusion (`as`, `ad`, `ps`, `pd`), so that a schematic simulation sees the sharing.
 
 | port | direction | meaning |
 |---|---|---|
 | `inp`, `inn` | in | pair gates, driven by the array's two phases |
 | `vtail` | in | tail gate bias |
-| `s`, `sb` | in | sign bit and its complement; `s` high crosses the currents |
-| `m`, `mb` | in | magnitude bit and its complement; `m` high steers the current to the outputs |
+| `p`, `n`, `d` | in | decoded lines of the unit's bit: straight, crossed, dumped |
 | `outp`, `outn` | out | current outputs, summed in the block's load resistors |
 | `vdd`, `vss` | supply | dump node and ground |
 
@@ -178,7 +206,7 @@ The benches in `benches/vm` are plain ngspice decks that `signoff` runs at every
 
 The states bench reads the 64 codes from `build/vm/state_table.spice`, which `quevra size vm` writes from the sizing's state table. Its post-processing removes the circular mean of the 64 phase errors before it takes their RMS, and takes the gain error about the mean gain in dB. The wake bench measures the output tone relative to the input tone with a single-bin DFT over a sliding window of one carrier period, and takes the wake time as the last moment at which the amplitude is more than 0.5 dB or the phase more than 2 degrees from the .ac result at the same code. A wake run that has not settled by the end of its window, or whose last 5 ns differ from the .ac result by more than 0.2 dB or 1 degree, prints no figure. Every post-processing script prints no figure and exits non-zero on a missing, empty or garbled file.
 
-Every deck finds its operating point by source stepping alone, in 32 steps, with ngspice's transient fallback switched off (`optran 0 0 32 0 0 0`). ngspice's default search fails its first Newton attempt on this block and then steps gmin through about 420 iterations, while 32 source steps need about 120. With 16 steps some mismatch samples failed at every code, and the transient fallback ended at an operating point that was not settled. `benches/vm/states_cold_check.py` reruns a finished states run with the default search and compares every code.
+Every deck finds its operating point by source stepping alone, in 32 steps, with ngspice's transient fallback switched off (`optran 0 0 32 0 0 0`). The supply and wake benches take 64 steps, because their operating point with `en` low did not converge at ss_cold in 32. ngspice's default search fails its first Newton attempt on this block and then steps gmin through about 420 iterations, while 32 source steps need about 120. With 16 steps some mismatch samples failed at every code, and the transient fallback ended at an operating point that was not settled. `benches/vm/states_cold_check.py` reruns a finished states run with the default search and compares every code.
 
 The post-processing runs in the Python environment `build/venv`, which `make build/venv/stamp` makes from `benches/requirements.txt`. To run one bench at one corner on the schematic:
 
