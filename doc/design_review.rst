@@ -484,8 +484,13 @@ decks on a model of the folded stack.
      - The quad is folded into the steering switches, each pair drain shares one
        diffusion with its switches, and the sizing carries a wiring capacitance on every
        node. See the plan, section Phase shifter, Topology and Layout.
-     - Not built yet. The unit cell still has the quad, and the sizing carries no
-       wiring (``vm:spec:gain_fs``, ``quevra:tile:vm``).
+     - Partly covered. The unit cell has the folded stack, and the sizing carries a
+       routed wiring estimate on every pair drain, tail node, output node and phase
+       line. Its schematic .ac with that wiring in place keeps at least 1.42 dB of
+       gain_fs margin at all seven corners (worst ss_hot), against the least of 0.5 dB
+       (``make build/vm/vm.spice`` at commit 8c5ed31, the sizing document). The pair
+       drain does not share a diffusion with its switches yet, and there is no
+       extracted array to run the .ac with (``quevra:tile:vm``).
    * - L2
      - The 30 fF aims for each output node and phase line cannot be met: each such net
        crosses the array, about 230 um, and at 60 fF on both gain_fs at ss_hot is about
@@ -494,7 +499,10 @@ decks on a model of the folded stack.
      - The budgets come from a routed estimate and then from the extracted array, the
        sizing holds its margin on a .ac with that wiring, and the long lines run on
        upper metal at wide spacing.
-     - Not built yet (``quevra:tile:vm``).
+     - Partly covered. The routed estimate gives 48.1 fF on each output node and
+       36.7 fF on each phase line, on Metal5 at 8 um space, and the sizing holds its
+       margin on a .ac with those capacitors (commit 8c5ed31, the sizing document).
+       The extracted array does not exist yet (``quevra:tile:vm``).
    * - L3
      - The wake bench alone would use most of CI: 739 MOSFETs, 330 of them in dummies
        and spares, 8.7 s for an operating point and a one-point .ac at ss_hot, and about
@@ -503,12 +511,14 @@ decks on a model of the folded stack.
      - The wake window ends at 57 ns with the largest step that reproduces the 10 ps
        run, dummy tiles extract as few devices as their rows allow, and each bench's
        time is measured and summed against 60 minutes before it enters CI.
-     - Measured on the schematic, which still has the 739 MOSFETs, at commit 6403373:
-       the CI budget document gives each bench's time, the projected total and a
-       measured run of ``.ci/run`` on 2 cores (56 minutes at commit c425c4c). The
-       states, supply, p1db and noise benches fit and run in CI. The wake bench, at
-       its 18 ps step, does not, and stays outside CI (``quevra:bench:wake_ci``). The
-       dummy tiles are not drawn yet (``quevra:tile:vm``).
+     - Measured on the schematic: the CI budget document gives each bench's time,
+       the projected total and a measured run of ``.ci/run`` on 2 cores. On the
+       folded stack of commit 8c5ed31 (662 MOSFETs, 270 in dummies and spares) a
+       states run takes 47 s against 105 s on the quad stack. The states, supply,
+       p1db and noise benches fit and run in CI. The wake bench, at its 18 ps step
+       and about 80 s a run, does not, and stays outside CI
+       (``quevra:bench:wake_ci``). The dummy tiles are not drawn yet
+       (``quevra:tile:vm``).
    * - L4
      - A tile with no ring and no tap fails the latch-up rule LU.b when signed off on
        its own, and tap strips between rows would break abutment.
@@ -550,14 +560,21 @@ stack at more corners, scaled its currents and timed its operating points.
      - serious
      - The folded stack stays, the two switches that drain into one output share a
        drain, and the comparison is made at every corner.
-     - Not built yet (``vm:spec:gain_fs``).
+     - Covered by ``quevra study vm`` at commit 8c5ed31 (the sizing document): with
+       the same sizes and the same wiring the folded stack leads the quad stack at
+       every corner, by 0.84 to 2.10 dB. The two switches that drain into one output
+       share one drain diffusion in ``vm_unit``, and the netlist gives them the
+       drawn areas and perimeters, so the schematic .ac sees the sharing.
    * - F2
      - More unit current and a higher pair gm/ID cannot buy the margin: 1.5 times the
        current gave 0.2 dB at ss_hot and ff_hot, and 1.75 times reached 6.02 mA.
      - serious
      - The search follows the measured sensitivities at the worst corner and raises the
        current only while the worst corner's .ac still rises.
-     - Not built yet (``quevra:size:vm:gain_model``).
+     - Covered by the sizing's search, which prints each step with the worst
+       corner's .ac (commit 8c5ed31, the sizing document). Raising the unit current
+       from 100 to 110 uA gained 0.01 dB at ss_hot, less than the 0.02 dB that keeps
+       a change, so the search stayed at 100 uA, with 3.53 mA predicted at ss_hot.
    * - F3
      - The states bench alone breaks CI: each .ac re-solves its operating point through
        dynamic gmin stepping, 4.1 to 4.6 s per code at ss_hot, so 47 runs of 67
@@ -566,9 +583,10 @@ stack at more corners, scaled its currents and timed its operating points.
      - The states bench must reach 0.5 s per code or less on the extracted netlist,
        and its timed run is shown in the CI budget document before it enters CI.
      - Partly covered. ``benches/vm/states.sp`` reaches each operating point by 32
-       source steps alone, about 1.4 s per code on the schematic at commit 6403373
-       (the CI budget document), and ``states_cold_check.py`` showed the same gain
-       and phase as cold operating points at all 66 codes at ss_hot. The 47 runs fit
+       source steps alone, about 0.7 s per code on the folded stack's schematic at
+       commit 8c5ed31 (the CI budget document), and ``states_cold_check.py`` showed
+       the same gain and phase as cold operating points at all 66 codes at ss_hot,
+       within 0.0025 dB and 0.0018 degrees (the datasheet document). The 47 runs fit
        CI, but 0.5 s per code is not reached (``quevra:bench:states_speed``), and no
        extracted netlist exists yet.
    * - F4
@@ -577,5 +595,9 @@ stack at more corners, scaled its currents and timed its operating points.
      - The model steers the search only, and the margin is held on a schematic .ac of
        the written netlist with the wiring in place, at every corner, and later on the
        extracted netlist.
-     - Not built yet (``quevra:size:vm:gain_model``). The states bench now gives the
-       schematic's gain_fs at every corner (the datasheet document).
+     - Partly covered. ``quevra size vm`` holds the margin on a schematic .ac of the
+       written netlist with the wiring capacitors in place at all seven corners, and
+       refuses a sizing with less than 0.5 dB at any corner (commit 8c5ed31). The
+       model, rebuilt after a split of that .ac, reads within 0.16 dB of it at every
+       corner (``quevra study vm``, the sizing document). The extracted netlist does
+       not exist yet (``quevra:tile:vm``).

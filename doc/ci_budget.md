@@ -4,29 +4,29 @@ CI must finish within 60 minutes on a 2-core machine. Most of that time goes to 
 
 ## One run of each bench
 
-Each bench was run once at tt with ngspice alone, one thread, on the schematic `build/vm/vm.spice` of commit 6403373 (739 MOSFETs, 330 of them in the dummy and spare tiles), on an 8-core machine with one other ngspice process running. The decks are the ones that signoff wrote for runs A to C of the datasheet document.
+Each bench was run once at tt with `signoff sim signoff/vm.toml BENCH --schematic --corner tt --samples 0`, alone on an idle 8-core machine, on the schematic `build/vm/vm.spice` of commit 8c5ed31 (the folded stack, 662 MOSFETs, 270 of them in the dummy and spare tiles). The times include signoff's own work around ngspice.
 
 | bench | runs in CI | one run | what takes the time |
 |---|---|---|---|
-| states | 47 (7 corners and 40 samples) | 105 s | 66 operating points of about 123 Newton iterations each, about 12.8 ms an iteration, so about 1.6 s a code |
-| supply | 40 samples, and 7 corners in `make corners` | 6 s | two operating points |
-| p1db | 7 corners | 45 s, 29 s after the change below | one .tran of 20 ns with the tone stepped in amplitude, 14.2 ns after the change |
-| noise | 7 corners | 5 s | one operating point and one noise point |
-| wake | none (outside CI) | 115 s | an .ac, then a .tran of 57 ns at an 18 ps step: 3181 time points of about 36 ms |
+| states | 47 (7 corners and 40 samples) | 47 s | 66 operating points and .ac points, about 0.7 s a code |
+| supply | 40 samples, and 7 corners in `make corners` | 4.7 s | two operating points, in 64 source steps |
+| p1db | 7 corners | 12 s | one .tran of 14.2 ns with the tone stepped in amplitude |
+| noise | 7 corners | 3.3 s | one operating point and one noise point |
+| wake | none (outside CI) | about 80 s | an .ac, then a .tran of 57 ns at an 18 ps step |
 
-About 3.5 s of every run is ngspice reading the deck and expanding its subcircuits. Inside `signoff run` on 8 cores at once the states runs took 96 s on average (run A of the datasheet document).
+On the quad stack of commit 6403373 (739 MOSFETs) the same benches took 105 s, 6 s, 29 s and 5 s, and the wake bench 115 s. The folded stack has one high-impedance node fewer on each side of every unit and 77 MOSFETs fewer, and its operating points converge in fewer iterations. Inside `signoff run` on 8 cores at once the states runs of commit 8c5ed31 took 62 s on average (48 to 75 s, run A of the datasheet document).
 
 ## Projected total on 2 cores
 
 | part | CPU time | on 2 cores |
 |---|---|---|
-| states, 47 runs | 82 min | 41 min |
-| supply, 47 runs | 5 min | 2.4 min |
-| p1db and noise, 7 runs each | 5.8 min | 2.9 min |
-| everything else in `make check`: building quevra, characterising, sizing, drawing, opcheck, fftcheck, the Rust and Python tests, DRC, LVS and PEX | | about 10 min |
-| total | | about 56 min |
+| states, 47 runs | 37 min | 18.4 min |
+| supply, 47 runs | 3.7 min | 1.8 min |
+| p1db and noise, 7 runs each | 1.8 min | 0.9 min |
+| everything else in `make check`: building quevra, the Rust and Python tests, characterising, sizing with its .ac search, drawing, opcheck, fftcheck, DRC, LVS and PEX | | about 14 min |
+| total | | about 35 min |
 
-The measured run of `.ci/run` is in the last section. The wake bench would add 47 runs of 115 s, 90 minutes of CPU or 45 minutes on 2 cores, so it is kept out of CI (`signoff/vm_wake.toml`), and `signoff/pending` holds it open as `quevra:bench:wake_ci`.
+The measured run of `.ci/run` is in the last section. The wake bench would add 47 runs of about 80 s, 63 minutes of CPU or 31 minutes on 2 cores, so it is kept out of CI (`signoff/vm_wake.toml`), and `signoff/pending` holds it open as `quevra:bench:wake_ci`.
 
 ## What was done to the benches
 
@@ -51,7 +51,9 @@ The wake bench's step of 18 ps is the largest of 10, 18, 20 and 40 ps that repro
 
 The difference grows with the square of the step, which is the trapezoidal rule's phase error at 2.4 GHz.
 
-The states bench reaches about 1.6 s a code, against the aim of 0.5 s, and `signoff/pending` keeps that open as `quevra:bench:states_speed`. Almost half of every Newton iteration is spent in the 330 MOSFETs of the dummy and spare tiles, whose terminals are all on `vss`: in one of the probes above, a copy of the netlist without those tiles took 5.3 ms an iteration against 9.8 ms with them (one operating point at ss_hot). The plan draws the dummy tiles so that they extract as few devices as their rows allow, which will cut that share once the array is drawn.
+The states bench reached about 1.6 s a code on the quad stack and reaches about 0.7 s on the folded stack, against the aim of 0.5 s, and `signoff/pending` keeps that open as `quevra:bench:states_speed`. On the quad stack almost half of every Newton iteration was spent in the 330 MOSFETs of the dummy and spare tiles, whose terminals are all on `vss`: in one of the probes above, a copy of the netlist without those tiles took 5.3 ms an iteration against 9.8 ms with them (one operating point at ss_hot). The plan draws the dummy tiles so that they extract as few devices as their rows allow, which will cut that share once the array is drawn.
+
+The supply and wake benches step the sources 64 times instead of 32, because their operating point with `en` low did not converge at ss_cold in 32 on the folded stack. `quevra opcheck vm` takes 64 steps for the same reason.
 
 ## Measured run of CI
 
