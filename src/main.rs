@@ -235,9 +235,9 @@ fn characterise(devices: &[String], fingers: Vec<f64>, corners: &[String], temps
     Ok(())
 }
 
-fn size_vm(spec: &Path, tables: &Path, corners: &Path, out: &Path, extracted: Option<&Path>) -> Result<(), String> {
+fn size_vm(spec_path: &Path, tables: &Path, corners: &Path, out: &Path, extracted: Option<&Path>) -> Result<(), String> {
     use quevra::size::{passives, procedure, search, wiring};
-    let spec = quevra::spec::VmSpec::read(spec)?;
+    let spec = quevra::spec::VmSpec::read(spec_path)?;
     let corners = passives::read_corners(corners)?;
     let tables = quevra::gmid::lookup::Tables::load(tables)?;
     let folder = out.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
@@ -251,7 +251,7 @@ fn size_vm(spec: &Path, tables: &Path, corners: &Path, out: &Path, extracted: Op
     };
     let wired = match (extracted, &rules) {
         (Some(path), _) => wiring::read_extracted(path)?,
-        (None, Some(rules)) => wiring::estimate(&spec.layout, &grid, rules)?,
+        (None, Some(rules)) => wiring::estimate(&spec.layout, &grid, rules).map_err(|e| format!("{}: {e}", spec_path.display()))?,
         (None, None) => unreachable!("the kit's rules are read when no extracted wiring is given"),
     };
 
@@ -327,7 +327,7 @@ fn opcheck_vm(sizing: &Path, netlist: &Path, corners: &Path, out: &Path) -> Resu
             println!("{}", opcheck::print_row(figure, OPCHECK_LIMIT));
         }
         if run.enabled {
-            let [tail, pair, switch] = vm::stack_vds(state, &prediction.bias);
+            let [tail, pair, switch] = vm::stack_vds(run.code, &prediction.bias);
             println!(
                 "{corner:<8} {state:<9} stack VDS of ui0_0: tail {:.3} V, pair {:.3} V, switch {:.3} V (sized {tail:.3}, {pair:.3}, {switch:.3})",
                 measured["tail_vds_unit_v"], measured["pair_vds_v"], measured["switch_vds_v"]

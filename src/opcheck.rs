@@ -289,9 +289,19 @@ pub mod vm {
     /// Corners that the check runs at
     pub const CORNERS: [&str; 4] = ["tt", "ss_cold", "ss_hot", "ff_hot"];
 
-    /// States of the block: enable and the code (si, sq, I, Q)
-    pub const STATES: [(&str, bool, [u8; 4]); 3] =
-        [("15,15", true, [0, 0, 15, 15]), ("full_scale", true, [0, 0, 15, 0]), ("disabled", false, [0, 0, 15, 15])];
+    /// States of the block: enable and the code (si, sq, I, Q); the last
+    /// enabled state sets both signs, so that the n lines are driven too
+    pub const STATES: [(&str, bool, [u8; 4]); 4] = [
+        ("15,15", true, [0, 0, 15, 15]),
+        ("full_scale", true, [0, 0, 15, 0]),
+        ("signs", true, [1, 1, 15, 15]),
+        ("disabled", false, [0, 0, 15, 15]),
+    ];
+
+    /// True when half the units steer, as at the full-scale code
+    fn half_steering(code: [u8; 4]) -> bool {
+        code[2] as u32 + code[3] as u32 == 15
+    }
 
     /// Decoded line of one magnitude bit: to the output of the same sign, of the opposite sign, or to vdd
     #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -418,8 +428,10 @@ pub mod vm {
     }
 
     /// Sized VDS of ui0_0's tail, pair and the switch that is on, in one enabled state
-    pub fn stack_vds(state: &str, b: &BiasPoint) -> [f64; 3] {
-        if state == "full_scale" { [b.tail_vds_v, b.pair_vds_fs_v, b.switch_vds_fs_v] } else { [b.tail_vds_v, b.pair_vds_v, b.switch_vds_v] }
+    ///
+    /// With its sign set ui0_0 crosses into outn, which sits at the level of outp.
+    pub fn stack_vds(code: [u8; 4], b: &BiasPoint) -> [f64; 3] {
+        if half_steering(code) { [b.tail_vds_v, b.pair_vds_fs_v, b.switch_vds_fs_v] } else { [b.tail_vds_v, b.pair_vds_v, b.switch_vds_v] }
     }
 
     /// Printed values of one corner and state
@@ -433,6 +445,27 @@ pub mod vm {
         pub measured: BTreeMap<String, f64>,
     }
 
+    /// Name, sized and measured value of every decoded line of an enabled run:
+    /// a line that must be high against vdd, and vdd less a line that must be low
+    pub fn line_levels(run: &Run) -> Vec<(String, f64, f64)> {
+        let mut levels = Vec::new();
+        for (array, sign, magnitude) in [("i", run.code[0], run.code[2]), ("q", run.code[1], run.code[3])] {
+            let high = high_lines(sign, magnitude);
+            for bit in (0..4).rev() {
+                for line in Line::ALL {
+                    let net = line.net(array, bit);
+                    let level = run.measured[&format!("level_{net}")];
+                    if line == high[bit] {
+                        levels.push((format!("line_high_{net}"), run.vdd, level));
+                    } else {
+                        levels.push((format!("line_low_{net}"), run.vdd, run.vdd - level));
+                    }
+                }
+            }
+        }
+        levels
+    }
+
     /// Figures of one run against the sizing's prediction
     ///
     /// A decoded line that must be low is judged as its distance below vdd, so
@@ -443,7 +476,7 @@ pub mod vm {
         let mut triples: Vec<(String, f64, f64)> = vec![("reference_ua".into(), b.reference_ua, measured("reference_ua"))];
         if run.enabled {
             // bias, gain and currents
-            let output_cm = if run.state == "full_scale" { b.output_cm_fs_v } else { b.output_cm_v };
+            let output_cm = if half_steering(run.code) { b.output_cm_fs_v } else { b.output_cm_v };
             for (name, sized) in [
                 ("gate_bias_v", b.gate_bias_v),
                 ("replica_tail_vds_v", b.replica_tail_vds_v),
@@ -461,25 +494,12 @@ pub mod vm {
 
             // stack of ui0_0
             let names = ["tail_vds_unit_v", "pair_vds_v", "switch_vds_v"];
-            for (name, sized) in names.into_iter().zip(stack_vds(&run.state, b)) {
+            for (name, sized) in names.into_iter().zip(stack_vds(run.code, b)) {
                 triples.push((name.to_string(), sized, measured(name)));
             }
 
             // decoded lines against vdd
-            for (array, sign, magnitude) in [("i", run.code[0], run.code[2]), ("q", run.code[1], run.code[3])] {
-                let high = high_lines(sign, magnitude);
-                for bit in (0..4).rev() {
-                    for line in Line::ALL {
-                        let net = line.net(array, bit);
-                        let level = measured(&format!("level_{net}"));
-                        if line == high[bit] {
-                            triples.push((format!("line_high_{net}"), run.vdd, level));
-                        } else {
-                            triples.push((format!("line_low_{net}"), run.vdd, run.vdd - level));
-                        }
-                    }
-                }
-            }
+            triples.extend(line_levels(run));
         } else {
             triples.extend([
                 ("gate_bias_v".to_string(), b.gate_bias_disabled_v, measured("gate_bias_v")),
@@ -545,6 +565,37 @@ pub mod vm {
                     let lines = high_lines(sign, 0b1010);
                     println!("sign {sign}, magnitude 0b1010: bits 0 to 3 high on {lines:?}");
                     assert_eq!(lines, expected(sign));
+                }
+            }
+        }
+
+        /// Run at code si = 1, sq = 0, I = 15, Q = 0 whose lines sit where `high` puts them
+        fn run_with_lines(high: impl Fn(&str) -> bool) -> Run {
+            let measured = line_nets().into_iter().map(|net| (format!("level_{net}"), if high(&net) { 1.2 } else { 0.0 })).collect();
+            Run { corner: "tt".into(), vdd: 1.2, state: "signs".into(), enabled: true, code: [1, 0, 15, 0], measured }
+        }
+
+        #[test]
+        fn line_levels_follow_the_code() {
+            // right levels: n lines of I and d lines of Q high
+            let right = run_with_lines(|net| net.starts_with("ni") || net.starts_with("dq"));
+            let levels = line_levels(&right);
+            let worst = levels.iter().map(|(_, sized, measured)| (measured - sized).abs()).fold(0.0, f64::max);
+            println!("right levels: {} lines, largest difference {worst} V", levels.len());
+            assert_eq!(levels.len(), 24);
+            assert_eq!(worst, 0.0);
+
+            // p and n of I swapped, and every line low
+            for (what, run) in [
+                ("p and n swapped", run_with_lines(|net| net.starts_with("pi") || net.starts_with("dq"))),
+                ("all low", run_with_lines(|_| false)),
+            ] {
+                let wrong: Vec<String> =
+                    line_levels(&run).into_iter().filter(|(_, sized, measured)| (measured - sized).abs() > 0.1).map(|(name, _, _)| name).collect();
+                println!("{what}: {} lines off: {wrong:?}", wrong.len());
+                assert!(wrong.iter().any(|name| name == "line_high_ni3"));
+                if what == "p and n swapped" {
+                    assert!(wrong.iter().any(|name| name == "line_low_pi3"));
                 }
             }
         }

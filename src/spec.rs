@@ -1,6 +1,6 @@
 // Phase shifter specification
 
-use serde::Deserialize;
+use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::Path;
 use toml::Value;
@@ -85,7 +85,8 @@ pub struct Gain {
 }
 
 /// Array tile and the tracks that the routed wiring estimate assumes
-#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
 pub struct Layout {
     pub tile_width_um: f64,
     pub tile_height_um: f64,
@@ -332,6 +333,21 @@ fn check_values(table: &toml::Table) -> Result<(), String> {
         }
     }
 
+    // check the layers of the layout
+    for key in ["layout.line_layer", "layout.stack_layer"] {
+        let layer = lookup(table, key).and_then(Value::as_str).unwrap_or_default();
+        if !crate::size::wiring::LAYERS.iter().any(|(name, _)| *name == layer) {
+            let names: Vec<&str> = crate::size::wiring::LAYERS.iter().map(|(name, _)| *name).collect();
+            return Err(format!("{key} = \"{layer}\" is not a metal of the kit (use one of {})", names.join(", ")));
+        }
+    }
+
+    // check that the aimed margin is not below the least
+    let (least, aim) = (values["gain.least_ac_margin_db"][0], values["gain.ac_margin_aim_db"][0]);
+    if aim < least {
+        return Err(format!("gain.ac_margin_aim_db = {aim} is below gain.least_ac_margin_db = {least}"));
+    }
+
     // check the stagger order
     let stagger = &values["polyphase.stagger"];
     if stagger[0] >= stagger[1] {
@@ -460,6 +476,17 @@ mod tests {
         println!("supply other than 1.2 V");
         let (path, result) = read_text("bad", &edited("vdd_v =", "vdd_v = 1.3"));
         refused(&path, result, &["interface.vdd_v = 1.3", "lv devices"]);
+
+        println!("layer the kit does not have");
+        let (path, result) = read_text("bad", &edited("line_layer =", "line_layer = \"Metal9\""));
+        refused(&path, result, &["layout.line_layer", "Metal9"]);
+
+        println!("aimed margin just below the least");
+        let (path, result) = read_text("bad", &edited("ac_margin_aim_db =", "ac_margin_aim_db = 0.499"));
+        refused(&path, result, &["gain.ac_margin_aim_db = 0.499", "gain.least_ac_margin_db"]);
+        let (_, result) = read_text("bad", &edited("ac_margin_aim_db =", "ac_margin_aim_db = 0.5"));
+        result.unwrap();
+        println!("  aim equal to the least accepted");
 
         println!("stagger out of order");
         let (path, result) = read_text("bad", &edited("stagger =", "stagger = [1.18, 0.85]"));

@@ -53,6 +53,41 @@ fn small_rules_give_hand_values() {
 }
 
 #[test]
+fn nominal_rules_read_after_a_corner_block() {
+    let first = ExtractionRules::read(&case("small.tech")).unwrap().per_um_af("Metal5", 0.5, 4.0).unwrap();
+    let later = ExtractionRules::read(&case("corner_first.tech")).unwrap().per_um_af("Metal5", 0.5, 4.0).unwrap();
+    println!("wiring: Metal5 {first:.4} aF/um with the nominal block first, {later:.4} aF/um with the corner block first");
+    assert!(close(later, first));
+}
+
+#[test]
+fn rules_in_other_units_are_refused() {
+    let error = ExtractionRules::read(&case("units_lambda.tech")).unwrap_err();
+    println!("wiring: lambda units refused: {error}");
+    assert!(error.contains("units_lambda.tech") && error.contains("units lambda"));
+}
+
+#[test]
+fn grid_just_short_of_the_units_is_refused() {
+    let rules = ExtractionRules::read(&case("small.tech")).unwrap();
+    for (rows, columns, held) in [(5, 6, true), (1, 29, false), (1, 30, true)] {
+        let result = wiring::estimate(&layout(), &Grid { active_rows: rows, active_columns: columns }, &rules);
+        println!("wiring: grid {rows} x {columns}: {:?}", result.as_ref().err());
+        assert_eq!(result.is_ok(), held);
+    }
+}
+
+#[test]
+fn space_inside_the_sidewall_offset_is_refused() {
+    let rules = ExtractionRules::read(&case("small.tech")).unwrap();
+    for (space, held) in [(0.06, true), (0.05, false)] {
+        let result = rules.per_um_af("Metal2", 0.3, space);
+        println!("wiring: Metal2 at {space} um space, offset -0.05 um: {result:?}");
+        assert_eq!(result.is_ok(), held);
+    }
+}
+
+#[test]
 fn layer_missing_from_rules_is_refused() {
     let rules = ExtractionRules::read(&case("small.tech")).unwrap();
     let error = rules.per_um_af("Metal3", 0.5, 1.0).unwrap_err();

@@ -515,6 +515,7 @@ fn candidate(inputs: &Inputs, unit_ua: f64) -> Result<VmSizing, String> {
         coupling,
         bias_resistor: resistor(&narrow, spec.polyphase.bias_time_ns * 1e-9 / (coupling.pf * 1e-12))?,
         states: states::best_table(spec.gain.phase_rms_limit_deg, spec.gain.gain_rms_limit_db),
+        layout: spec.layout.clone(),
         wiring: inputs.wiring.clone(),
         corners: Vec::new(),
         ac_check: Vec::new(),

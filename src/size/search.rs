@@ -113,12 +113,12 @@ impl Setting<'_> {
         self.inputs.corners.iter().find(|c| c.name == name).ok_or_else(|| format!("the corners have no {name}"))
     }
 
-    /// Size with the model at one spec, with its own wiring estimate
-    fn size(&self, spec: &VmSpec, wiring: &Wiring) -> Result<Option<VmSizing>, String> {
+    /// Size with the model at one spec, with its own wiring; a refusal gives the best sizing's misses
+    fn size(&self, spec: &VmSpec, wiring: &Wiring) -> Result<Result<VmSizing, Vec<String>>, String> {
         let inputs = Inputs { spec, wiring, ..self.inputs };
         Ok(match procedure::size(&inputs, &mut |_| {})? {
-            Outcome::Sized(sizing) => Some(sizing),
-            Outcome::Refused { .. } => None,
+            Outcome::Sized(sizing) => Ok(sizing),
+            Outcome::Refused { misses, .. } => Err(misses.iter().map(|m| m.to_string()).collect()),
         })
     }
 
@@ -152,6 +152,11 @@ impl Setting<'_> {
 
 fn worst(gains: &[(String, f64)]) -> (String, f64) {
     gains.iter().fold((String::new(), f64::INFINITY), |kept, (c, g)| if *g < kept.1 { (c.clone(), *g) } else { kept })
+}
+
+/// True when a change raises the least gain over the corners enough to keep it
+pub fn keeps(least_before_db: f64, least_after_db: f64) -> bool {
+    least_after_db - least_before_db >= LEAST_RISE_DB
 }
 
 /// Worst corner and its gain_fs margin, refused below the least margin
@@ -196,15 +201,15 @@ pub fn search(setting: &Setting, progress: &mut dyn FnMut(&str)) -> Result<Searc
     let spec = setting.inputs.spec.clone();
     let wiring = setting.wiring(&spec)?;
     progress(&format!("wiring:\n{}", wiring.describe()));
-    let Some(sizing) = setting.size(&spec, &wiring)? else {
-        return Err("the model refuses the spec itself; see quevra size vm without the search".to_string());
+    let sizing = match setting.size(&spec, &wiring)? {
+        Ok(sizing) => sizing,
+        Err(misses) => return Err(format!("no unit current holds the spec at every corner in the model; the best one misses:\n  {}", misses.join("\n  "))),
     };
     let gains = setting.simulate(&sizing, &corners, "start")?;
     for (corner, gain) in &gains {
         progress(&format!(".ac at the start: {corner} {gain:.2} dB"));
     }
-    let mut worst_corner = worst(&gains).0;
-    progress(&format!("worst corner {worst_corner}: the search follows it"));
+    progress(&format!("worst corner {}: the search follows it", worst(&gains).0));
     let mut kept = Trial { spec, sizing, gains };
     let mut step = 0;
 
@@ -231,38 +236,40 @@ pub fn search(setting: &Setting, progress: &mut dyn FnMut(&str)) -> Result<Searc
         steps(CURRENT_STEPS.map(|k| base.budget.unit_current_ua * k), |v| format!("unit current {v:.0} uA"), |s, v| s.budget.unit_current_ua = v),
     ));
     for (figure, ladder) in &ladders {
-        let mut changed = false;
         for (label, change) in ladder {
             let mut spec = kept.spec.clone();
             change(&mut spec);
             let wiring = setting.wiring(&spec)?;
-            let Some(sizing) = setting.size(&spec, &wiring)? else {
-                progress(&format!("{figure}: {label} misses a figure in the model (supply or headroom); stop"));
-                break;
+            let sizing = match setting.size(&spec, &wiring)? {
+                Ok(sizing) => sizing,
+                Err(misses) => {
+                    progress(&format!("{figure}: {label} is refused by the model ({}); stop", misses.join("; ")));
+                    break;
+                }
             };
+
+            // follow the worst corner first
+            let (worst_corner, least) = worst(&kept.gains);
             step += 1;
-            let now = kept.gains.iter().find(|(c, _)| *c == worst_corner).map(|g| g.1).expect("the worst corner was simulated");
-            let tried = setting.simulate(&sizing, &[worst_corner.as_str()], &format!("step_{step}"))?;
-            let rise = tried[0].1 - now;
-            if rise < LEAST_RISE_DB {
-                progress(&format!("{figure}: {label} gives {:.2} dB at {worst_corner} ({rise:+.2} dB); not kept, stop", tried[0].1));
+            let tried = setting.simulate(&sizing, &[worst_corner.as_str()], &format!("step_{step}"))?[0].1;
+            if !keeps(least, tried) {
+                progress(&format!("{figure}: {label} gives {tried:.2} dB at {worst_corner} ({:+.2} dB); not kept, stop", tried - least));
                 break;
             }
-            progress(&format!("{figure}: {label} gives {:.2} dB at {worst_corner} ({rise:+.2} dB); kept", tried[0].1));
-            let mut gains = kept.gains.clone();
-            for g in gains.iter_mut().filter(|g| g.0 == worst_corner) {
-                g.1 = tried[0].1;
-            }
-            kept = Trial { spec, sizing, gains };
-            changed = true;
-        }
 
-        // find the worst corner again after a kept change
-        if changed {
+            // keep it only if every corner's least gain rises too
             step += 1;
-            kept.gains = setting.simulate(&kept.sizing, &corners, &format!("step_{step}"))?;
-            worst_corner = worst(&kept.gains).0;
-            progress(&format!("{figure}: worst corner now {worst_corner} at {:.2} dB", worst(&kept.gains).1));
+            let gains = setting.simulate(&sizing, &corners, &format!("step_{step}"))?;
+            let (corner, after) = worst(&gains);
+            if !keeps(least, after) {
+                progress(&format!(
+                    "{figure}: {label} gives {tried:.2} dB at {worst_corner}, but {after:.2} dB at {corner} ({:+.2} dB on the least); not kept, stop",
+                    after - least
+                ));
+                break;
+            }
+            progress(&format!("{figure}: {label} gives {tried:.2} dB at {worst_corner}; least now {after:.2} dB at {corner} ({:+.2} dB); kept", after - least));
+            kept = Trial { spec, sizing, gains };
         }
     }
 
@@ -287,7 +294,7 @@ pub fn search(setting: &Setting, progress: &mut dyn FnMut(&str)) -> Result<Searc
 
 #[cfg(test)]
 mod tests {
-    use super::hold;
+    use super::{LEAST_RISE_DB, hold, keeps};
 
     fn gains(values: &[(&str, f64)]) -> Vec<(String, f64)> {
         values.iter().map(|(c, g)| (c.to_string(), *g)).collect()
@@ -302,6 +309,14 @@ mod tests {
             if let Err(reason) = result {
                 assert!(reason.contains("ss_hot"), "the refusal does not name the corner");
             }
+        }
+    }
+
+    #[test]
+    fn change_kept_only_past_the_least_rise() {
+        for (after, kept) in [(-1.0 + LEAST_RISE_DB + 1e-9, true), (-1.0 + LEAST_RISE_DB - 1e-9, false), (-1.5, false)] {
+            println!("least gain -1.0 dB before, {after:.9} dB after: kept {}", keeps(-1.0, after));
+            assert_eq!(keeps(-1.0, after), kept);
         }
     }
 

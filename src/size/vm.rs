@@ -173,6 +173,8 @@ pub struct BlockSizing {
     pub coupling: Capacitor,
     pub bias_resistor: Resistor,
     pub states: StateTable,
+    /// Tile and tracks that the wiring assumes, as the search kept them
+    pub layout: crate::spec::Layout,
     pub wiring: Wiring,
     pub corners: Vec<Prediction>,
     #[serde(default)]

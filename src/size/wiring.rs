@@ -10,7 +10,7 @@ use std::path::{Path, PathBuf};
 const RULES_FILE: &str = "libs.tech/magic/ihp-sg13g2-extract.tech";
 
 /// Metal layers of the plan and their types in the extraction rules
-const LAYERS: [(&str, &str); 7] = [
+pub const LAYERS: [(&str, &str); 7] = [
     ("Metal1", "allm1"),
     ("Metal2", "allm2"),
     ("Metal3", "allm3"),
@@ -93,6 +93,7 @@ impl ExtractionRules {
         let shown = path.display();
         let text = std::fs::read_to_string(path).map_err(|e| format!("{shown}: cannot read the extraction rules: {e}"))?;
         let mut metals: BTreeMap<String, MetalCaps> = BTreeMap::new();
+        let mut nominal = true;
         for (index, line) in text.lines().enumerate() {
             let at = |message: String| format!("{shown}:{}: {message}", index + 1);
 
@@ -102,7 +103,17 @@ impl ExtractionRules {
             let Some((&keyword, arguments)) = tokens.split_first() else {
                 continue;
             };
-            if !["defaultareacap", "defaultperimeter", "defaultsidewall"].contains(&keyword) {
+
+            // refuse scales other than microns, and follow the variant blocks
+            match (keyword, arguments.first()) {
+                ("units", Some(&unit)) if unit != "microns" => return Err(at(format!("units {unit}: only microns are read"))),
+                ("cscale" | "lambda", Some(&scale)) if number(scale, keyword).map_err(at)? != 1.0 => {
+                    return Err(at(format!("{keyword} {scale}: only 1 is read")));
+                }
+                ("variants", Some(&list)) => nominal = list == "*" || list.split(',').any(|v| v == "()"),
+                _ => {}
+            }
+            if !nominal || !["defaultareacap", "defaultperimeter", "defaultsidewall"].contains(&keyword) {
                 continue;
             }
 
@@ -113,7 +124,7 @@ impl ExtractionRules {
             }
             let value = number(arguments[2], &format!("{keyword} value")).map_err(at)?;
 
-            // keep the first value of each type, the nominal one
+            // keep the first nominal value of each type
             let caps = metals.entry(arguments[0].to_string()).or_default();
             match keyword {
                 "defaultareacap" => {
@@ -187,7 +198,11 @@ pub fn estimate(layout: &Layout, grid: &Grid, rules: &ExtractionRules) -> Result
     let line_space_um = positive(layout.line_space_um, "line_space_um")?;
     let stack_width_um = positive(layout.stack_width_um, "stack_width_um")?;
     let stack_space_um = positive(layout.stack_space_um, "stack_space_um")?;
-    let stub_um = positive(layout.stub_um, "stub_um")?;
+    let stub_um = if layout.stub_um.is_finite() && layout.stub_um >= 0.0 {
+        layout.stub_um
+    } else {
+        return Err(format!("layout.stub_um = {} must be a number of zero or more", layout.stub_um));
+    };
     let line_layer = &layout.line_layer;
     let stack_layer = &layout.stack_layer;
     metal_type(line_layer).map_err(|e| format!("layout.line_layer: {e}"))?;

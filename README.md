@@ -78,7 +78,7 @@ output_ff = 35.2
 phase_ff = 28.0
 ```
 
-The model steers the search, and the margin is held on ngspice. For each candidate the command writes the block's netlist with the wiring as capacitors (`build/vm/vm_wired.spice`) and runs a schematic .ac at full-scale code. It starts from the model's choice of unit current at every corner, then follows the worst corner through these steps, in order, and keeps each change only while that corner's .ac rises by 0.02 dB or more:
+The model steers the search, and the margin is held on ngspice. For each candidate the command writes the block's netlist with the wiring as capacitors (`build/vm/vm_wired.spice`) and runs a schematic .ac at full-scale code. It starts from the model's choice of unit current at every corner, then tries these steps in order. Each change is run first at the worst corner; when that corner's .ac rises by 0.02 dB or more, all seven corners are run, and the change is kept only if the least gain over the corners rises by 0.02 dB or more too. A ladder stops at its first change that is not kept:
 
 | step | figure it moves | tried |
 |---|---|---|
@@ -87,9 +87,9 @@ The model steers the search, and the margin is held on ngspice. For each candida
 | filter capacitance | the filter's impedance (its resistors scale down) | 1.25 and 1.5 times the spec's |
 | unit current | gm and the load | 1.1, 1.2 and 1.3 times the spec's, within the supply row |
 
-After each step that kept a change it runs all seven corners again and follows the worst one. It prints which figure set each choice, the .ac of every corner, and the least margin over the spec's gain limit. A sizing whose .ac keeps less than `gain.least_ac_margin_db` at any corner is refused and nothing is written; `gain.ac_margin_aim_db` is the aim.
+It prints which figure set each choice, the .ac of every corner, and the least margin over the spec's gain limit. The sizing file records the tile and tracks that the search kept (`[block.layout]`). A sizing whose .ac keeps less than `gain.least_ac_margin_db` at any corner is refused and nothing is written; `gain.ac_margin_aim_db` is the aim.
 
-The model alone also refuses a sizing when any corner misses one of these: gain_fs, the tail VDS of an array unit or of the replica, the pair's VDS, the steering switch's VDS, the output common mode, the disabled current, the core and replica trickle currents, the gate-bias droop when disabled, or the supply current. The message names each corner and figure.
+The model alone also refuses a sizing when any corner misses one of these, and a change of the search that the model refuses ends its ladder: gain_fs, the tail VDS of an array unit or of the replica, the pair's VDS, the steering switch's VDS, the output common mode, the disabled current, the core and replica trickle currents, the gate-bias droop when disabled, or the supply current. The message names each corner and figure.
 
 | spec table | what it sets |
 |---|---|
@@ -111,7 +111,7 @@ Every key is checked, and an unknown key or an out-of-range value is refused wit
 quevra opcheck vm
 ```
 
-The command runs an ngspice .op of `build/vm/vm.spice` at tt, ss_cold, ss_hot and ff_hot, at code 15, 15, at the full-scale code and disabled. It prints each figure beside the sizing's prediction as it goes, with the VDS of every stack device of one LSB unit, and fails when any figure differs by more than 10 percent:
+The command runs an ngspice .op of `build/vm/vm.spice` at tt, ss_cold, ss_hot and ff_hot, at code 15, 15, at the full-scale code, at code 15, 15 with both signs set (so that the `n` lines are high) and disabled. It prints each figure beside the sizing's prediction as it goes, with the VDS of every stack device of one LSB unit, and fails when any figure differs by more than 10 percent:
 
 | figure | states |
 |---|---|

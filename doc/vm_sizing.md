@@ -51,23 +51,23 @@ The wiring is a routed estimate until the array is drawn. Each value is the leng
 | each output node | along each active row, 9 tiles of 8 um, and a spine of 5 tiles of 12.5 um, on Metal5 0.5 um wide at 8 um space (71.9 aF/um), with a 2 um Metal2 stub at each of 30 units | 48.1 fF |
 | each phase line | the same track, with stubs at its 15 units | 36.7 fF |
 
-The sizing file holds each value with the text that says how it was made (`[block.wiring]`). `quevra size vm --wiring FILE` reads extracted values instead, once the array is drawn.
+The sizing file holds each value with the text that says how it was made (`[block.wiring]`), and the tile and tracks that the search kept (`[block.layout]`), so the drawn array can be held to the 8 um spacing that the margin needs. `quevra size vm --wiring FILE` reads extracted values instead, once the array is drawn.
 
 ## The search
 
-The model steers the search and ngspice holds the margin. For each candidate `quevra size vm` writes the block's netlist with the wiring as capacitors and runs a schematic .ac at full-scale code. Starting from the model's choice, it follows the worst corner through four steps and keeps each change while that corner's .ac rises by 0.02 dB or more. Commit 8c5ed31, `make build/vm/vm.spice`:
+The model steers the search and ngspice holds the margin. For each candidate `quevra size vm` writes the block's netlist with the wiring as capacitors and runs a schematic .ac at full-scale code. Starting from the model's choice, it tries each change of four steps at the worst corner first. When that corner rises by 0.02 dB or more it runs all seven corners, and it keeps the change only if the least gain over the corners rises by 0.02 dB or more too; the next change then follows the new worst corner. Commit 8c5ed31, `make build/vm/vm.spice`:
 
 | step | change | worst corner's .ac | kept |
 |---|---|---|---|
 | start | the spec (switch gm/ID 10, 4 um line space, 0.4 pF, 100 uA) | ff_hot -2.71 dB (ss_hot -2.44 dB, tt -2.09 dB) | |
 | switch gm/ID | 10 to 9 | -2.21 dB | yes |
-| switch gm/ID | 9 to 8 | -1.94 dB | yes |
-| switch gm/ID | 8 to 7 | -1.93 dB | no, and the worst corner moves to ss_hot (-2.07 dB) |
+| switch gm/ID | 9 to 8 | -1.94 dB, and ss_hot becomes the worst at -2.07 dB | yes |
+| switch gm/ID | 8 to 7 | ss_hot -2.34 dB | no |
 | line spacing | 4 um to 6 um | ss_hot -2.00 dB | yes |
 | line spacing | 6 um to 8 um | -1.96 dB | yes |
 | filter capacitance | 0.4 pF to 0.5 pF | -1.73 dB | yes |
 | filter capacitance | 0.5 pF to 0.6 pF | -1.58 dB | yes |
-| unit current | 100 uA to 110 uA | -1.57 dB | no, the search stops |
+| unit current | 100 uA to 110 uA | -1.57 dB | no |
 
 A lower switch gm/ID makes the switch narrower (1.6 um at gm/ID 8 against 2.53 um at 10), which takes drain capacitance off the outputs and source capacitance off the pair drains. The .ac with the wiring in place then keeps this margin over the -3 dB limit:
 
@@ -112,7 +112,7 @@ The bias resistors are large: Rt is 333 kohm in each of two legs, and the conver
 
 ## Against ngspice
 
-Commit 8c5ed31, `quevra opcheck vm`: 516 figures at tt, ss_cold, ss_hot and ff_hot, all within 10 percent. They include every tail current, the LSB pair's gm, the VDS of the tail, the pair and the switch that is on, and the level of every decoded line, each in the states 15, 15 and full scale. The largest difference is the disabled supply current at ff_hot, 5.85 percent above the prediction. The measured stack of one LSB unit:
+Commit 8c5ed31, `quevra opcheck vm`: 768 figures at tt, ss_cold, ss_hot and ff_hot, all within 10 percent. They include every tail current, the LSB pair's gm, the VDS of the tail, the pair and the switch that is on, and the level of every decoded line, each in the states 15, 15, full scale, and 15, 15 with both signs set. The largest difference is the disabled supply current at ff_hot, 5.85 percent above the prediction. The measured stack of one LSB unit:
 
 | corner | code | tail VDS, V | pair VDS, V | switch VDS, V |
 |---|---|---|---|---|
