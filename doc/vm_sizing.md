@@ -55,7 +55,7 @@ The sizing file holds each value with the text that says how it was made (`[bloc
 
 ## The search
 
-The model steers the search and ngspice holds the margin. For each candidate `quevra size vm` writes the block's netlist with the wiring as capacitors and runs a schematic .ac at full-scale code. Starting from the model's choice, it tries each change of four steps at the worst corner first. When that corner rises by 0.02 dB or more it runs all seven corners, and it keeps the change only if the least gain over the corners rises by 0.02 dB or more too; the next change then follows the new worst corner. Commit 8c5ed31, `make build/vm/vm.spice`:
+The model steers the search and ngspice holds the margin. For each candidate `quevra size vm` writes the block's netlist with the wiring as capacitors and runs a schematic .ac at full-scale code. Starting from the model's choice, it tries each change of four steps at the worst corner first. When that corner rises by 0.02 dB or more it runs all seven corners, and it keeps the change only if the least gain over the corners rises by 0.02 dB or more too; the next change then follows the new worst corner. Commit 9c8af1c, `make build/vm/vm.spice`:
 
 | step | change | worst corner's .ac | kept |
 |---|---|---|---|
@@ -80,7 +80,7 @@ The least margin is 1.42 dB at ss_hot, against the least of 0.5 dB and the aim o
 
 ## Predicted figures
 
-Commit 8c5ed31, `make build/vm/vm.spice`, which runs `quevra size vm --spec specs/vm.toml`:
+Commits 8c5ed31 and 9c8af1c (the same sizing), `make build/vm/vm.spice`, which runs `quevra size vm --spec specs/vm.toml`:
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ The bias resistors are large: Rt is 333 kohm in each of two legs, and the conver
 
 ## Against ngspice
 
-Commit 8c5ed31, `quevra opcheck vm`: 768 figures at tt, ss_cold, ss_hot and ff_hot, all within 10 percent. They include every tail current, the LSB pair's gm, the VDS of the tail, the pair and the switch that is on, and the level of every decoded line, each in the states 15, 15, full scale, and 15, 15 with both signs set. The largest difference is the disabled supply current at ff_hot, 5.85 percent above the prediction. The measured stack of one LSB unit:
+Commit 9c8af1c, `quevra opcheck vm`: 768 figures at tt, ss_cold, ss_hot and ff_hot, all within 10 percent. They include every tail current, the LSB pair's gm, the VDS of the tail, the pair and the switch that is on, and the level of every decoded line, each in the states 15, 15, full scale, and 15, 15 with both signs set. The largest difference is the disabled supply current at ff_hot, 5.85 percent above the prediction. The measured stack of one LSB unit:
 
 | corner | code | tail VDS, V | pair VDS, V | switch VDS, V |
 |---|---|---|---|---|
