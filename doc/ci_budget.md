@@ -57,7 +57,9 @@ The supply and wake benches step the sources 64 times instead of 32, because the
 
 ## Measured run of CI
 
-`.ci/run` on a clean clone of commit c425c4c, with an empty HOME and `taskset -c 0,1` to hold it to 2 cores of the 8-core machine, passed in 56 min 2 s (108 min of user CPU). Its parts:
+`.ci/run` on a clean clone of commit 74724aa (the folded stack), with an empty HOME and `taskset -c 0,1` to hold it to 2 cores of the 8-core machine, passed in 28 min 17 s (52 min of user CPU). The log gives these parts: building quevra 1 min 50 s, characterising on 2 workers 106 s, `quevra fftcheck vm` 38 s, DRC of `vm_unit` 63 s and the spec check of `signoff run signoff/vm.toml` 1197 s, which holds the 47 states runs. The rest (fetching, the tests, sizing with its .ac search, drawing, opcheck, the TIA's sign-off and `make corners`) took about 3 minutes together.
+
+The run before the folded stack, on a clean clone of commit c425c4c, passed in 56 min 2 s (108 min of user CPU). Its parts:
 
 | part | wall time |
 |---|---|
