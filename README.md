@@ -165,7 +165,7 @@ A run that fails writes nothing. Every error names the file and, for a bad sizin
 
 ## The sizing file
 
-The sizing file is TOML, written by `quevra size vm` under a generated-file notice. Its `[unit]` tables size the unit cell, and its `[block]` tables hold everything else: the replica, the tail-line master, the reference core, the mirrors, the error amplifier and follower, the logic, the load, filter, coupling and bias resistors, the state table, and the prediction at each corner. Each of the three parts of the unit cell takes the same three keys.
+The sizing file is TOML, written by `quevra size vm` under a generated-file notice. Its `[unit]` tables size the unit cell, and its `[block]` tables hold everything else: the replica, the tail-line master, the reference core, the mirrors, the error amplifier and follower, the logic, the load, filter, coupling and bias resistors, the state table, the tile and tracks that the wiring assumes (`[block.layout]`), the wiring with its sources (`[block.wiring]`), the prediction at each corner, and the .ac of the wired netlist at each corner (`[[block.ac_check]]`). Each of the three parts of the unit cell takes the same three keys.
 
 | key | meaning |
 |---|---|

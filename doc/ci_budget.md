@@ -26,7 +26,7 @@ On the quad stack of commit 6403373 (739 MOSFETs) the same benches took 105 s, 6
 | everything else in `make check`: building quevra, the Rust and Python tests, characterising, sizing with its .ac search, drawing, opcheck, fftcheck, DRC, LVS and PEX | | about 14 min |
 | total | | about 35 min |
 
-The measured run of `.ci/run` is in the last section. The wake bench would add 47 runs of about 80 s, 63 minutes of CPU or 31 minutes on 2 cores, so it is kept out of CI (`signoff/vm_wake.toml`), and `signoff/pending` holds it open as `quevra:bench:wake_ci`.
+The measured run of `.ci/run` is in the last section. The wake bench would add 47 runs of about 80 s, 63 minutes of CPU or 31 minutes on 2 cores, which would bring the measured 28 minutes to about 59, too close to the limit. It is kept out of CI (`signoff/vm_wake.toml`), and `signoff/pending` holds it open as `quevra:bench:wake_ci`.
 
 ## What was done to the benches
 

@@ -20,7 +20,7 @@ The bias holds the load drop nearly constant over the corners.
 
 The unit current follows Vn over an rppd resistor, so it scales as 1/R, and the load drop, I times an rppd load, holds at every corner. A constant-gm bias would instead make the hottest corner carry the most current, which fixes the load for every corner and leaves the cold corners short of gain. The first sizing of this project used that bias and missed gain_fs at ss_hot by 0.35 dB in a schematic .ac. The change was reviewed before it was adopted (see the design review record, section Review of the V/R bias).
 
-When `en` is low the master and the array tails are off, the replica runs on its trickle, and the loop holds the gate bias within the spec's droop. The core and the converter run on at about 3.5 uA.
+When `en` is low the master and the array tails are off, the replica runs on its trickle, and the loop holds the gate bias near its active value; at ss_hot the measured droop is 0.154 V, past the spec's 0.15 V (below). The core and the converter run on at about 3.4 uA.
 
 Note that an enable switch on a mirror's source side would cut the mirror's current by gm/ID times the switch's drop, which is 17 percent for 7 mV in weak inversion. The switches therefore sit on the drain side.
 
