@@ -417,6 +417,8 @@ fn missing_or_garbled_wiring_entry_is_refused() {
         ("missing", "ff", "", "block.wiring.output"),
         ("garbled", "ff", "ff = \"x\"", "block.wiring.output.ff"),
         ("no source", "source", "", "block.wiring.output"),
+        ("negative", "ff", "ff = -0.001", "block.wiring.output.ff"),
+        ("not finite", "ff", "ff = nan", "block.wiring.output.ff"),
     ] {
         let path = edited_sizing(&folder, "block.wiring.output", key, line);
         let result = VmSizing::read(&path);

@@ -272,6 +272,16 @@ impl VmSizing {
             return Err(format!("{shown}: kit = \"{}\" is not a kit quevra draws for (use \"{KIT}\")", sizing.kit));
         }
         sizing.unit_devices().map_err(|e| format!("{shown}: {e}"))?;
+
+        // refuse a wiring capacitance that is not a real one
+        if let Some(block) = &sizing.block {
+            let w = &block.wiring;
+            for (key, entry) in [("pair_drain", &w.pair_drain), ("tail", &w.tail), ("output", &w.output), ("phase", &w.phase)] {
+                if !(entry.ff.is_finite() && entry.ff >= 0.0) {
+                    return Err(format!("{shown}: block.wiring.{key}.ff = {} must be a capacitance of 0 fF or more", entry.ff));
+                }
+            }
+        }
         Ok(sizing)
     }
 
