@@ -9,10 +9,11 @@ CORNERS := mos_tt,mos_ss,mos_ff,mos_sf,mos_fs
 TABLES := build/gmid/tables.stamp
 VM_SPEC := specs/vm.toml
 VM_LIMITS := signoff/vm.limits.toml
+VM_WIRING := specs/vm_wiring.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all check test pytest tables views opcheck fftcheck signoff corners clean
+.PHONY: all check test pytest tables views opcheck fftcheck layoutcheck signoff corners clean
 
 all: build/vm/vm.spice
 
@@ -23,8 +24,9 @@ $(TABLES): $(QUEVRA)
 	$(QUEVRA) char --device sg13_lv_nmos,sg13_lv_pmos --fingers 2,1,0.3 --corners $(CORNERS) --out build/gmid
 	touch $@
 
-build/vm/sizing.toml: $(QUEVRA) $(TABLES) $(VM_SPEC) $(VM_LIMITS)
-	$(QUEVRA) size vm --spec $(VM_SPEC)
+# size with the wiring extracted from the drawn array (make wiring writes it)
+build/vm/sizing.toml: $(QUEVRA) $(TABLES) $(VM_SPEC) $(VM_LIMITS) $(VM_WIRING)
+	$(QUEVRA) size vm --spec $(VM_SPEC) --wiring $(VM_WIRING)
 
 build/vm/vm.spice: build/vm/sizing.toml
 	$(QUEVRA) tile vm --out build/vm
@@ -56,6 +58,29 @@ opcheck: views
 fftcheck: views
 	$(QUEVRA) fftcheck vm
 
+layoutcheck: views
+	$(QUEVRA) layoutcheck vm
+
+# Wiring of the drawn array, from its extracted netlist. The extraction logs
+# go to a folder of their own, because signoff empties its --out folder first.
+VM_ARRAY := build/vm/vm_array.gds build/vm/vm_array.spice
+VM_ARRAY_NETLIST := build/extracted/vm_array.spice
+EXTRACT_ARRAY := rm -f $(VM_ARRAY_NETLIST) && signoff extract signoff/vm.toml vm_array --out build/signoff/vm_array.extract
+
+.PHONY: wiring wiringcheck
+
+$(VM_ARRAY): build/vm/vm.spice
+
+# write the committed wiring file
+wiring: $(QUEVRA) $(VM_ARRAY)
+	$(EXTRACT_ARRAY)
+	$(QUEVRA) wiring vm --netlist $(VM_ARRAY_NETLIST) --out $(VM_WIRING)
+
+# extract again and hold each worst value within 3 % of the committed file
+wiringcheck: views
+	$(EXTRACT_ARRAY)
+	$(QUEVRA) wiring vm --netlist $(VM_ARRAY_NETLIST) --out build/vm/wiring.toml --against $(VM_WIRING)
+
 # sign off both blocks; a FAIL of either fails the target
 signoff: views $(VENV)/stamp
 	status=0; \
@@ -72,7 +97,7 @@ corners: $(VENV)/stamp
 	$(PYTHON) benches/vm/corner_check.py --rows phase_rms,gain_rms,gain_fs,idd,idd_off \
 		build/signoff/vm/spec build/signoff/vm.sim.supply/spec
 
-check: test pytest opcheck fftcheck signoff corners
+check: test pytest opcheck fftcheck layoutcheck wiringcheck signoff corners
 
 clean:
 	rm -rf build target

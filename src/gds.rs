@@ -1,8 +1,9 @@
 // GDS writer
 
 use crate::layout::rules::{Layer, Purpose};
-use crate::place::Placement;
-use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use crate::place::{Part, Placement};
+use std::collections::BTreeMap;
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 
 // Stamp every library and cell with one fixed date, so that two runs give
 // byte-identical files.
@@ -17,12 +18,10 @@ fn point(x: i64, y: i64) -> GdsPoint {
     GdsPoint::new(i32::try_from(x).expect("x fits GDS"), i32::try_from(y).expect("y fits GDS"))
 }
 
-/// One flat cell of the placement, in 1 nm database units
-///
-/// A placement that still holds parts not drawn yet is refused.
-pub fn library(placement: &Placement) -> Result<GdsLibrary, String> {
-    if let Some(part) = placement.instances.first() {
-        return Err(format!("{}: {} and {} more parts are not drawn yet, so no GDS is written", placement.cell, part.name, placement.instances.len() - 1));
+/// One cell's own shapes and pin texts, with a reference to each cell placed in it
+fn structure(placement: &Placement) -> Result<GdsStruct, String> {
+    if let Some(part) = placement.undrawn().first() {
+        return Err(format!("{}: {} is not drawn yet, so no GDS is written", placement.cell, part.name));
     }
     let mut cell = GdsStruct::new(&placement.cell);
     cell.dates = fixed_dates();
@@ -56,10 +55,41 @@ pub fn library(placement: &Placement) -> Result<GdsLibrary, String> {
         }));
     }
 
+    // place each drawn cell by reference
+    for instance in &placement.instances {
+        if let (Part::Cell(name), Some((x, y))) = (&instance.part, instance.at) {
+            cell.elems.push(GdsElement::GdsStructRef(GdsStructRef { name: name.clone(), xy: point(x, y), ..Default::default() }));
+        }
+    }
+    Ok(cell)
+}
+
+/// The placement's cell and every cell placed under it, in 1 nm database units
+///
+/// A placement that still holds parts not drawn yet is refused, and so is a
+/// reference to a cell that `cells` does not hold.
+pub fn library(placement: &Placement, cells: &BTreeMap<String, Placement>) -> Result<GdsLibrary, String> {
     let mut lib = GdsLibrary::new(format!("{}_lib", placement.cell));
     lib.dates = fixed_dates();
     lib.units = GdsUnits::new(1e-3, 1e-9);
-    lib.structs.push(cell);
+
+    // write each cell below the top once, leaves first
+    let mut order: Vec<&Placement> = Vec::new();
+    let mut pending = vec![placement];
+    while let Some(current) = pending.pop() {
+        for instance in &current.instances {
+            let Part::Cell(name) = &instance.part else { continue };
+            let cell = cells.get(name).ok_or_else(|| format!("{}: {} places {name}, which is not drawn", current.cell, instance.name))?;
+            if !order.iter().any(|c| c.cell == cell.cell) {
+                order.push(cell);
+                pending.push(cell);
+            }
+        }
+    }
+    for cell in order.iter().rev() {
+        lib.structs.push(structure(cell)?);
+    }
+    lib.structs.push(structure(placement)?);
     Ok(lib)
 }
 

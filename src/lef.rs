@@ -4,8 +4,9 @@
 // including the rest of a port's own net, goes under OBS, so that no metal is
 // left out of the abstract.
 
-use crate::layout::rules::{Layer, Purpose};
+use crate::layout::rules::{METALS, Purpose};
 use crate::place::{Direction, Placement};
+use std::collections::BTreeMap;
 use lef21::{
     LefDbuPerMicron, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
     LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefUnits,
@@ -19,14 +20,16 @@ fn rect(r: &crate::layout::geom::Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
 }
 
-/// Abstract of the placed cell as a LEF block
-pub fn library(placement: &Placement) -> Result<LefLibrary, String> {
-    if !placement.instances.is_empty() {
+/// Abstract of the placed cell as a LEF block, with the metal of the cells placed in it
+pub fn library(placement: &Placement, cells: &BTreeMap<String, Placement>) -> Result<LefLibrary, String> {
+    if !placement.undrawn().is_empty() {
         return Err(format!("{}: parts are not drawn yet, so no LEF is written", placement.cell));
     }
-    let outline = placement.boundary();
-    assert!(outline.x0 == 0 && outline.y0 == 0, "place the cell at the origin before writing LEF");
-    let shapes = placement.shapes();
+    let outline = placement.boundary(cells)?;
+    if outline.x0 != 0 || outline.y0 != 0 {
+        return Err(format!("{}: the outline starts at ({}, {}) nm, not at the origin", placement.cell, outline.x0, outline.y0));
+    }
+    let shapes = placement.flat_shapes(cells)?;
 
     // collect pins in port order
     let mut pins = Vec::new();
@@ -57,7 +60,7 @@ pub fn library(placement: &Placement) -> Result<LefLibrary, String> {
 
     // cover every other metal shape as an obstruction
     let mut obs = Vec::new();
-    for layer in [Layer::Metal1, Layer::Metal2] {
+    for layer in METALS {
         let geometries: Vec<LefGeometry> = shapes
             .iter()
             .filter(|s| s.layer == layer && s.purpose == Purpose::Drawing)

@@ -2,6 +2,7 @@
 
 pub mod blocks;
 pub mod centroid;
+pub mod check;
 pub mod fftcheck;
 pub mod gds;
 pub mod gmid;

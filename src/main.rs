@@ -6,6 +6,7 @@ use quevra::gmid::sweep::{self, Plan};
 use quevra::gmid::{Corner, Device, table};
 use quevra::spice::Runner;
 use quevra::size::vm::VmSizing;
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -62,10 +63,20 @@ enum Command {
         #[arg(long)]
         workers: Option<usize>,
     },
+    /// Read a block's wiring capacitance from its extracted netlist
+    Wiring {
+        #[command(subcommand)]
+        block: WiringBlock,
+    },
     /// Draw a block's cells and write their netlist, GDS, LEF and placement
     Tile {
         #[command(subcommand)]
         block: TileBlock,
+    },
+    /// Read a block's written GDS back and check its dummy ring and guard ring
+    Layoutcheck {
+        #[command(subcommand)]
+        block: LayoutcheckBlock,
     },
 }
 
@@ -152,10 +163,26 @@ enum SizeBlock {
 }
 
 #[derive(Subcommand)]
+enum WiringBlock {
+    /// The phase shifter's array, vm_array
+    Vm {
+        /// Flat extracted netlist of the array, with its capacitors
+        #[arg(long)]
+        netlist: PathBuf,
+        /// Extracted wiring file to write
+        #[arg(long)]
+        out: PathBuf,
+        /// Committed wiring file that each worst value must stay within 3 percent of
+        #[arg(long)]
+        against: Option<PathBuf>,
+    },
+}
+
+#[derive(Subcommand)]
 enum TileBlock {
     /// The vector-modulator phase shifter
     Vm {
-        /// Draw only this cell (default: the unit cell's views and the whole block's netlist)
+        /// Draw only these cells (default: the tiles, the array and the whole block's netlist)
         #[arg(long, value_enum)]
         cell: Option<VmCell>,
         /// Sizing file to draw from
@@ -167,9 +194,22 @@ enum TileBlock {
     },
 }
 
+#[derive(Subcommand)]
+enum LayoutcheckBlock {
+    /// The phase shifter's array, vm_array
+    Vm {
+        /// Written GDS of the array
+        #[arg(long, default_value = "build/vm/vm_array.gds")]
+        gds: PathBuf,
+        /// Sizing whose [block.grid] gives the active grid
+        #[arg(long, default_value = "build/vm/sizing.toml")]
+        sizing: PathBuf,
+    },
+}
+
 #[derive(Clone, Copy, ValueEnum)]
 enum VmCell {
-    /// The VGA unit cell, vm_unit
+    /// The array tiles alone, vm_unit and vm_dummy
     Unit,
 }
 
@@ -255,14 +295,27 @@ fn size_vm(spec_path: &Path, tables: &Path, corners: &Path, out: &Path, extracte
         (None, None) => unreachable!("the kit's rules are read when no extracted wiring is given"),
     };
 
+    // read the kit's rules for the estimate that the extracted wiring is compared with
+    let estimate_rules = match extracted {
+        Some(_) => Some(wiring::ExtractionRules::kit()?),
+        None => None,
+    };
+
     println!("quevra: characterising rppd and cap_cmim at {} corners", corners.len());
     let runner = Runner::per_core(folder.join("runs"));
     let passives = passives::characterise(&corners, &procedure::RPPD_WIDTHS_UM, &runner)?;
     let inputs = procedure::Inputs { spec: &spec, tables: &tables, corners: &corners, passives: &passives, wiring: &wired };
     let setting = search::Setting { inputs, rules: rules.as_ref(), grid, runner: &runner, folder: folder.join("ac") };
     let outcome = search::search(&setting, &mut |line| println!("quevra: {line}"))?;
+    let compare = |sizing: &VmSizing, rules: &wiring::ExtractionRules| {
+        quevra::size::extracted::compare(&setting, sizing, rules, &mut |line| println!("quevra: {line}"))
+    };
     match outcome {
-        search::Searched::Sized(sizing) => {
+        search::Searched::Sized(mut sizing) => {
+            if let Some(rules) = &estimate_rules {
+                let margins = compare(&sizing, rules)?;
+                sizing.block.as_mut().expect("a sized block").wiring_compare = Some(margins);
+            }
             print!("{}", procedure::report(&spec, &sizing)?);
             sizing.write(out)?;
             println!("quevra: wrote {}", out.display());
@@ -276,10 +329,44 @@ fn size_vm(spec_path: &Path, tables: &Path, corners: &Path, out: &Path, extracte
             Ok(())
         }
         search::Searched::Refused { best, reason } => {
+            if let Some(rules) = &estimate_rules {
+                compare(&best, rules)?;
+            }
             print!("{}", procedure::report(&spec, &best)?);
             Err(format!("refused: {reason}"))
         }
     }
+}
+
+fn wiring_vm(netlist: &Path, out: &Path, against: Option<&Path>) -> Result<(), String> {
+    use quevra::size::extracted;
+    let sums = extracted::read_netlist(netlist)?;
+    let figures = sums.figures()?;
+    println!("quevra: {}", figures.source);
+    print!("{}", figures.describe());
+
+    // refuse to hold a file against itself
+    let mut command = format!("quevra wiring vm --netlist {} --out {}", netlist.display(), out.display());
+    if let Some(committed) = against {
+        if let (Ok(written), Ok(held)) = (std::fs::canonicalize(out), std::fs::canonicalize(committed))
+            && written == held
+        {
+            return Err(format!("{}: --out and --against name the same file", out.display()));
+        }
+        command += &format!(" --against {}", committed.display());
+    }
+
+    // write the file whole, then compare
+    writable_folder(out.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new(".")))?;
+    let temporary = out.with_extension("toml.partial");
+    std::fs::write(&temporary, figures.toml(&command)).map_err(|e| format!("{}: {e}", temporary.display()))?;
+    std::fs::rename(&temporary, out).map_err(|e| format!("{}: {e}", out.display()))?;
+    println!("quevra: wrote {}", out.display());
+    if let Some(committed) = against {
+        print!("{}", extracted::check_against(&figures.wiring(), committed)?);
+        println!("quevra: every worst value is within {} % of {}", extracted::DRIFT_LIMIT_PCT, committed.display());
+    }
+    Ok(())
 }
 
 fn study_vm(spec: &Path, sizing: &Path, corners: &Path, out: &Path) -> Result<(), String> {
@@ -385,24 +472,47 @@ fn run(cli: Cli) -> Result<(), String> {
     match cli.command {
         Command::Fftcheck { block: FftcheckBlock::Vm { sizing, netlist, corners, out, workers } } => fftcheck_vm(&sizing, &netlist, &corners, &out, workers),
         Command::Opcheck { block: OpcheckBlock::Vm { sizing, netlist, corners, out } } => opcheck_vm(&sizing, &netlist, &corners, &out),
+        Command::Layoutcheck { block: LayoutcheckBlock::Vm { gds, sizing } } => {
+            let verdict = quevra::check::vm(&gds, &sizing)?;
+            print!("{}", verdict.report());
+            if verdict.passed() { Ok(()) } else { Err(format!("layoutcheck of {} failed", gds.display())) }
+        }
         Command::Study { block: StudyBlock::Vm { spec, sizing, corners, out } } => {
             study_vm(&spec, &sizing, &corners, &out)
         }
         Command::Size { block: SizeBlock::Vm { spec, tables, corners, out, wiring } } => size_vm(&spec, &tables, &corners, &out, wiring.as_deref()),
+        Command::Wiring { block: WiringBlock::Vm { netlist, out, against } } => wiring_vm(&netlist, &out, against.as_deref()),
         Command::Char { device, corners, temps, lengths, fingers, out, workers } => {
             characterise(&device, fingers, &corners, temps, lengths, &out, workers)
         }
-        Command::Tile { block: TileBlock::Vm { cell, sizing, out } } => {
-            let sizing = VmSizing::read(&sizing)?;
-            let unit = blocks::vm::unit_cell(&sizing)?;
-            let block = match cell {
-                Some(VmCell::Unit) => None,
-                None => Some(blocks::vm::block(&sizing)?),
-            };
-            let mut written = quevra::tile::write_views(&unit, &out)?;
-            if let Some(block) = block {
-                written.extend(quevra::tile::write_block(&unit, &block, &out)?);
-                println!("quevra: the block vm is not drawn yet, so only its netlist and placement are written");
+        Command::Tile { block: TileBlock::Vm { cell, sizing: path, out } } => {
+            let sizing = VmSizing::read(&path)?;
+            let shown = path.display();
+            let parts = sizing.unit_devices()?;
+            let mut written = Vec::new();
+            match cell {
+                Some(VmCell::Unit) => {
+                    // draw the two tiles alone
+                    let none = BTreeMap::new();
+                    for dummy in [false, true] {
+                        let name = if dummy { "vm_dummy" } else { "vm_unit" };
+                        let tile = blocks::vm_tile::tile(&parts, name, dummy).map_err(|e| format!("{shown}: {e}"))?;
+                        written.extend(quevra::tile::write_views(&tile, &none, &out)?);
+                    }
+                }
+                None => {
+                    // draw the tiles and the array, and list the whole block
+                    let drawn = blocks::vm::array_cells(&sizing).map_err(|e| format!("{shown}: {e}"))?;
+                    let mut cells = BTreeMap::new();
+                    for tile in [&drawn.unit, &drawn.dummy] {
+                        written.extend(quevra::tile::write_views(tile, &BTreeMap::new(), &out)?);
+                        cells.insert(tile.cell.clone(), tile.clone());
+                    }
+                    written.extend(quevra::tile::write_views(&drawn.array, &cells, &out)?);
+                    cells.insert(drawn.array.cell.clone(), drawn.array.clone());
+                    written.extend(quevra::tile::write_netlist(&blocks::vm::block(&sizing)?, &cells, &out)?);
+                    println!("quevra: the block vm is drawn up to its array, so only its netlist and placement are written");
+                }
             }
             for path in written {
                 println!("quevra: wrote {}", path.display());

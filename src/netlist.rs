@@ -29,8 +29,8 @@ pub fn square_microns(nm2: i64) -> String {
 
 /// Subcircuit of the placement, one kit device line per placed device
 ///
-/// A device that shares its drain states its own source and drain diffusion,
-/// so that the model does not count a whole drain for each of the two.
+/// Each device states its own source and drain diffusion as drawn, so that
+/// the model does not count a whole shared strip for each of its devices.
 pub fn spice(placement: &Placement) -> String {
     let mut out = String::new();
     writeln!(out, "* {} netlist, written by quevra tile from its placement", placement.cell).unwrap();
@@ -48,11 +48,10 @@ pub fn spice(placement: &Placement) -> String {
             microns(d.nmos.l),
             d.nmos.fingers
         );
-        if let Some(j) = d.junctions() {
-            let (source_area, drain_area) = (square_microns(j.source_area), square_microns(j.drain_area));
-            let (source_perimeter, drain_perimeter) = (microns(j.source_perimeter), microns(j.drain_perimeter));
-            write!(line, " as={source_area} ad={drain_area} ps={source_perimeter} pd={drain_perimeter}").unwrap();
-        }
+        let j = &d.junctions;
+        let (source_area, drain_area) = (square_microns(j.source_area), square_microns(j.drain_area));
+        let (source_perimeter, drain_perimeter) = (microns(j.source_perimeter), microns(j.drain_perimeter));
+        write!(line, " as={source_area} ad={drain_area} ps={source_perimeter} pd={drain_perimeter}").unwrap();
         writeln!(out, "{line}").unwrap();
     }
     for i in &placement.instances {

@@ -395,15 +395,15 @@ pub mod vm {
         if enabled {
             figures.extend([
                 ("replica_tail_vds_v".into(), "v(xvm.r_s)".into()),
-                ("tail_vds_unit_v".into(), "v(xvm.xui0_0.tail)".into()),
-                ("pair_vds_v".into(), "v(xvm.xui0_0.da)-v(xvm.xui0_0.tail)".into()),
-                ("switch_vds_v".into(), "v(outp)-v(xvm.xui0_0.da)".into()),
+                ("tail_vds_unit_v".into(), "v(xvm.xarray.xui0_0.tail)".into()),
+                ("pair_vds_v".into(), "v(xvm.xarray.xui0_0.da)-v(xvm.xarray.xui0_0.tail)".into()),
+                ("switch_vds_v".into(), "v(outp)-v(xvm.xarray.xui0_0.da)".into()),
                 ("output_cm_v".into(), "(v(outp)+v(outn))/2".into()),
-                ("gm_lsb_ms".into(), format!("{}*1e3", device("xui0_0.xpair_p", "sg13_lv_nmos", "gm"))),
+                ("gm_lsb_ms".into(), format!("{}*1e3", device("xarray.xui0_0.xpair_p", "sg13_lv_nmos", "gm"))),
                 ("tail_ua_master".into(), format!("{}*1e6", device("xm_tail", "sg13_lv_nmos", "ids"))),
             ]);
             for unit in units() {
-                figures.push((format!("tail_ua_{unit}"), format!("{}*1e6", device(&format!("x{unit}.xtail"), "sg13_lv_nmos", "ids"))));
+                figures.push((format!("tail_ua_{unit}"), format!("{}*1e6", device(&format!("xarray.x{unit}.xtail"), "sg13_lv_nmos", "ids"))));
             }
             figures.extend(line_nets().into_iter().map(|net| (format!("level_{net}"), format!("v(xvm.{net})"))));
         }

@@ -1,84 +1,53 @@
 // Placement of a cell
 
 // The placement is the one description of a cell that every writer reads: the
-// devices with the net on each terminal, the guard rings, the wires and vias
-// with their nets, and the port pins. The netlist, GDS and LEF are functions
-// of it alone.
+// devices with the net on each terminal, the finger rows that draw them, the
+// ties and rings, the wires and vias with their nets, the port pins and the
+// cells placed inside it. The netlist, GDS and LEF are functions of it alone.
 
 use crate::layout::geom::{Rect, bounding_box};
-use crate::layout::leaf::{self, Junctions, Nmos, Shape, SharedDrain, Side, Terminal};
+use crate::layout::leaf::{self, FingerRow, Nmos, RowPart};
 use crate::layout::rules::{Layer, Purpose};
 use serde::Serialize;
+use std::collections::BTreeMap;
 
-/// One device where it is placed
-///
-/// The two devices of a shared drain have one origin, that of their Activ,
-/// and `shared` tells which side of the drain each is on.
+/// Source and drain diffusion of one device, in square nanometres and nanometres
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Serialize)]
+pub struct Junctions {
+    pub source_area: i64,
+    pub drain_area: i64,
+    pub source_perimeter: i64,
+    pub drain_perimeter: i64,
+}
+
+/// One device with the net on each terminal and its drawn diffusion
 #[derive(Clone, Debug, Serialize)]
 pub struct PlacedDevice {
     pub name: String,
     pub nmos: Nmos,
-    pub x: i64,
-    pub y: i64,
     pub drain: String,
     pub gate: String,
     pub source: String,
     pub body: String,
-    pub shared: Option<Side>,
+    pub junctions: Junctions,
 }
 
-impl PlacedDevice {
-    pub fn net(&self, terminal: Terminal) -> &str {
-        match terminal {
-            Terminal::Drain => &self.drain,
-            Terminal::Gate => &self.gate,
-            Terminal::Source => &self.source,
-            Terminal::Body => &self.body,
-        }
-    }
+/// A finger row where it is placed, with the device of each of its indices and the net of each strip
+#[derive(Clone, Debug, Serialize)]
+pub struct PlacedRow {
+    pub row: FingerRow,
+    pub x: i64,
+    pub y: i64,
+    pub devices: Vec<usize>,
+    pub strips: Vec<String>,
+}
 
-    /// Activ of the device where it is placed, shared or not
-    pub fn activ(&self) -> Rect {
-        match self.shared {
-            None => self.nmos.activ(),
-            Some(_) => SharedDrain::new(self.nmos).activ(),
-        }
-        .moved(self.x, self.y)
-    }
-
-    /// Shapes the device draws where it is placed
-    pub fn shapes(&self) -> Vec<Shape> {
-        let shapes = match self.shared {
-            None => self.nmos.shapes(),
-            Some(side) => SharedDrain::new(self.nmos).shapes(side),
-        };
-        shapes.into_iter().map(|s| Shape { rect: s.rect.moved(self.x, self.y), ..s }).collect()
-    }
-
-    /// Metal1 strips of the sources and drains the device draws, with their terminals
-    pub fn strips(&self) -> Vec<(Rect, Terminal)> {
-        let strips: Vec<(Rect, Terminal)> = match self.shared {
-            None => (0..=self.nmos.fingers).map(|j| (self.nmos.strip(j), Nmos::diffusion_terminal(j))).collect(),
-            Some(side) => {
-                let pair = SharedDrain::new(self.nmos);
-                pair.strips(side).into_iter().map(|j| (pair.strip(j), pair.diffusion_terminal(j))).collect()
-            }
-        };
-        strips.into_iter().map(|(rect, terminal)| (rect.moved(self.x, self.y), terminal)).collect()
-    }
-
-    pub fn gate_pad(&self) -> Rect {
-        match self.shared {
-            None => self.nmos.gate_pad(),
-            Some(side) => SharedDrain::new(self.nmos).gate_pad(side),
-        }
-        .moved(self.x, self.y)
-    }
-
-    /// Source and drain diffusion of a device that shares its drain
-    pub fn junctions(&self) -> Option<Junctions> {
-        self.shared.map(|side| SharedDrain::new(self.nmos).junctions(side))
-    }
+/// p+ substrate tie with its net
+#[derive(Clone, Debug, Serialize)]
+pub struct PlacedTie {
+    pub activ: Rect,
+    pub end_margin: i64,
+    pub net: String,
 }
 
 #[derive(Clone, Debug, Serialize)]
@@ -130,13 +99,15 @@ pub enum Part {
 
 /// A part of the cell with the nets on its terminals, in the part's order
 ///
-/// `slot` is its place in the array grid, where the part sits in one.
+/// `slot` is its place in the array grid, where the part sits in one, and `at`
+/// the origin of a drawn cell. A part with no `at` is not drawn yet.
 #[derive(Clone, Debug, Serialize)]
 pub struct Instance {
     pub name: String,
     pub part: Part,
     pub nets: Vec<String>,
     pub slot: Option<(usize, usize)>,
+    pub at: Option<(i64, i64)>,
 }
 
 #[derive(Clone, Debug, Serialize)]
@@ -144,11 +115,14 @@ pub struct Placement {
     pub cell: String,
     pub ports: Vec<Port>,
     pub devices: Vec<PlacedDevice>,
+    pub rows: Vec<PlacedRow>,
+    pub ties: Vec<PlacedTie>,
     pub rings: Vec<PlacedRing>,
     pub wires: Vec<Wire>,
     pub pins: Vec<Pin>,
-    /// Parts not drawn yet: only the netlist writer reads them
     pub instances: Vec<Instance>,
+    /// Outline that the cell abuts its neighbours on
+    pub outline: Option<Rect>,
 }
 
 /// One flat shape of the cell, with its net where it conducts
@@ -161,248 +135,112 @@ pub struct DrawnShape {
 }
 
 impl Placement {
-    /// Every drawn shape, devices and rings first, in placement order
+    /// An empty cell with its ports
+    pub fn new(cell: &str, ports: Vec<Port>) -> Placement {
+        Placement {
+            cell: cell.to_string(),
+            ports,
+            devices: Vec::new(),
+            rows: Vec::new(),
+            ties: Vec::new(),
+            rings: Vec::new(),
+            wires: Vec::new(),
+            pins: Vec::new(),
+            instances: Vec::new(),
+            outline: None,
+        }
+    }
+
+    /// Add a finger row at (x, y) whose devices come next in the device list
+    ///
+    /// Each device takes its side of every strip beside its gates, as source
+    /// or drain by the strip's net.
+    pub fn add_row(&mut self, row: FingerRow, x: i64, y: i64, devices: Vec<PlacedDevice>, strips: &[&str]) -> Result<(), String> {
+        if strips.len() != row.strips() {
+            return Err(format!("{}: a row of {} gates needs {} strip nets, not {}", self.cell, row.gates.len(), row.strips(), strips.len()));
+        }
+        let first = self.devices.len();
+        let mut devices = devices;
+        for share in row.shares() {
+            let device = devices.get_mut(share.device).ok_or_else(|| format!("{}: row gate of device {} has no device", self.cell, share.device))?;
+            let net = strips[share.strip];
+            let junctions = &mut device.junctions;
+            if net == device.drain {
+                junctions.drain_area += share.area;
+                junctions.drain_perimeter += share.perimeter;
+            } else if net == device.source {
+                junctions.source_area += share.area;
+                junctions.source_perimeter += share.perimeter;
+            } else {
+                return Err(format!("{}: {} has strip net {net}, neither its drain nor its source", self.cell, device.name));
+            }
+        }
+        let indices = (first..first + devices.len()).collect();
+        self.devices.extend(devices);
+        self.rows.push(PlacedRow { row, x, y, devices: indices, strips: strips.iter().map(|s| s.to_string()).collect() });
+        Ok(())
+    }
+
+    /// Every drawn shape of the cell itself, in placement order
     pub fn shapes(&self) -> Vec<DrawnShape> {
         let mut shapes = Vec::new();
-        for device in &self.devices {
-            for s in device.shapes() {
-                shapes.push(DrawnShape {
-                    layer: s.layer,
-                    purpose: Purpose::Drawing,
-                    rect: s.rect,
-                    net: s.terminal.map(|t| device.net(t).to_string()),
-                });
+        let mut push = |layer, purpose, rect, net: Option<&str>| shapes.push(DrawnShape { layer, purpose, rect, net: net.map(str::to_string) });
+        for placed in &self.rows {
+            for (layer, rect, part) in placed.row.shapes() {
+                let net = match part {
+                    RowPart::Diffusion => None,
+                    RowPart::Gate(d) => Some(self.devices[placed.devices[d]].gate.as_str()),
+                    RowPart::Strip(j) => Some(placed.strips[j].as_str()),
+                };
+                push(layer, Purpose::Drawing, rect.moved(placed.x, placed.y), net);
+            }
+        }
+        for tie in &self.ties {
+            for s in leaf::substrate_tie(tie.activ, tie.end_margin) {
+                push(s.layer, Purpose::Drawing, s.rect, s.conducts.then_some(tie.net.as_str()));
             }
         }
         for ring in &self.rings {
             for s in leaf::guard_ring(ring.inner) {
-                shapes.push(DrawnShape {
-                    layer: s.layer,
-                    purpose: Purpose::Drawing,
-                    rect: s.rect,
-                    net: s.terminal.map(|_| ring.net.clone()),
-                });
+                push(s.layer, Purpose::Drawing, s.rect, s.conducts.then_some(ring.net.as_str()));
             }
         }
         for wire in &self.wires {
-            shapes.push(DrawnShape {
-                layer: wire.layer,
-                purpose: Purpose::Drawing,
-                rect: wire.rect,
-                net: Some(wire.net.clone()),
-            });
+            push(wire.layer, Purpose::Drawing, wire.rect, Some(&wire.net));
         }
         for pin in &self.pins {
-            shapes.push(DrawnShape {
-                layer: pin.layer,
-                purpose: Purpose::Pin,
-                rect: pin.rect,
-                net: Some(pin.net.clone()),
-            });
+            push(pin.layer, Purpose::Pin, pin.rect, Some(&pin.net));
+        }
+        if let Some(outline) = self.outline {
+            push(Layer::Boundary, Purpose::Drawing, outline, None);
         }
         shapes
     }
 
-    /// Outline of the cell: the bounding box of every shape
-    pub fn boundary(&self) -> Rect {
-        let shapes = self.shapes();
-        bounding_box(shapes.iter().map(|s| &s.rect)).expect("a placement holds shapes")
+    /// Shapes of the cell and of every drawn cell inside it, moved into place
+    pub fn flat_shapes(&self, cells: &BTreeMap<String, Placement>) -> Result<Vec<DrawnShape>, String> {
+        let mut shapes = self.shapes();
+        for instance in &self.instances {
+            let (Part::Cell(name), Some((x, y))) = (&instance.part, instance.at) else { continue };
+            let cell = cells.get(name).ok_or_else(|| format!("{}: {} places {name}, which is not drawn", self.cell, instance.name))?;
+            for s in cell.flat_shapes(cells)? {
+                shapes.push(DrawnShape { rect: s.rect.moved(x, y), ..s });
+            }
+        }
+        Ok(shapes)
     }
 
-    /// Move everything so that the outline starts at the origin
-    pub fn moved_to_origin(mut self) -> Placement {
-        let b = self.boundary();
-        let (dx, dy) = (-b.x0, -b.y0);
-        for d in &mut self.devices {
-            d.x += dx;
-            d.y += dy;
+    /// Outline of the cell: its own, or the bounding box of every shape
+    pub fn boundary(&self, cells: &BTreeMap<String, Placement>) -> Result<Rect, String> {
+        if let Some(outline) = self.outline {
+            return Ok(outline);
         }
-        for r in &mut self.rings {
-            r.inner = r.inner.moved(dx, dy);
-        }
-        for w in &mut self.wires {
-            w.rect = w.rect.moved(dx, dy);
-        }
-        for p in &mut self.pins {
-            p.rect = p.rect.moved(dx, dy);
-        }
-        self
+        let shapes = self.flat_shapes(cells)?;
+        bounding_box(shapes.iter().map(|s| &s.rect)).ok_or_else(|| format!("{}: the cell draws nothing", self.cell))
     }
-}
 
-/// One device of a row cell before placement
-pub struct RowDevice {
-    pub name: &'static str,
-    pub nmos: Nmos,
-    pub drain: &'static str,
-    pub gate: &'static str,
-    pub source: &'static str,
-}
-
-/// What one Activ of a row cell holds
-pub enum RowLeaf {
-    Single(RowDevice),
-    /// Two devices of one size, left and right of the drain they share
-    SharedDrain(RowDevice, RowDevice),
-}
-
-/// A cell of one row of devices inside a guard ring
-///
-/// Sources and drains rise on Metal1 to Metal2 tracks above the row, in the
-/// order of `upper_tracks` from the row upwards. Gates drop from their pads to
-/// Metal2 tracks below the row, in the order of `lower_tracks` from the row
-/// downwards. The ring's net also joins its own track at the ring's left side.
-pub struct RowCell<'a> {
-    pub cell: &'a str,
-    pub ports: Vec<Port>,
-    pub leaves: Vec<RowLeaf>,
-    pub upper_tracks: &'a [&'static str],
-    pub lower_tracks: &'a [&'static str],
-    pub ring_net: &'static str,
-}
-
-// Spacings of the row cell: devices, tracks and the ring's clearance
-const DEVICE_GAP: i64 = 400;
-const TRACK_WIDTH: i64 = 300;
-const TRACK_PITCH: i64 = 560;
-const CHANNEL_CLEARANCE: i64 = 300;
-const RING_CLEARANCE: i64 = 500;
-const MIN_TRACK_LENGTH: i64 = 600;
-
-// Keep the fixed spacings inside the rules they rely on
-const _: () = {
-    use crate::layout::rules::*;
-    assert!(DEVICE_GAP >= ACT_B && DEVICE_GAP >= GAT_B);
-    assert!(TRACK_WIDTH >= M2_A && TRACK_WIDTH < M2_E_WIDTH);
-    assert!(TRACK_PITCH - TRACK_WIDTH >= M2_B);
-    assert!(TRACK_WIDTH * MIN_TRACK_LENGTH >= M2_D);
-    assert!(RING_CLEARANCE >= PSD_J && RING_CLEARANCE >= PSD_D + PSD_C1);
-};
-
-impl RowCell<'_> {
-    pub fn place(&self) -> Result<Placement, String> {
-        use crate::layout::rules::{V1_A, V1_C1, M2_C1};
-        let via_reach = V1_A / 2 + V1_C1.max(M2_C1);
-        let track_index = |tracks: &[&str], net: &str, side: &str| {
-            tracks
-                .iter()
-                .position(|t| *t == net)
-                .ok_or_else(|| format!("{}: net {net} has no track {side} the row", self.cell))
-        };
-
-        // place leaves left to right, Activ bottoms on y = 0
-        let mut devices = Vec::new();
-        let mut x = 0;
-        let placed = |d: &RowDevice, x, shared| PlacedDevice {
-            name: d.name.to_string(),
-            nmos: d.nmos,
-            x,
-            y: 0,
-            drain: d.drain.to_string(),
-            gate: d.gate.to_string(),
-            source: d.source.to_string(),
-            body: self.ring_net.to_string(),
-            shared,
-        };
-        for row_leaf in &self.leaves {
-            let activ = match row_leaf {
-                RowLeaf::Single(d) => {
-                    devices.push(placed(d, x, None));
-                    d.nmos.activ()
-                }
-                RowLeaf::SharedDrain(left, right) => {
-                    let pair = format!("{}: {} and {}", self.cell, left.name, right.name);
-                    if left.drain != right.drain {
-                        return Err(format!("{pair} share a drain but name it {} and {}", left.drain, right.drain));
-                    }
-                    if left.nmos != right.nmos {
-                        return Err(format!("{pair} share a drain but differ in finger width, length or count"));
-                    }
-                    devices.push(placed(left, x, Some(Side::Left)));
-                    devices.push(placed(right, x, Some(Side::Right)));
-                    SharedDrain::new(left.nmos).activ()
-                }
-            };
-            x += activ.width() + DEVICE_GAP;
-        }
-        let row_top = devices.iter().map(|d| d.activ().y1).max().unwrap_or(0) + crate::layout::rules::GAT_C;
-        let row_bottom = devices.iter().map(|d| d.gate_pad().y0).min().unwrap_or(0);
-        let upper_y = |k: usize| row_top + CHANNEL_CLEARANCE + TRACK_WIDTH / 2 + k as i64 * TRACK_PITCH;
-        let lower_y = |k: usize| row_bottom - CHANNEL_CLEARANCE - TRACK_WIDTH / 2 - k as i64 * TRACK_PITCH;
-
-        // rise from every source and drain strip, drop from every gate pad
-        let mut wires = Vec::new();
-        let mut vias: Vec<(String, i64, i64)> = Vec::new();
-        for d in &devices {
-            for (strip, terminal) in d.strips() {
-                let net = d.net(terminal).to_string();
-                let y = upper_y(track_index(self.upper_tracks, &net, "above")?);
-                let cx = (strip.x0 + strip.x1) / 2;
-                wires.push(Wire { layer: Layer::Metal1, rect: Rect::new(strip.x0, strip.y0, strip.x1, y + via_reach), net: net.clone() });
-                vias.push((net, cx, y));
-            }
-            let pad = d.gate_pad();
-            let y = lower_y(track_index(self.lower_tracks, &d.gate, "below")?);
-            let cx = leaf::floor_grid((pad.x0 + pad.x1) / 2);
-            let half = leaf::STRIP_WIDTH / 2;
-            wires.push(Wire { layer: Layer::Metal1, rect: Rect::new(cx - half, y - via_reach, cx + half, pad.y1), net: d.gate.clone() });
-            vias.push((d.gate.clone(), cx, y));
-        }
-
-        // ring just outside everything drawn so far
-        let mut drawn: Vec<Rect> = wires.iter().map(|w| w.rect).collect();
-        for d in &devices {
-            drawn.extend(d.shapes().iter().map(|s| s.rect));
-        }
-        let inner = bounding_box(&drawn).expect("a row cell has devices").grown(RING_CLEARANCE + TRACK_WIDTH);
-        let ring_x = inner.x0 - leaf::RING_WIDTH / 2;
-        let ring_track = track_index(self.upper_tracks, self.ring_net, "above")?;
-        vias.push((self.ring_net.to_string(), ring_x, upper_y(ring_track)));
-
-        // one Metal2 track per net, across its vias
-        let mut tracks = Vec::new();
-        for (k, net) in self.upper_tracks.iter().enumerate() {
-            tracks.push((net.to_string(), upper_y(k)));
-        }
-        for (k, net) in self.lower_tracks.iter().enumerate() {
-            tracks.push((net.to_string(), lower_y(k)));
-        }
-        for (net, y) in &tracks {
-            let xs: Vec<i64> = vias.iter().filter(|v| &v.0 == net && v.2 == *y).map(|v| v.1).collect();
-            let (Some(&lo), Some(&hi)) = (xs.iter().min(), xs.iter().max()) else {
-                return Err(format!("{}: track {net} joins nothing", self.cell));
-            };
-            let (mut x0, mut x1) = (lo - via_reach, hi + via_reach);
-            if x1 - x0 < MIN_TRACK_LENGTH {
-                let grow = leaf::ceil_grid((MIN_TRACK_LENGTH - (x1 - x0)) / 2);
-                x0 -= grow;
-                x1 += grow;
-            }
-            wires.push(Wire { layer: Layer::Metal2, rect: Rect::new(x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2), net: net.clone() });
-        }
-        for (net, x, y) in vias {
-            wires.push(Wire { layer: Layer::Via1, rect: Rect::centred(x, y, V1_A), net });
-        }
-
-        // label each port on its track
-        let mut pins = Vec::new();
-        for port in &self.ports {
-            let track = wires
-                .iter()
-                .find(|w| w.layer == Layer::Metal2 && w.net == port.name)
-                .ok_or_else(|| format!("{}: port {} has no track", self.cell, port.name))?;
-            pins.push(Pin { net: port.name.clone(), layer: Layer::Metal2, rect: track.rect });
-        }
-
-        let placement = Placement {
-            cell: self.cell.to_string(),
-            ports: self.ports.clone(),
-            devices,
-            rings: vec![PlacedRing { inner, net: self.ring_net.to_string() }],
-            wires,
-            pins,
-            instances: Vec::new(),
-        };
-        Ok(placement.moved_to_origin())
+    /// Parts that are listed but not drawn
+    pub fn undrawn(&self) -> Vec<&Instance> {
+        self.instances.iter().filter(|i| i.at.is_none()).collect()
     }
 }

@@ -1,57 +1,68 @@
 // Tiling a cell into its views
 
-use crate::place::Placement;
+use crate::place::{Part, Placement};
 use crate::{gds, lef, netlist};
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-/// Write the netlist, GDS, LEF and placement of a cell into `out`
+/// Subcircuits of every cell under the placement, leaves first, then its own
+pub fn netlist(placement: &Placement, cells: &BTreeMap<String, Placement>) -> Result<String, String> {
+    let mut order: Vec<&Placement> = Vec::new();
+    let mut pending = vec![placement];
+    while let Some(current) = pending.pop() {
+        for instance in &current.instances {
+            let Part::Cell(name) = &instance.part else { continue };
+            let cell = cells.get(name).ok_or_else(|| format!("{}: {} places {name}, which quevra has not drawn", current.cell, instance.name))?;
+            if !order.iter().any(|c| c.cell == cell.cell) {
+                order.push(cell);
+                pending.push(cell);
+            }
+        }
+    }
+    let mut text = String::new();
+    for cell in order.iter().rev() {
+        text += &netlist::spice(cell);
+        text += "\n";
+    }
+    Ok(text + &netlist::spice(placement))
+}
+
+/// Write `(extension, text or bytes)` views of a cell into `out` under temporary names, then rename them
 ///
-/// Every view is first written beside its final name and then renamed, so an
-/// interrupted run leaves no file that looks complete.
-pub fn write_views(placement: &Placement, out: &Path) -> Result<Vec<PathBuf>, String> {
-    let shown = out.display();
-    fs::create_dir_all(out).map_err(|e| format!("{shown}: cannot create the output folder: {e}"))?;
-    let cell = &placement.cell;
+/// An interrupted run leaves no file that looks complete.
+fn write_all(cell: &str, out: &Path, views: Vec<(&str, Vec<u8>)>) -> Result<Vec<PathBuf>, String> {
+    fs::create_dir_all(out).map_err(|e| format!("{}: cannot create the output folder: {e}", out.display()))?;
     let final_path = |ext: &str| out.join(format!("{cell}.{ext}"));
     let temp_path = |ext: &str| out.join(format!(".{cell}.{ext}.partial"));
-
-    // write every view under a temporary name
-    let spice = netlist::spice(placement);
-    let lef_text = lef::library(placement)?.to_string().map_err(|e| format!("{cell}: LEF writer failed: {e:?}"))?;
-    let place_json = serde_json::to_string_pretty(placement).map_err(|e| format!("{cell}: placement: {e}"))? + "\n";
-    let write = |ext: &str, text: &str| {
-        fs::write(temp_path(ext), text).map_err(|e| format!("{}: {e}", temp_path(ext).display()))
-    };
-    write("spice", &spice)?;
-    write("lef", &lef_text)?;
-    write("place.json", &place_json)?;
-    gds::library(placement)?
-        .save(temp_path("gds"))
-        .map_err(|e| format!("{}: GDS writer failed: {e:?}", temp_path("gds").display()))?;
-
-    // move them into place
+    for (ext, bytes) in &views {
+        fs::write(temp_path(ext), bytes).map_err(|e| format!("{}: {e}", temp_path(ext).display()))?;
+    }
     let mut written = Vec::new();
-    for ext in ["spice", "gds", "lef", "place.json"] {
+    for (ext, _) in &views {
         fs::rename(temp_path(ext), final_path(ext)).map_err(|e| format!("{}: {e}", final_path(ext).display()))?;
         written.push(final_path(ext));
     }
     Ok(written)
 }
 
-/// Write the block's netlist, with the unit cell's subcircuit ahead of it, and its placement
-pub fn write_block(unit: &Placement, block: &Placement, out: &Path) -> Result<Vec<PathBuf>, String> {
-    let shown = out.display();
-    fs::create_dir_all(out).map_err(|e| format!("{shown}: cannot create the output folder: {e}"))?;
-    let spice = format!("{}\n{}", netlist::spice(unit), netlist::spice(block));
-    let place_json = serde_json::to_string_pretty(block).map_err(|e| format!("{}: placement: {e}", block.cell))? + "\n";
-    let mut written = Vec::new();
-    for (ext, text) in [("spice", spice), ("place.json", place_json)] {
-        let path = out.join(format!("{}.{ext}", block.cell));
-        let temporary = out.join(format!(".{}.{ext}.partial", block.cell));
-        fs::write(&temporary, text).map_err(|e| format!("{}: {e}", temporary.display()))?;
-        fs::rename(&temporary, &path).map_err(|e| format!("{}: {e}", path.display()))?;
-        written.push(path);
-    }
-    Ok(written)
+/// Write the netlist, GDS, LEF and placement of a drawn cell into `out`
+///
+/// The netlist holds the subcircuit of every cell placed under it, and the GDS
+/// their structures.
+pub fn write_views(placement: &Placement, cells: &BTreeMap<String, Placement>, out: &Path) -> Result<Vec<PathBuf>, String> {
+    let cell = &placement.cell;
+    let spice = netlist(placement, cells)?;
+    let lef_text = lef::library(placement, cells)?.to_string().map_err(|e| format!("{cell}: LEF writer failed: {e:?}"))?;
+    let place_json = serde_json::to_string_pretty(placement).map_err(|e| format!("{cell}: placement: {e}"))? + "\n";
+    let mut gds_bytes = Vec::new();
+    gds::library(placement, cells)?.write(&mut gds_bytes).map_err(|e| format!("{cell}: GDS writer failed: {e:?}"))?;
+    write_all(cell, out, vec![("spice", spice.into_bytes()), ("gds", gds_bytes), ("lef", lef_text.into_bytes()), ("place.json", place_json.into_bytes())])
+}
+
+/// Write the netlist and placement of a cell whose parts are not all drawn yet
+pub fn write_netlist(placement: &Placement, cells: &BTreeMap<String, Placement>, out: &Path) -> Result<Vec<PathBuf>, String> {
+    let spice = netlist(placement, cells)?;
+    let place_json = serde_json::to_string_pretty(placement).map_err(|e| format!("{}: placement: {e}", placement.cell))? + "\n";
+    write_all(&placement.cell, out, vec![("spice", spice.into_bytes()), ("place.json", place_json.into_bytes())])
 }

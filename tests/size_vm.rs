@@ -196,11 +196,9 @@ fn tail_currents_hold_at_codes_0_0_and_15_15() {
     let sizing = sizing();
     let folder = fresh_folder("tail_currents");
 
-    // tile the block
-    let unit = blocks::vm::unit_cell(sizing).unwrap();
-    let block = blocks::vm::block(sizing).unwrap();
-    let mut written = tile::write_views(&unit, &folder).unwrap();
-    written.extend(tile::write_block(&unit, &block, &folder).unwrap());
+    // list the block with every cell under it
+    let (block, cells) = blocks::vm::block_cells(sizing).unwrap();
+    let written = tile::write_netlist(&block, &cells, &folder).unwrap();
     for path in &written {
         println!("wrote {}", path.display());
     }

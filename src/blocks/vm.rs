@@ -1,51 +1,20 @@
 // Phase shifter cells
 
-use crate::centroid::Group;
-use crate::place::{Direction, Instance, Part, Placement, Port, RowCell, RowDevice, RowLeaf};
+use crate::place::{Direction, Instance, Part, Placement, Port};
+use std::collections::BTreeMap;
 use crate::size::vm::{Capacitor, DeviceSize, Logic, Resistor, VmSizing};
 
-/// Ports of the unit cell, in netlist order
-pub const UNIT_PORTS: [(&str, Direction); 10] = [
-    ("inp", Direction::Input),
-    ("inn", Direction::Input),
-    ("vtail", Direction::Input),
-    ("p", Direction::Input),
-    ("n", Direction::Input),
-    ("d", Direction::Input),
-    ("outp", Direction::Output),
-    ("outn", Direction::Output),
-    ("vdd", Direction::Power),
-    ("vss", Direction::Ground),
-];
-
-/// VGA unit cell: tail, pair and three steering switches on each pair drain
-///
-/// With `p` high each pair drain goes straight to the output of its own sign,
-/// with `n` high it crosses to the other output, and with `d` high both are
-/// dumped into vdd. Exactly one of the three is high. The two switches that
-/// drain into one output share that drain, and so do the two dump switches.
-/// The tail is on at every code, so the pair always loads its gates the same way.
-pub fn unit_cell(sizing: &VmSizing) -> Result<Placement, String> {
+/// The unit tile, the dummy tile and the array, drawn from the sizing
+pub fn array_cells(sizing: &VmSizing) -> Result<super::vm_array::ArrayCells, String> {
     let parts = sizing.unit_devices()?;
-    let device = |name, nmos, drain, gate, source| RowDevice { name, nmos, drain, gate, source };
-    let leaves = vec![
-        RowLeaf::Single(device("tail", parts.tail, "tail", "vtail", "vss")),
-        RowLeaf::Single(device("pair_p", parts.pair, "da", "inp", "tail")),
-        RowLeaf::Single(device("pair_n", parts.pair, "db", "inn", "tail")),
-        RowLeaf::SharedDrain(device("steer_ap", parts.switch, "outp", "p", "da"), device("steer_bn", parts.switch, "outp", "n", "db")),
-        RowLeaf::SharedDrain(device("steer_an", parts.switch, "outn", "n", "da"), device("steer_bp", parts.switch, "outn", "p", "db")),
-        RowLeaf::SharedDrain(device("dump_a", parts.switch, "vdd", "d", "da"), device("dump_b", parts.switch, "vdd", "d", "db")),
-    ];
-    let ports = UNIT_PORTS.iter().map(|(name, direction)| Port { name: name.to_string(), direction: *direction }).collect();
-    RowCell {
-        cell: "vm_unit",
-        ports,
-        leaves,
-        upper_tracks: &["tail", "da", "db", "vss", "vdd", "outp", "outn"],
-        lower_tracks: &["vtail", "inp", "inn", "p", "n", "d"],
-        ring_net: "vss",
-    }
-    .place()
+    super::vm_array::array(&parts, &sizing.block()?.grid)
+}
+
+/// The whole block and every cell placed under it, by name
+pub fn block_cells(sizing: &VmSizing) -> Result<(Placement, BTreeMap<String, Placement>), String> {
+    let drawn = array_cells(sizing)?;
+    let cells = [drawn.unit, drawn.dummy, drawn.array].into_iter().map(|c| (c.cell.clone(), c)).collect();
+    Ok((block(sizing)?, cells))
 }
 
 /// Ports of the whole block, in netlist order
@@ -69,7 +38,7 @@ pub const BLOCK_PORTS: [(&str, Direction); 17] = [
     ("vss", Direction::Ground),
 ];
 
-/// Rows and columns of the active array, inside one ring of dummy units
+/// Rows and columns of the active array, inside one ring of dummy tiles
 pub const ARRAY_ROWS: usize = 4;
 pub const ARRAY_COLUMNS: usize = 8;
 
@@ -88,7 +57,7 @@ struct Parts {
 
 impl Parts {
     fn add(&mut self, name: &str, part: Part, nets: &[&str]) {
-        self.list.push(Instance { name: name.to_string(), part, nets: nets.iter().map(|n| n.to_string()).collect(), slot: None });
+        self.list.push(Instance { name: name.to_string(), part, nets: nets.iter().map(|n| n.to_string()).collect(), slot: None, at: None });
     }
 
     fn nmos(&mut self, name: &str, size: &DeviceSize, d: &str, g: &str, s: &str) {
@@ -136,65 +105,20 @@ impl Parts {
     }
 }
 
-/// Name of the unit of a group, counted in grid order
-fn unit_name(group: Group, index: usize) -> String {
-    match group {
-        Group::I(bit) => format!("ui{bit}_{index}"),
-        Group::Q(bit) => format!("uq{bit}_{index}"),
-        Group::Spare => format!("us_{index}"),
-    }
-}
-
-/// Nets on the ports of one array unit
-fn unit_nets(group: Group) -> Vec<String> {
-    let nets: Vec<String> = match group {
-        Group::I(bit) => vec!["ph0".into(), "ph180".into(), "vtail".into(), format!("pi{bit}"), format!("ni{bit}"), format!("di{bit}")],
-        Group::Q(bit) => vec!["ph90".into(), "ph270".into(), "vtail".into(), format!("pq{bit}"), format!("nq{bit}"), format!("dq{bit}")],
-        Group::Spare => return vec!["vss".to_string(); UNIT_PORTS.len()],
-    };
-    nets.into_iter().chain(["outp", "outn", "vdd", "vss"].map(String::from)).collect()
-}
-
 /// The whole phase shifter as instances and nets, from a full sizing
 ///
 /// The polyphase filter's output k takes a resistor from input k and a
-/// capacitor from input k - 1. The I units take phases 0 and 180, the Q
-/// units 90 and 270. Spare and dummy units have every port on vss.
+/// capacitor from input k - 1. The array's ports carry the same net names as
+/// the block's, so its I units take phases 0 and 180 and its Q units 90 and 270.
 pub fn block(sizing: &VmSizing) -> Result<Placement, String> {
     let b = sizing.block()?;
     let m = &b.mirrors;
     let mut parts = Parts { list: Vec::new() };
 
-    // array in its common-centroid order, inside a ring of dummies
-    let grid = crate::centroid::order(ARRAY_ROWS, ARRAY_COLUMNS)?;
-    let mut counts = std::collections::BTreeMap::new();
-    for (r, row) in grid.iter().enumerate() {
-        for (c, group) in row.iter().enumerate() {
-            let index = counts.entry(*group).or_insert(0usize);
-            let nets = unit_nets(*group);
-            parts.list.push(Instance {
-                name: unit_name(*group, *index),
-                part: Part::Cell("vm_unit".to_string()),
-                nets,
-                slot: Some((r + 1, c + 1)),
-            });
-            *index += 1;
-        }
-    }
-    let mut dummy = 0;
-    for r in 0..ARRAY_ROWS + 2 {
-        for c in 0..ARRAY_COLUMNS + 2 {
-            if r == 0 || c == 0 || r == ARRAY_ROWS + 1 || c == ARRAY_COLUMNS + 1 {
-                parts.list.push(Instance {
-                    name: format!("ud_{dummy}"),
-                    part: Part::Cell("vm_unit".to_string()),
-                    nets: vec!["vss".to_string(); UNIT_PORTS.len()],
-                    slot: Some((r, c)),
-                });
-                dummy += 1;
-            }
-        }
-    }
+    // the array, with its ports in order
+    let array_nets: Vec<String> = super::vm_array::ports().into_iter().map(|p| p.name).collect();
+    let names: Vec<&str> = array_nets.iter().map(String::as_str).collect();
+    parts.add("array", Part::Cell("vm_array".to_string()), &names);
 
     // input coupling, filter bias and two polyphase stages
     parts.cmim("cc_p", &b.coupling, "inp", "a_p");
@@ -293,13 +217,7 @@ pub fn block(sizing: &VmSizing) -> Result<Placement, String> {
     parts.mirror("f_trickle", &m.trickle, 1, "vbias", "x3", "vdd");
     parts.pmos("f_follower", &b.follower, "vss", "go", "vbias", "vbias");
 
-    Ok(Placement {
-        cell: "vm".to_string(),
-        ports: BLOCK_PORTS.iter().map(|(name, direction)| Port { name: name.to_string(), direction: *direction }).collect(),
-        devices: Vec::new(),
-        rings: Vec::new(),
-        wires: Vec::new(),
-        pins: Vec::new(),
-        instances: parts.list,
-    })
+    let mut placement = Placement::new("vm", BLOCK_PORTS.iter().map(|(name, direction)| Port { name: name.to_string(), direction: *direction }).collect());
+    placement.instances = parts.list;
+    Ok(placement)
 }

@@ -7,28 +7,18 @@
 use super::geom::Rect;
 use super::rules::*;
 use serde::Serialize;
-use std::ops::Range;
 
-/// Terminal of a leaf that a shape belongs to
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize)]
-pub enum Terminal {
-    Drain,
-    Gate,
-    Source,
-    Body,
-}
-
-/// One drawn rectangle of a leaf, tagged with its terminal where it conducts
+/// One drawn rectangle of a leaf, marked where it conducts
 #[derive(Clone, Debug, PartialEq, Eq, Serialize)]
 pub struct Shape {
     pub layer: Layer,
     pub rect: Rect,
-    pub terminal: Option<Terminal>,
+    pub conducts: bool,
 }
 
 impl Shape {
-    fn new(layer: Layer, rect: Rect, terminal: Option<Terminal>) -> Shape {
-        Shape { layer, rect, terminal }
+    fn new(layer: Layer, rect: Rect, conducts: bool) -> Shape {
+        Shape { layer, rect, conducts }
     }
 }
 
@@ -58,13 +48,14 @@ const _: () = assert!(GAT_A1 + INNER_DIFFUSION - V1_A >= V1_B);
 const _: () = assert!(BAR_GAP >= GAT_D && BAR_GAP + CNT_D >= CNT_E);
 const _: () = assert!(BAR_GAP + CNT_D - M1_C1 >= M1_B);
 
-// Keep the two gate bars and pads of a shared drain apart, one gate pitch away
+// Keep a step in the Activ Gat.d clear of the narrower gate
+const _: () = assert!(INNER_DIFFUSION - ACT_C >= GAT_D);
+
+// Keep the gate bars and pads of neighbouring runs apart, one gate pitch away
 const _: () = assert!(PAD_LENGTH >= BAR_HEIGHT);
 const _: () = assert!(GAT_A1 + INNER_DIFFUSION - BAR_HEIGHT - GRID >= GAT_B);
 const _: () = assert!(GAT_A1 + INNER_DIFFUSION - PAD_LENGTH - GRID >= M1_B);
 
-// Halve a shared drain's area in whole square nanometres
-const _: () = assert!(INNER_DIFFUSION % 2 == 0);
 
 /// Size that a device refused
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -117,56 +108,160 @@ impl Nmos {
         self.finger_w * self.fingers
     }
 
-    pub fn activ(&self) -> Rect {
-        let width = 2 * OUTER_DIFFUSION + self.fingers * self.l + (self.fingers - 1) * INNER_DIFFUSION;
-        Rect::new(0, 0, width, self.finger_w)
+    /// The device's gates as one run of a finger row
+    pub fn row_gates(&self, device: usize) -> Vec<RowGate> {
+        (0..self.fingers).map(|_| RowGate { device, finger_w: self.finger_w, l: self.l }).collect()
+    }
+}
+
+/// Contacts of a gate bar
+fn bar_contacts_x(bar: Rect) -> Vec<i64> {
+    let count = (bar.width() - 2 * CNT_D - CNT_A) / CONTACT_PITCH + 1;
+    contact_row(bar.x0, bar.x1, count)
+}
+
+/// Metal1 pad over a gate bar, where the gate is routed from
+fn pad(bar: Rect) -> Rect {
+    let xs = bar_contacts_x(bar);
+    let x0 = xs[0] - CNT_D;
+    let x1 = (xs[xs.len() - 1] + CNT_A + CNT_D).max(x0 + PAD_LENGTH);
+    Rect::new(x0, bar.y0, x1, bar.y1)
+}
+
+/// One gate of a finger row: the device it belongs to, its finger width and length
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize)]
+pub struct RowGate {
+    pub device: usize,
+    pub finger_w: i64,
+    pub l: i64,
+}
+
+/// Part of a finger row that a shape belongs to
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize)]
+pub enum RowPart {
+    Diffusion,
+    /// Gate poly, bar and pad of a device
+    Gate(usize),
+    /// Contacts and Metal1 of source or drain strip j, left of gate j
+    Strip(usize),
+}
+
+/// Diffusion of one device's side of a strip, in nm and nm2
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize)]
+pub struct StripShare {
+    pub device: usize,
+    pub strip: usize,
+    pub area: i64,
+    pub perimeter: i64,
+}
+
+/// Gates of several devices in one Activ, every strip shared by the gates on either side
+///
+/// A strip between gates of unequal width steps Act.c from the wider gate,
+/// so each gate keeps its own width and its full drain and source extension. Each run of gates of one device has its own bar and
+/// pad below the Activ.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize)]
+pub struct FingerRow {
+    pub gates: Vec<RowGate>,
+}
+
+impl FingerRow {
+    /// Check each gate against the grid and the kit's minimum sizes
+    pub fn new(gates: Vec<RowGate>) -> Result<FingerRow, SizeError> {
+        if gates.is_empty() {
+            return Err(SizeError { field: SizeField::Fingers, message: "a finger row needs a gate".to_string() });
+        }
+        for gate in &gates {
+            Nmos::new(gate.finger_w, gate.l, 1)?;
+        }
+        Ok(FingerRow { gates })
     }
 
-    /// Gate i over the Activ, from the gate bar to the end cap
-    pub fn gate(&self, i: i64) -> Rect {
-        let x0 = OUTER_DIFFUSION + i * (self.l + INNER_DIFFUSION);
-        Rect::new(x0, -BAR_GAP, x0 + self.l, self.finger_w + GAT_C)
+    /// Gate i over the Activ, from the bar gap to the end cap
+    pub fn gate(&self, i: usize) -> Rect {
+        let x0 = OUTER_DIFFUSION + self.gates[..i].iter().map(|g| g.l + INNER_DIFFUSION).sum::<i64>();
+        let g = self.gates[i];
+        Rect::new(x0, -BAR_GAP, x0 + g.l, g.finger_w + GAT_C)
     }
 
-    /// Contact column of source or drain j, counted from the left
-    fn diffusion_contact_x(&self, j: i64) -> i64 {
-        if j == 0 {
-            CNT_C
-        } else {
-            self.gate(j - 1).x1 + CNT_F
+    pub fn strips(&self) -> usize {
+        self.gates.len() + 1
+    }
+
+    fn width(&self) -> i64 {
+        self.gate(self.gates.len() - 1).x1 + OUTER_DIFFUSION
+    }
+
+    /// Left edge of strip j's contact column
+    fn contact_x(&self, j: usize) -> i64 {
+        if j == 0 { CNT_C } else { self.gate(j - 1).x1 + CNT_F }
+    }
+
+    /// Middle of strip j, where its contacts and Metal1 lie
+    fn middle(&self, j: usize) -> i64 {
+        self.contact_x(j) + CNT_A / 2
+    }
+
+    /// Where the Activ steps inside inner strip j: Act.c from the wider gate, or the middle between equal ones
+    fn step(&self, j: usize) -> i64 {
+        let (left, right) = (self.gates[j - 1], self.gates[j]);
+        match left.finger_w.cmp(&right.finger_w) {
+            std::cmp::Ordering::Greater => self.gate(j - 1).x1 + ACT_C,
+            std::cmp::Ordering::Less => self.gate(j).x0 - ACT_C,
+            std::cmp::Ordering::Equal => self.middle(j),
         }
     }
 
-    /// Source for even j, drain for odd j
-    pub fn diffusion_terminal(j: i64) -> Terminal {
-        if j % 2 == 0 { Terminal::Source } else { Terminal::Drain }
+    /// Height of strip j: the narrower of its gates
+    fn strip_height(&self, j: usize) -> i64 {
+        let widths = [j.checked_sub(1), Some(j).filter(|&k| k < self.gates.len())];
+        widths.into_iter().flatten().map(|k| self.gates[k].finger_w).min().expect("a strip has a gate")
     }
 
-    fn diffusion_contacts_y(&self) -> Vec<i64> {
-        let count = (self.finger_w - 2 * CNT_C - CNT_A) / CONTACT_PITCH + 1;
-        contact_row(0, self.finger_w, count)
+    /// Activ pieces, one per run of equal gate widths
+    pub fn activ(&self) -> Vec<Rect> {
+        let last = self.gates.len() - 1;
+        let mut pieces: Vec<Rect> = Vec::new();
+        for (i, g) in self.gates.iter().enumerate() {
+            let x0 = if i == 0 { 0 } else { self.step(i) };
+            let x1 = if i == last { self.width() } else { self.step(i + 1) };
+            match pieces.last_mut() {
+                Some(piece) if piece.height() == g.finger_w => piece.x1 = x1,
+                _ => pieces.push(Rect::new(x0, 0, x1, g.finger_w)),
+            }
+        }
+        pieces
+    }
+
+    fn contacts_y(&self, j: usize) -> Vec<i64> {
+        let height = self.strip_height(j);
+        contact_row(0, height, (height - 2 * CNT_C - CNT_A) / CONTACT_PITCH + 1)
     }
 
     /// Metal1 strip of source or drain j, at least M1.d in area
-    pub fn strip(&self, j: i64) -> Rect {
-        let rows = self.diffusion_contacts_y();
-        let centre = self.diffusion_contact_x(j) + CNT_A / 2;
+    pub fn strip(&self, j: usize) -> Rect {
+        let rows = self.contacts_y(j);
+        let centre = self.middle(j);
         let y0 = rows[0] - M1_C1;
         let y1 = (rows[rows.len() - 1] + CNT_A + M1_C1).max(y0 + ceil_grid(M1_D / STRIP_WIDTH + 1));
         Rect::new(centre - STRIP_WIDTH / 2, y0, centre + STRIP_WIDTH / 2, y1)
     }
 
-    /// Activ of source or drain j, between its gates or a gate and the edge
-    pub fn diffusion(&self, j: i64) -> Rect {
-        let activ = self.activ();
-        let x0 = if j == 0 { activ.x0 } else { self.gate(j - 1).x1 };
-        let x1 = if j == self.fingers { activ.x1 } else { self.gate(j).x0 };
-        Rect::new(x0, activ.y0, x1, activ.y1)
+    /// Runs of consecutive gates of one device, as (device, first gate, gate after the last)
+    fn runs(&self) -> Vec<(usize, usize, usize)> {
+        let mut runs: Vec<(usize, usize, usize)> = Vec::new();
+        for (i, g) in self.gates.iter().enumerate() {
+            match runs.last_mut() {
+                Some(run) if run.0 == g.device => run.2 = i + 1,
+                _ => runs.push((g.device, i, i + 1)),
+            }
+        }
+        runs
     }
 
-    /// Gate bar joining a run of gates below the Activ
-    fn bar(&self, gates: Range<i64>) -> Rect {
-        let (mut x0, mut x1) = (self.gate(gates.start).x0, self.gate(gates.end - 1).x1);
+    /// Gate bar of a run below the Activ
+    fn bar(&self, first: usize, end: usize) -> Rect {
+        let (mut x0, mut x1) = (self.gate(first).x0, self.gate(end - 1).x1);
         if x1 - x0 < BAR_HEIGHT {
             let centre = (x0 + x1) / 2;
             x0 = floor_grid(centre - BAR_HEIGHT / 2);
@@ -175,181 +270,60 @@ impl Nmos {
         Rect::new(x0, -BAR_GAP - BAR_HEIGHT, x1, -BAR_GAP)
     }
 
-    fn bar_contacts_x(bar: Rect) -> Vec<i64> {
-        let count = (bar.width() - 2 * CNT_D - CNT_A) / CONTACT_PITCH + 1;
-        contact_row(bar.x0, bar.x1, count)
+    /// Metal1 pads of the gate runs, with their devices
+    pub fn pads(&self) -> Vec<(usize, Rect)> {
+        self.runs().into_iter().map(|(device, first, end)| (device, pad(self.bar(first, end)))).collect()
     }
 
-    /// Metal1 pad over a gate bar, where the gate is routed from
-    fn pad(bar: Rect) -> Rect {
-        let xs = Nmos::bar_contacts_x(bar);
-        let x0 = xs[0] - CNT_D;
-        let x1 = (xs[xs.len() - 1] + CNT_A + CNT_D).max(x0 + PAD_LENGTH);
-        Rect::new(x0, bar.y0, x1, bar.y1)
-    }
+    /// Every shape of the row, tagged with its part
+    pub fn shapes(&self) -> Vec<(Layer, Rect, RowPart)> {
+        let mut shapes: Vec<(Layer, Rect, RowPart)> = self.activ().into_iter().map(|r| (Layer::Activ, r, RowPart::Diffusion)).collect();
 
-    /// Metal1 pad over the gate bar, where the gate is routed from
-    pub fn gate_pad(&self) -> Rect {
-        Nmos::pad(self.bar(0..self.fingers))
-    }
-
-    /// A run of gates with their own bar, contacts and pad
-    fn gate_shapes(&self, gates: Range<i64>) -> Vec<Shape> {
-        let gate = Some(Terminal::Gate);
-        let mut shapes: Vec<Shape> = gates.clone().map(|i| Shape::new(Layer::GatPoly, self.gate(i), gate)).collect();
-        let bar = self.bar(gates);
-        shapes.push(Shape::new(Layer::GatPoly, bar, gate));
-        for x in Nmos::bar_contacts_x(bar) {
-            let y = bar.y0 + CNT_D;
-            shapes.push(Shape::new(Layer::Cont, Rect::new(x, y, x + CNT_A, y + CNT_A), gate));
+        // draw gates, bars, contacts and pads
+        for (i, g) in self.gates.iter().enumerate() {
+            shapes.push((Layer::GatPoly, self.gate(i), RowPart::Gate(g.device)));
         }
-        shapes.push(Shape::new(Layer::Metal1, Nmos::pad(bar), gate));
-        shapes
-    }
-
-    /// Contacts and Metal1 strip of source or drain j
-    fn strip_shapes(&self, j: i64, terminal: Terminal) -> Vec<Shape> {
-        let x = self.diffusion_contact_x(j);
-        let mut shapes: Vec<Shape> = self
-            .diffusion_contacts_y()
-            .into_iter()
-            .map(|y| Shape::new(Layer::Cont, Rect::new(x, y, x + CNT_A, y + CNT_A), Some(terminal)))
-            .collect();
-        shapes.push(Shape::new(Layer::Metal1, self.strip(j), Some(terminal)));
-        shapes
-    }
-
-    pub fn shapes(&self) -> Vec<Shape> {
-        let mut shapes = vec![Shape::new(Layer::Activ, self.activ(), None)];
-        shapes.extend(self.gate_shapes(0..self.fingers));
-        for j in 0..=self.fingers {
-            shapes.extend(self.strip_shapes(j, Nmos::diffusion_terminal(j)));
+        for (device, first, end) in self.runs() {
+            let bar = self.bar(first, end);
+            let part = RowPart::Gate(device);
+            shapes.push((Layer::GatPoly, bar, part));
+            for x in bar_contacts_x(bar) {
+                let y = bar.y0 + CNT_D;
+                shapes.push((Layer::Cont, Rect::new(x, y, x + CNT_A, y + CNT_A), part));
+            }
+            shapes.push((Layer::Metal1, pad(bar), part));
         }
-        shapes
-    }
-}
 
-/// One of the two devices of a shared drain
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize)]
-pub enum Side {
-    Left,
-    Right,
-}
-
-/// Source and drain diffusion of one device, in square nanometres and nanometres
-#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Serialize)]
-pub struct Junctions {
-    pub source_area: i64,
-    pub drain_area: i64,
-    pub source_perimeter: i64,
-    pub drain_perimeter: i64,
-}
-
-/// Two equal devices in one Activ, on either side of the drain they share
-///
-/// The left device's gates come first, then the shared drain strip, then the
-/// right device's gates, so one finger each draws [source | gate | drain | gate
-/// | source]. An even finger count puts drains at both ends. Each device has
-/// its own gate bar and pad below the Activ.
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize)]
-pub struct SharedDrain {
-    pub device: Nmos,
-}
-
-impl SharedDrain {
-    pub fn new(device: Nmos) -> SharedDrain {
-        SharedDrain { device }
-    }
-
-    /// Both devices as one finger row
-    fn row(&self) -> Nmos {
-        Nmos { fingers: 2 * self.device.fingers, ..self.device }
-    }
-
-    /// Index of the shared drain strip
-    fn middle(&self) -> i64 {
-        self.device.fingers
-    }
-
-    pub fn activ(&self) -> Rect {
-        self.row().activ()
-    }
-
-    /// Gate i of the row, counted from the left over both devices
-    pub fn gate(&self, i: i64) -> Rect {
-        self.row().gate(i)
-    }
-
-    /// Drain where an even number of strips lies between it and the middle
-    pub fn diffusion_terminal(&self, j: i64) -> Terminal {
-        if (j - self.middle()) % 2 == 0 { Terminal::Drain } else { Terminal::Source }
-    }
-
-    /// Gates of one side, counted over the row
-    fn gates(&self, side: Side) -> Range<i64> {
-        match side {
-            Side::Left => 0..self.middle(),
-            Side::Right => self.middle()..2 * self.middle(),
-        }
-    }
-
-    /// Strips one side draws: the left side takes the shared drain
-    pub fn strips(&self, side: Side) -> Vec<i64> {
-        match side {
-            Side::Left => (0..=self.middle()).collect(),
-            Side::Right => (self.middle() + 1..=2 * self.middle()).collect(),
-        }
-    }
-
-    pub fn strip(&self, j: i64) -> Rect {
-        self.row().strip(j)
-    }
-
-    pub fn gate_pad(&self, side: Side) -> Rect {
-        Nmos::pad(self.row().bar(self.gates(side)))
-    }
-
-    /// Shapes of one side; the Activ goes with the left side
-    pub fn shapes(&self, side: Side) -> Vec<Shape> {
-        let row = self.row();
-        let mut shapes = Vec::new();
-        if side == Side::Left {
-            shapes.push(Shape::new(Layer::Activ, row.activ(), None));
-        }
-        shapes.extend(row.gate_shapes(self.gates(side)));
-        for j in self.strips(side) {
-            shapes.extend(row.strip_shapes(j, self.diffusion_terminal(j)));
+        // draw each strip's contacts and Metal1
+        for j in 0..self.strips() {
+            let x = self.contact_x(j);
+            for y in self.contacts_y(j) {
+                shapes.push((Layer::Cont, Rect::new(x, y, x + CNT_A, y + CNT_A), RowPart::Strip(j)));
+            }
+            shapes.push((Layer::Metal1, self.strip(j), RowPart::Strip(j)));
         }
         shapes
     }
 
-    /// Areas and perimeters of one side's source and drain, as the kit model counts them
+    /// Each device's side of every strip beside its gates
     ///
-    /// Every strip counts its whole rectangle, gate edges included, and each
-    /// device takes half of the shared drain.
-    pub fn junctions(&self, side: Side) -> Junctions {
-        let row = self.row();
-        let gates = self.gates(side);
-        let mut junctions = Junctions::default();
-        for j in gates.start..=gates.end {
-            let diffusion = row.diffusion(j);
-            let (mut area, mut perimeter) = (diffusion.area(), 2 * (diffusion.width() + diffusion.height()));
-            if j == self.middle() {
-                area /= 2;
-                perimeter /= 2;
-            }
-            match self.diffusion_terminal(j) {
-                Terminal::Drain => {
-                    junctions.drain_area += area;
-                    junctions.drain_perimeter += perimeter;
-                }
-                _ => {
-                    junctions.source_area += area;
-                    junctions.source_perimeter += perimeter;
-                }
+    /// A device takes the diffusion from a gate to the strip's step, or the
+    /// whole strip at an end of the row. Its perimeter counts the part's top and
+    /// bottom and the gate edge, and the outer edge at an end of the row.
+    pub fn shares(&self) -> Vec<StripShare> {
+        let last = self.gates.len() - 1;
+        let mut shares = Vec::new();
+        for (i, g) in self.gates.iter().enumerate() {
+            let gate = self.gate(i);
+            let left = if i == 0 { 0 } else { self.step(i) };
+            let right = if i == last { self.width() } else { self.step(i + 1) };
+            let h = g.finger_w;
+            for (strip, width, whole) in [(i, gate.x0 - left, i == 0), (i + 1, right - gate.x1, i == last)] {
+                let perimeter = 2 * width + if whole { 2 * h } else { h };
+                shares.push(StripShare { device: g.device, strip, area: width * h, perimeter });
             }
         }
-        junctions
+        shares
     }
 }
 
@@ -358,11 +332,7 @@ impl SharedDrain {
 /// `end_margin` keeps contacts further from the two ends of the long side, so
 /// that ties can abut into a ring without contacts closer than Cnt.b.
 pub fn substrate_tie(activ: Rect, end_margin: i64) -> Vec<Shape> {
-    let body = Some(Terminal::Body);
-    let mut shapes = vec![
-        Shape::new(Layer::Activ, activ, body),
-        Shape::new(Layer::PSd, activ.grown(PSD_C1), None),
-    ];
+    let mut shapes = vec![Shape::new(Layer::Activ, activ, true), Shape::new(Layer::PSd, activ.grown(PSD_C1), false)];
     let (mx, my) = if activ.width() >= activ.height() {
         (CNT_C + end_margin, CNT_C)
     } else {
@@ -374,7 +344,7 @@ pub fn substrate_tie(activ: Rect, end_margin: i64) -> Vec<Shape> {
     let ys = contact_row(activ.y0, activ.y1, rows);
     for &x in &xs {
         for &y in &ys {
-            shapes.push(Shape::new(Layer::Cont, Rect::new(x, y, x + CNT_A, y + CNT_A), body));
+            shapes.push(Shape::new(Layer::Cont, Rect::new(x, y, x + CNT_A, y + CNT_A), true));
         }
     }
     let metal = Rect::new(
@@ -383,7 +353,7 @@ pub fn substrate_tie(activ: Rect, end_margin: i64) -> Vec<Shape> {
         xs[xs.len() - 1] + CNT_A + M1_C1,
         ys[ys.len() - 1] + CNT_A + M1_C1,
     );
-    shapes.push(Shape::new(Layer::Metal1, metal, body));
+    shapes.push(Shape::new(Layer::Metal1, metal, true));
     shapes
 }
 
@@ -410,7 +380,7 @@ pub fn guard_ring(inner: Rect) -> Vec<Shape> {
         Rect::new(o.x0, o.y0, i.x0, o.y1),
         Rect::new(i.x1, o.y0, o.x1, o.y1),
     ];
-    shapes.extend(metal.into_iter().map(|r| Shape::new(Layer::Metal1, r, Some(Terminal::Body))));
+    shapes.extend(metal.into_iter().map(|r| Shape::new(Layer::Metal1, r, true)));
     shapes
 }
 
@@ -433,21 +403,25 @@ pub const fn ceil_grid(v: i64) -> i64 {
 mod tests {
     use super::*;
 
+    fn device_row(w: i64, l: i64, nf: i64) -> FingerRow {
+        FingerRow::new(Nmos::new(w, l, nf).unwrap().row_gates(0)).unwrap()
+    }
+
     #[test]
     fn drawn_length_and_width_are_exact() {
         for (w, l, nf) in [(2000, 130, 4), (2500, 500, 2), (300, 130, 1), (1005, 135, 3)] {
             println!("device w {w} l {l} nf {nf}");
-            let device = Nmos::new(w, l, nf).unwrap();
-            let activ = device.activ();
-            let gates: Vec<Rect> = (0..nf).map(|i| device.gate(i)).collect();
-            for gate in &gates {
+            let row = device_row(w, l, nf);
+            let activ = row.activ();
+            assert_eq!(activ.len(), 1);
+            assert_eq!(activ[0].height(), w);
+            for i in 0..nf as usize {
+                let gate = row.gate(i);
                 assert_eq!(gate.width(), l);
-                assert!(gate.y0 < activ.y0 && gate.y1 > activ.y1);
+                assert!(gate.y0 < activ[0].y0 && gate.y1 > activ[0].y1);
             }
-            assert_eq!(activ.height(), w);
-            assert_eq!(device.total_w(), w * nf);
-            for shape in device.shapes() {
-                assert!(shape.rect.on_grid(GRID), "{shape:?} off grid");
+            for (layer, rect, _) in row.shapes() {
+                assert!(rect.on_grid(GRID), "{layer:?} {rect:?} off grid");
             }
         }
     }
@@ -470,18 +444,18 @@ mod tests {
 
     #[test]
     fn contacts_keep_their_rules() {
-        let device = Nmos::new(2000, 130, 4).unwrap();
-        let activ = device.activ();
-        let contacts: Vec<Rect> = device
+        let row = device_row(2000, 130, 4);
+        let activ = row.activ()[0];
+        let contacts: Vec<Rect> = row
             .shapes()
             .into_iter()
-            .filter(|s| s.layer == Layer::Cont && s.terminal != Some(Terminal::Gate))
-            .map(|s| s.rect)
+            .filter(|(layer, _, part)| *layer == Layer::Cont && matches!(part, RowPart::Strip(_)))
+            .map(|(_, rect, _)| rect)
             .collect();
         for c in &contacts {
             assert!(activ.grown(-CNT_C).contains(c), "Cnt.c at {c:?}");
             for i in 0..4 {
-                let g = device.gate(i);
+                let g = row.gate(i);
                 assert!(c.x1 + CNT_F <= g.x0 || g.x1 + CNT_F <= c.x0, "Cnt.f at {c:?}");
             }
         }
@@ -494,38 +468,53 @@ mod tests {
     }
 
     #[test]
-    fn shared_drain_keeps_its_gates_apart() {
-        for (w, l, nf) in [(2530, 130, 1), (1265, 130, 2), (1000, 135, 3), (2000, 500, 1)] {
-            let pair = SharedDrain::new(Nmos::new(w, l, nf).unwrap());
-            let shapes = |side| pair.shapes(side);
-            let (left, right) = (shapes(Side::Left), shapes(Side::Right));
-            println!("shared drain w {w} l {l} nf {nf}: {} and {} shapes", left.len(), right.len());
+    fn finger_row_steps_between_unequal_gates() {
+        let gate = |device, finger_w| RowGate { device, finger_w, l: 130 };
+        let row = FingerRow::new(vec![gate(0, 1600), gate(1, 2160), gate(1, 2160), gate(2, 1600)]).unwrap();
+        let activ = row.activ();
+        println!("finger row Activ {activ:?}");
 
-            // check one Activ and the drain strip between the two sides' gates
-            let activs = left.iter().chain(&right).filter(|s| s.layer == Layer::Activ).count();
-            assert_eq!(activs, 1);
-            let middle = pair.strip(nf);
-            assert_eq!(pair.diffusion_terminal(nf), Terminal::Drain);
-            assert!(pair.gate(nf - 1).x1 < middle.x0 && middle.x1 < pair.gate(nf).x0);
+        // check three pieces that step at the strip middles
+        assert_eq!(activ.len(), 3);
+        assert_eq!((activ[0].height(), activ[1].height(), activ[2].height()), (1600, 2160, 1600));
+        assert_eq!(activ[0].x1, activ[1].x0);
+        assert!(row.gate(0).x1 + GAT_D <= activ[1].x0, "Gat.d from the narrow gate's end cap");
+        assert_eq!(row.gate(1).x0 - activ[1].x0, ACT_C, "Act.c beside the wide gate");
+        assert_eq!(activ[2].x0 - row.gate(2).x1, ACT_C, "Act.c beside the wide gate");
 
-            // check the bars and pads of the two gates
-            let bar = |shapes: &[Shape]| {
-                shapes.iter().filter(|s| s.layer == Layer::GatPoly && s.rect.y1 <= 0).map(|s| s.rect).next().unwrap()
-            };
-            let (left_pad, right_pad) = (pair.gate_pad(Side::Left), pair.gate_pad(Side::Right));
-            assert!(bar(&right).x0 - bar(&left).x1 >= GAT_B, "Gat.b between bars");
-            assert!(right_pad.x0 - left_pad.x1 >= M1_B, "M1.b between pads");
-            assert!(left_pad.area() >= M1_D && right_pad.area() >= M1_D, "M1.d");
-            for shape in left.iter().chain(&right) {
-                assert!(shape.rect.on_grid(GRID), "{shape:?} off grid");
-            }
-
-            // count every source and drain once, the shared drain half each
-            let (a, b) = (pair.junctions(Side::Left), pair.junctions(Side::Right));
-            let gates = 2 * nf * l * w;
-            assert_eq!(a.source_area + a.drain_area + b.source_area + b.drain_area, pair.activ().area() - gates);
-            assert_eq!((a.drain_area, a.source_area), (b.drain_area, b.source_area));
+        // check every gate's width over the Activ
+        for i in 0..4 {
+            let g = row.gate(i);
+            let under = activ.iter().find(|a| a.x0 <= g.x0 && a.x1 >= g.x1).expect("gate over one piece");
+            assert_eq!(under.height(), row.gates[i].finger_w, "gate {i}");
         }
+
+        // keep bars and pads of neighbouring runs apart
+        let pads = row.pads();
+        assert_eq!(pads.len(), 3);
+        for pair in pads.windows(2) {
+            assert!(pair[1].1.x0 - pair[0].1.x1 >= M1_B, "M1.b between pads {pair:?}");
+            assert!(pair[0].1.area() >= M1_D);
+        }
+        for (layer, rect, _) in row.shapes() {
+            assert!(rect.on_grid(GRID), "{layer:?} {rect:?} off grid");
+        }
+
+        // count every strip's diffusion once over the devices
+        let shares = row.shares();
+        let total: i64 = shares.iter().map(|s| s.area).sum();
+        let gates: i64 = (0..4).map(|i| row.gates[i].l * row.gates[i].finger_w).sum();
+        let drawn: i64 = activ.iter().map(Rect::area).sum();
+        println!("shares {total} nm2, Activ less gates {}", drawn - gates);
+        assert_eq!(total, drawn - gates);
+    }
+
+    #[test]
+    fn finger_row_refuses_a_gate_below_minimum() {
+        let error = FingerRow::new(vec![RowGate { device: 0, finger_w: 1000, l: 120 }]).unwrap_err();
+        println!("{}", error.message);
+        assert!(error.message.contains("Gat.a1"));
+        assert!(FingerRow::new(Vec::new()).is_err());
     }
 
     #[test]

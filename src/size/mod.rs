@@ -1,6 +1,7 @@
 // Sizing files and procedures
 
 pub mod bias;
+pub mod extracted;
 pub mod passives;
 pub mod ppf;
 pub mod procedure;

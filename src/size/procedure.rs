@@ -112,6 +112,13 @@ fn about(w_um: f64, finger_um: f64, l_um: f64) -> DeviceSize {
     fingers((w_um / count as f64).max(least), count, l_um)
 }
 
+/// Device of about `w_um` in an even count of fingers near `finger_um`, as the array tile draws a pair
+fn about_even(w_um: f64, finger_um: f64, l_um: f64) -> DeviceSize {
+    let least = crate::layout::leaf::MIN_FINGER_WIDTH as f64 / 1000.0;
+    let count = 2 * ((w_um / finger_um / 2.0).round().max(1.0) as u32);
+    fingers((w_um / count as f64).max(least), count, l_um)
+}
+
 fn mos_corner(process: &str) -> Result<MosCorner, String> {
     MosCorner::parse(&format!("mos_{process}"))
 }
@@ -164,10 +171,12 @@ fn devices(inputs: &Inputs, unit_ua: f64) -> Result<(UnitSizing, Master, UnitSiz
     let pair = point(spec.pair_gm_id, side, spec.pair_l_um, 0.3, headroom.tail_vds_v + 0.05)?;
     let tail = point(spec.tail_gm_id, 2.0 * side, spec.tail_l_um, headroom.tail_vds_v, 0.0)?;
     let switch = point(spec.switch_gm_id, side, spec.switch_l_um, 0.2, 0.55)?;
+    // draw the pair in an even count of fingers and each switch in one, as the array tile needs
+    let least = crate::layout::leaf::MIN_FINGER_WIDTH as f64 / 1000.0;
     let unit = UnitSizing {
         tail: about(tail.w_um, spec.finger_um, spec.tail_l_um),
-        pair: about(pair.w_um, spec.finger_um, spec.pair_l_um),
-        switch: about(switch.w_um, spec.finger_um, spec.switch_l_um),
+        pair: about_even(pair.w_um, spec.finger_um, spec.pair_l_um),
+        switch: fingers(switch.w_um.max(least), 1, spec.switch_l_um),
     };
 
     // master stack at one unit's current, replica at the spec's share
@@ -516,9 +525,11 @@ fn candidate(inputs: &Inputs, unit_ua: f64) -> Result<VmSizing, String> {
         bias_resistor: resistor(&narrow, spec.polyphase.bias_time_ns * 1e-9 / (coupling.pf * 1e-12))?,
         states: states::best_table(spec.gain.phase_rms_limit_deg, spec.gain.gain_rms_limit_db),
         layout: spec.layout.clone(),
+        grid: super::wiring::Grid { active_rows: crate::blocks::vm::ARRAY_ROWS, active_columns: crate::blocks::vm::ARRAY_COLUMNS },
         wiring: inputs.wiring.clone(),
         corners: Vec::new(),
         ac_check: Vec::new(),
+        wiring_compare: None,
     };
 
     // fix the reference, the converter, the mirror fingers, then the load

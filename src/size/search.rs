@@ -10,7 +10,6 @@ use super::procedure::{self, Inputs, Outcome};
 use super::vm::{AcCheck, VmSizing};
 use super::wiring::{ExtractionRules, Grid, Wiring};
 use crate::blocks;
-use crate::netlist;
 use crate::spec::VmSpec;
 use crate::spice::{Job, Runner};
 use std::fmt::Write;
@@ -29,6 +28,9 @@ const LINE_SPACE_STEPS: [f64; 2] = [1.5, 2.0];
 /// Filter capacitance tried, as multiples of the spec's; its resistors scale down
 const FILTER_STEPS: [f64; 2] = [1.25, 1.5];
 
+/// Figure of the model's misses that the .ac holds instead
+const GAIN_FIGURE: &str = "gain_fs_db";
+
 /// Unit current tried above the spec's, as multiples of it
 const CURRENT_STEPS: [f64; 3] = [1.1, 1.2, 1.3];
 
@@ -38,8 +40,8 @@ const CURRENT_STEPS: [f64; 3] = [1.1, 1.2, 1.3];
 /// Only the .ac check reads it; the signed-off netlist holds no ideal element.
 pub fn wired_netlist(sizing: &VmSizing) -> Result<String, String> {
     let wiring = &sizing.block()?.wiring;
-    let unit = netlist::spice(&blocks::vm::unit_cell(sizing)?);
-    let block = netlist::spice(&blocks::vm::block(sizing)?);
+    let (block, cells) = blocks::vm::block_cells(sizing)?;
+    let text = crate::tile::netlist(&block, &cells)?;
     let capacitor = |name: &str, node: &str, ff: f64| format!("cw_{name} {node} 0 {ff:.4}f\n");
 
     // stack nodes of every unit
@@ -58,15 +60,12 @@ pub fn wired_netlist(sizing: &VmSizing) -> Result<String, String> {
         block_caps += &capacitor(node, node, wiring.phase.ff);
     }
     let insert = |text: &str, cell: &str, caps: &str| -> Result<String, String> {
-        let end = format!(".ends {cell}");
-        let at = text.find(&end).ok_or_else(|| format!("the netlist of {cell} has no {end}"))?;
+        let end = format!(".ends {cell}\n");
+        let at = text.find(&end).ok_or_else(|| format!("the netlist of {cell} has no .ends {cell}"))?;
         Ok(format!("{}{caps}{}", &text[..at], &text[at..]))
     };
-    Ok(format!(
-        "* vm with its wiring as capacitors, written by quevra size vm for its .ac check\n{}\n{}",
-        insert(&unit, "vm_unit", &unit_caps)?,
-        insert(&block, "vm", &block_caps)?
-    ))
+    let text = insert(&text, "vm_unit", &unit_caps)?;
+    Ok(format!("* vm with its wiring as capacitors, written by quevra size vm for its .ac check\n{}", insert(&text, "vm", &block_caps)?))
 }
 
 /// Schematic .ac of the block at full-scale code: gain at the frequency
@@ -113,11 +112,15 @@ impl Setting<'_> {
         self.inputs.corners.iter().find(|c| c.name == name).ok_or_else(|| format!("the corners have no {name}"))
     }
 
-    /// Size with the model at one spec, with its own wiring; a refusal gives the best sizing's misses
-    fn size(&self, spec: &VmSpec, wiring: &Wiring) -> Result<Result<VmSizing, Vec<String>>, String> {
+    /// Size with the model at one spec, with its own wiring, and the model's misses of gain_fs
+    ///
+    /// A refusal for gain_fs alone still gives the best sizing, because the .ac
+    /// holds that figure and the model only steers; any other miss refuses.
+    fn size(&self, spec: &VmSpec, wiring: &Wiring) -> Result<Result<(VmSizing, Vec<String>), Vec<String>>, String> {
         let inputs = Inputs { spec, wiring, ..self.inputs };
         Ok(match procedure::size(&inputs, &mut |_| {})? {
-            Outcome::Sized(sizing) => Ok(sizing),
+            Outcome::Sized(sizing) => Ok((sizing, Vec::new())),
+            Outcome::Refused { best, misses } if misses.iter().all(|m| m.figure == GAIN_FIGURE) => Ok((*best, misses.iter().map(|m| m.to_string()).collect())),
             Outcome::Refused { misses, .. } => Err(misses.iter().map(|m| m.to_string()).collect()),
         })
     }
@@ -131,7 +134,7 @@ impl Setting<'_> {
     }
 
     /// Full-scale gain of a sizing's wired netlist at some corners
-    fn simulate(&self, sizing: &VmSizing, corners: &[&str], name: &str) -> Result<Vec<(String, f64)>, String> {
+    pub fn simulate(&self, sizing: &VmSizing, corners: &[&str], name: &str) -> Result<Vec<(String, f64)>, String> {
         let folder = self.folder.join(name);
         std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {e}", folder.display()))?;
         let netlist = folder.join("vm_wired.spice");
@@ -202,7 +205,12 @@ pub fn search(setting: &Setting, progress: &mut dyn FnMut(&str)) -> Result<Searc
     let wiring = setting.wiring(&spec)?;
     progress(&format!("wiring:\n{}", wiring.describe()));
     let sizing = match setting.size(&spec, &wiring)? {
-        Ok(sizing) => sizing,
+        Ok((sizing, gain_misses)) => {
+            if !gain_misses.is_empty() {
+                progress(&format!("the model misses gain_fs ({}); the .ac decides", gain_misses.join("; ")));
+            }
+            sizing
+        }
         Err(misses) => return Err(format!("no unit current holds the spec at every corner in the model; the best one misses:\n  {}", misses.join("\n  "))),
     };
     let gains = setting.simulate(&sizing, &corners, "start")?;
@@ -241,7 +249,7 @@ pub fn search(setting: &Setting, progress: &mut dyn FnMut(&str)) -> Result<Searc
             change(&mut spec);
             let wiring = setting.wiring(&spec)?;
             let sizing = match setting.size(&spec, &wiring)? {
-                Ok(sizing) => sizing,
+                Ok((sizing, _)) => sizing,
                 Err(misses) => {
                     progress(&format!("{figure}: {label} is refused by the model ({}); stop", misses.join("; ")));
                     break;

@@ -175,10 +175,15 @@ pub struct BlockSizing {
     pub states: StateTable,
     /// Tile and tracks that the wiring assumes, as the search kept them
     pub layout: crate::spec::Layout,
+    /// Active rows and columns of the array, inside its ring of dummies
+    pub grid: super::wiring::Grid,
     pub wiring: Wiring,
     pub corners: Vec<Prediction>,
     #[serde(default)]
     pub ac_check: Vec<AcCheck>,
+    /// Margins of the same sizes with the extracted wiring and with the routed estimate's
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub wiring_compare: Option<super::extracted::WiringCompare>,
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]

@@ -26,8 +26,8 @@ const UNITS_PER_PHASE: usize = 15;
 /// Units on each output, one shared switch drain apiece
 const UNITS_PER_OUTPUT: usize = 30;
 
-/// Keys of an extracted wiring file
-const EXTRACTED_KEYS: [&str; 5] = ["source", "pair_drain_ff", "tail_ff", "output_ff", "phase_ff"];
+/// Keys of an extracted wiring file; the [nets] table is optional
+const EXTRACTED_KEYS: [&str; 6] = ["source", "pair_drain_ff", "tail_ff", "output_ff", "phase_ff", "nets"];
 
 /// One wiring capacitance and where it came from
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
@@ -48,7 +48,8 @@ pub struct Wiring {
 }
 
 /// Active grid of the array (the ring of dummies lies outside it)
-#[derive(Clone, Copy, Debug, PartialEq)]
+#[derive(Clone, Copy, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
 pub struct Grid {
     pub active_rows: usize,
     pub active_columns: usize,
@@ -283,7 +284,13 @@ pub fn read_extracted(path: &Path) -> Result<Wiring, String> {
         Ok(Entry { ff, source: format!("extracted: {source} ({shown})") })
     };
 
-    Ok(Wiring { pair_drain: entry("pair_drain_ff")?, tail: entry("tail_ff")?, output: entry("output_ff")?, phase: entry("phase_ff")? })
+    let wiring = Wiring { pair_drain: entry("pair_drain_ff")?, tail: entry("tail_ff")?, output: entry("output_ff")?, phase: entry("phase_ff")? };
+
+    // hold the worst values to the nets they came from
+    if let Some(nets) = table.get("nets") {
+        super::extracted::check_nets(nets, &wiring).map_err(|e| format!("{shown}: {e}"))?;
+    }
+    Ok(wiring)
 }
 
 impl Wiring {

@@ -1,0 +1,3 @@
+[block.grid]
+active_rows = 4
+active_columns = 7

@@ -1,0 +1,3 @@
+[block.grid]
+active_rows = 0
+active_columns = 8
