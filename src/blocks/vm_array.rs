@@ -1,15 +1,5 @@
 // Phase shifter array
 
-// The active grid in its common-centroid order, one ring of dummy tiles around
-// it, the closed p+ guard ring around those, and the straps. Each active
-// column carries vertical Metal3 lines for vtail and the decoded lines of the
-// bits in it, joined below the array by one Metal4 bar per net. The phase
-// lines run on Metal5 across every active row, each from its own Metal4 spine
-// over the left dummy column, in the order ph0, ph90, ph180 and ph270 at a
-// quarter of the tile height, so each line has its quadratures for neighbours.
-// The outputs and vdd rise on Metal4 over every active column to Metal5 bars
-// over the top dummy row, and leave on Metal4 at the top edge.
-
 use super::vm_tile::{self, OUTPUT_WIDTH, PHASE_WIDTH, PHASE_Y, TILE_HEIGHT, TRACK_PITCH, TRACK_WIDTH, VIA_REACH};
 use crate::centroid::Group;
 use crate::layout::geom::Rect;
@@ -34,6 +24,9 @@ const OUTPUT_BAR_WIDTH: i64 = 500;
 const OUTPUT_BAR_PITCH: i64 = 2120;
 const OUTPUT_EXIT_PITCH: i64 = 600;
 const PIN_LENGTH: i64 = 1000;
+
+/// Reach of a run past the via stack that ties it to the ring
+const STACK_REACH: i64 = 300;
 
 /// The three cells of the array
 pub struct ArrayCells {
@@ -95,6 +88,16 @@ fn via(layer: Layer, x: i64, y: i64, net: &str) -> Wire {
 }
 
 /// The unit tile, the dummy tile and the array of both
+///
+/// The active grid lies in its common-centroid order, one ring of dummy tiles
+/// around it, the closed p+ guard ring around those. Each active column
+/// carries vertical Metal3 lines for vtail and the decoded lines of the bits in
+/// it, joined below the array by one Metal4 bar per net. The phase lines run
+/// on Metal5 across every active row, each from its own Metal4 spine over the
+/// left dummy column, in the order ph0, ph90, ph180 and ph270 at a quarter of
+/// the tile height, so each line has its quadratures for neighbours. The
+/// outputs and vdd rise on Metal4 over every active column to Metal5 bars over
+/// the top dummy row, and leave on Metal4 at the top edge.
 pub fn array(parts: &UnitDevices, grid: &Grid) -> Result<ArrayCells, String> {
     let order = crate::centroid::order(grid.active_rows, grid.active_columns)?;
     let unit = vm_tile::tile(parts, "vm_unit", false)?;
@@ -228,6 +231,20 @@ pub fn array(parts: &UnitDevices, grid: &Grid) -> Result<ArrayCells, String> {
             let x0 = x - SPINE_WIDTH / 2;
             array.wires.push(wire(Layer::Metal5, Rect::new(x0, y - PHASE_WIDTH / 2, x0 + run_length, y + PHASE_WIDTH / 2), phase));
             array.wires.push(via(Layer::Via4, x, y, phase));
+        }
+    }
+
+    // end the run pattern with vss runs in the dummy rows below and above, so
+    // the first and last lines see a neighbour at the same pitch as the others
+    let run_x1 = spine_x(3) - SPINE_WIDTH / 2 + run_length;
+    let tie_x = ring_outer.x0 + RING_WIDTH / 2;
+    for y in [PHASE_Y[3], (grid.active_rows as i64 + 1) * height + PHASE_Y[0]] {
+        array.wires.push(wire(Layer::Metal5, Rect::new(tie_x - STACK_REACH, y - PHASE_WIDTH / 2, run_x1, y + PHASE_WIDTH / 2), "vss"));
+        for layer in [Layer::Via1, Layer::Via2, Layer::Via3, Layer::Via4] {
+            array.wires.push(via(layer, tie_x, y, "vss"));
+        }
+        for layer in [Layer::Metal2, Layer::Metal3, Layer::Metal4] {
+            array.wires.push(wire(layer, Rect::centred(tie_x, y, vm_tile::STACK_PAD), "vss"));
         }
     }
 

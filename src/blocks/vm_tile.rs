@@ -1,13 +1,5 @@
 // Phase shifter array tiles
 
-// One row of devices: the tail in its own Activ, then the pairs and the six
-// steering switches in one stepped Activ, so that every pair drain is one
-// diffusion with the switch sources beside it. Gates drop to Metal2 tracks
-// below the row, sources and drains rise to Metal2 tracks above it, and a vss
-// tap strip runs along the top edge. The array reaches the tile through its
-// pins: Metal2 tracks for the decoded lines and vtail, Metal4 risers for the
-// pair gates, Metal4 pads for the outputs and vdd.
-
 use crate::layout::geom::Rect;
 use crate::layout::leaf::{FingerRow, Nmos, STRIP_WIDTH, ceil_grid, floor_grid};
 use crate::layout::rules::*;
@@ -127,8 +119,15 @@ fn device(name: &str, nmos: Nmos, drain: &str, gate: &str, source: &str) -> Plac
     }
 }
 
-/// The tail's row and the main row, with the strip nets of each
-fn rows(parts: &UnitDevices) -> Result<[(FingerRow, Vec<String>, Vec<PlacedDevice>); 2], String> {
+/// A row of the tile with the net of each strip and its devices
+type Row = (FingerRow, Vec<String>, Vec<PlacedDevice>);
+
+/// The tail's row and the main row
+///
+/// The main row puts the pairs and the six steering switches in one stepped
+/// Activ, so that every pair drain is one diffusion with the switch sources
+/// beside it.
+fn rows(parts: &UnitDevices) -> Result<[Row; 2], String> {
     if parts.switch.fingers != 1 {
         return Err(format!("unit.switch.fingers = {}: the array tile draws one-finger switches", parts.switch.fingers));
     }
@@ -273,7 +272,11 @@ fn track(layer: Layer, x0: i64, x1: i64, y: i64, net: &str) -> Wire {
 
 /// The unit tile, or with `dummy` the dummy tile of the same outline with every net on vss
 ///
-/// The dummy keeps the rows, tracks and tap but no Metal3 or Metal4, so the
+/// Gates drop to Metal2 tracks below the row, sources and drains rise to
+/// Metal2 tracks above it, and a vss tap strip runs along the top edge. The
+/// array reaches the tile through its pins: Metal2 tracks for the decoded lines
+/// and vtail, Metal4 risers for the pair gates, Metal4 pads for the outputs
+/// and vdd. The dummy keeps the rows, tracks and tap but no Metal3 or Metal4, so the
 /// array's buses can pass over it, and one Metal2 bar ties every track to the tap.
 pub fn tile(parts: &UnitDevices, cell: &str, dummy: bool) -> Result<Placement, String> {
     let plan = plan(parts)?;
@@ -329,7 +332,6 @@ pub fn tile(parts: &UnitDevices, cell: &str, dummy: bool) -> Result<Placement, S
     for (name, x) in ["outp", "vdd", "outn"].iter().zip(plan.outputs) {
         extend(false, name, x);
     }
-    drop(extend);
     if dummy {
         for span in reach.values_mut() {
             span.0 = span.0.min(ROW_X + VIA_REACH);

@@ -53,6 +53,23 @@ The wiring is a routed estimate until the array is drawn. Each value is the leng
 
 The sizing file holds each value with the text that says how it was made (`[block.wiring]`), and the tile and tracks that the search kept (`[block.layout]`), so the drawn array can be held to the 8 um spacing that the margin needs. `quevra size vm --wiring FILE` reads extracted values instead, once the array is drawn.
 
+### Extracted wiring
+
+Once the array is drawn, `make wiring` extracts `vm_array` with `signoff extract` and writes `specs/vm_wiring.toml` with `quevra wiring vm`. With `parasitics = "rc"` the flat netlist holds every capacitor that Magic found, and signoff names the pieces of a resistive net NET__*. The figure of a net is the sum of every capacitor on any of its pieces. A coupling capacitor between two nets counts for both, and a capacitor between two pieces of one net is left out. The stack nodes are found by the pair transistors, because signoff names the inner nets of units that it cannot tell apart by their place (`net_4_06_5_025`) rather than by their instance (`xui0_0_da`). A net on the channel of a transistor gated by one phase line is a pair drain, and a net under both lines of a pair is a tail. The spare and dummy units, whose gates are on vss, are left out, so the 30 units on the phase lines give 60 pair drains and 30 tails.
+
+| key | figure |
+|---|---|
+| `pair_drain_ff` | the largest pair drain (da or db) |
+| `tail_ff` | the largest tail |
+| `output_ff` | the larger of outp and outn |
+| `phase_ff` | the largest of ph0, ph90, ph180 and ph270 |
+
+The `[nets]` table holds every phase line and output, the count and the least, mean and largest of the pair drains and of the tails, and the asymmetry ((largest - least) / least, in percent) of the phase lines and of the outputs. `quevra size vm` refuses a `[nets]` table that does not agree with the four values. Every figure is placed to ground in the .ac check. Note that a capacitor between da and db, or between outp and outn, is counted once on each node, although the differential signal loads each node with twice its value.
+
+With `--wiring`, `quevra size vm` also makes the routed estimate. After the search it runs the final sizes once more with the estimate's wiring at every corner, prints both margins at each corner, and records the least margin of each with its corner, beside the estimate's four values, in `[block.wiring_compare]`. The search itself runs on the extracted wiring alone.
+
+`make wiringcheck` extracts the array again into `build/vm/wiring.toml` and fails when any of the four values differs from `specs/vm_wiring.toml` by more than 3 percent.
+
 ## The search
 
 The model steers the search and ngspice holds the margin. For each candidate `quevra size vm` writes the block's netlist with the wiring as capacitors and runs a schematic .ac at full-scale code. Starting from the model's choice, it tries each change of four steps at the worst corner first. When that corner rises by 0.02 dB or more it runs all seven corners, and it keeps the change only if the least gain over the corners rises by 0.02 dB or more too; the next change then follows the new worst corner. Commit 9c8af1c, `make build/vm/vm.spice`:
