@@ -31,12 +31,19 @@ pub fn square_microns(nm2: i64) -> String {
 ///
 /// Each device states its own source and drain diffusion as drawn, so that
 /// the model does not count a whole shared strip for each of its devices.
+/// A dummy device with every terminal on one net is left out.
 pub fn spice(placement: &Placement) -> String {
     let mut out = String::new();
     writeln!(out, "* {} netlist, written by quevra tile from its placement", placement.cell).unwrap();
     let ports: Vec<&str> = placement.ports.iter().map(|p| p.name.as_str()).collect();
     writeln!(out, ".subckt {} {}", placement.cell, ports.join(" ")).unwrap();
     for d in &placement.devices {
+        // Leave out a device with every terminal on one net. It conducts
+        // nothing and LVS drops such a shorted dummy on both sides, so only
+        // the simulations would spend time on it.
+        if [&d.gate, &d.source, &d.body].iter().all(|net| **net == d.drain) {
+            continue;
+        }
         let mut line = format!(
             "X{} {} {} {} {} sg13_lv_nmos w={} l={} ng={}",
             d.name,

@@ -155,6 +155,14 @@ fn odd_pair_fingers_are_refused() {
     assert_refused("odd_pair_fingers_are_refused", Some(&text), &["unit.pair.fingers"]);
 }
 
+#[test]
+fn tile_too_narrow_for_its_metal3_lines_is_refused() {
+    // two pair fingers of 4.32 um take two gate pitches off each pair, and the
+    // 8.16 um tile then holds 11 of the 13 lines that a column can need
+    let text = edited("unit.pair", "fingers", "fingers", Some("2"));
+    assert_refused("tile_too_narrow_for_its_metal3_lines_is_refused", Some(&text), &["Metal3 lines", "holds only"]);
+}
+
 /// One device line of the netlist
 #[derive(Debug, PartialEq)]
 struct Card {
@@ -287,11 +295,12 @@ fn netlist_and_gds_draw_the_same_devices() {
     for cell in CELLS {
         println!("{cell}");
 
-        // compare device names of netlist and placement
+        // compare device names of netlist and placement, less the shorted dummies
         let cards = read_netlist(&out.join(format!("{cell}.spice")));
         let placement = read_placement(&out, cell);
         let devices = placement["devices"].as_array().expect("placement lists devices");
-        let placed: BTreeSet<&str> = devices.iter().map(|d| d["name"].as_str().unwrap()).collect();
+        let shorted = |d: &serde_json::Value| ["gate", "source", "body"].iter().all(|t| d[*t] == d["drain"]);
+        let placed: BTreeSet<&str> = devices.iter().filter(|d| !shorted(d)).map(|d| d["name"].as_str().unwrap()).collect();
         let netlisted: BTreeSet<&str> = cards.keys().map(String::as_str).collect();
         println!("netlist devices: {netlisted:?}");
         assert_eq!(netlisted, placed);
@@ -312,6 +321,10 @@ fn netlist_and_gds_draw_the_same_devices() {
             let l = gates[0].1;
             assert!(gates.iter().all(|g| g.1 == l), "{cell}: {name} has gates of unequal length");
             let drawn = (gates.iter().map(|g| g.0).sum::<i64>(), l, gates.len() as i64);
+            if shorted(device) {
+                println!("{name}: drawn W {} L {} ng {}, a shorted dummy that the netlist leaves out", drawn.0, drawn.1, drawn.2);
+                continue;
+            }
             let card = &cards[name];
             println!("{name}: drawn W {} L {} ng {}, netlist {card:?}", drawn.0, drawn.1, drawn.2);
             assert_eq!((card.w, card.l, card.ng), drawn, "{cell}: {name}: W, L, ng");
@@ -449,22 +462,28 @@ fn dummy_ties_every_terminal_to_vss() {
     let folder = common::fresh_folder("dummy_ties_every_terminal_to_vss");
     let out = folder.join("views");
     tile_views(&unit_sizing(), &out);
-    let unit = read_netlist(&out.join("vm_unit.spice"));
-    let dummy = read_netlist(&out.join("vm_dummy.spice"));
+    let unit = read_placement(&out, "vm_unit");
+    let dummy = read_placement(&out, "vm_dummy");
 
-    // check the dummy's port and every terminal
+    // check the dummy's port, and that its netlist holds no device
     let text = fs::read_to_string(out.join("vm_dummy.spice")).unwrap();
     let header: Vec<&str> = text.lines().filter(|l| l.starts_with(".subckt")).collect();
-    println!("vm_dummy: {header:?}");
+    println!("vm_dummy: {header:?}, {} devices in its netlist", read_netlist(&out.join("vm_dummy.spice")).len());
     assert_eq!(header, [".subckt vm_dummy vss"]);
-    assert_eq!(dummy.keys().collect::<Vec<_>>(), unit.keys().collect::<Vec<_>>(), "device names");
-    for (name, card) in &dummy {
-        println!("{name}: dummy {card:?}");
-        assert!(card.nets.iter().all(|n| n == "vss"), "vm_dummy: {name} has a terminal off vss");
+    assert!(read_netlist(&out.join("vm_dummy.spice")).is_empty(), "vm_dummy's netlist lists a device");
 
-        // compare sizes and diffusion with the unit's device
-        let own = &unit[name];
-        assert_eq!((card.w, card.l, card.ng, card.diffusion), (own.w, own.l, own.ng, own.diffusion), "{name}: size differs from vm_unit");
+    // check every drawn device on vss, at the unit's sizes
+    let devices = |p: &serde_json::Value| p["devices"].as_array().unwrap().clone();
+    let (own, drawn) = (devices(&unit), devices(&dummy));
+    assert_eq!(own.len(), drawn.len(), "device count");
+    for (u, d) in own.iter().zip(&drawn) {
+        let name = d["name"].as_str().unwrap();
+        println!("{name}: dummy {} on {}", d["nmos"], d["gate"]);
+        assert_eq!(u["name"], d["name"], "device order");
+        for terminal in ["drain", "gate", "source", "body"] {
+            assert_eq!(d[terminal], "vss", "vm_dummy: {name} has its {terminal} off vss");
+        }
+        assert_eq!(u["nmos"], d["nmos"], "{name}: size differs from vm_unit");
     }
 }
 

@@ -192,7 +192,7 @@ The tile draws the pair in an even number of fingers, so that both ends of each 
 | `vdd` | supply | Metal4 pad | dump node |
 | `vss` | ground | Metal1 on the tap strip | ground |
 
-`vm_dummy` has the outline, the device row, the Metal2 tracks and the tap strip of `vm_unit`, with every device terminal and every wire on `vss`. One Metal2 bar ties every track to the tap, and the dummy's only port is `vss`. The dummy draws no Metal3 or Metal4, so the array's buses can pass over it.
+`vm_dummy` has the outline, the device row, the Metal2 tracks and the tap strip of `vm_unit`, with every device terminal and every wire on `vss`. One Metal2 bar ties every track to the tap, and the dummy's only port is `vss`. Its netlist lists no device. quevra leaves out of every netlist a device whose terminals are all on one net, because such a shorted dummy conducts nothing and LVS drops it on both sides, and so no simulation spends time on the dummies. The dummy draws no Metal3 or Metal4, so the array's buses can pass over it.
 
 ## The array
 
