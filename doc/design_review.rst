@@ -189,9 +189,11 @@ Findings
      - Groups of two or more units are common-centroid. I0 and Q0 are placed
        point-symmetric to each other about the centre. See the plan, section Phase
        shifter, Layout.
-     - Not covered yet. A unit test of the centroid routine on the 4 by 8 grid will
-       cover it. Only the unit cell is drawn, and the array placement and its centroid
-       routine do not exist. The pending row ``quevra:tile:vm`` holds it open.
+     - Covered. The unit tests of ``src/centroid.rs`` hold every group of two or more
+       units centred on the 4 by 8 grid, and I0, Q0 and the two spares point-symmetric
+       about its centre (``multi_unit_groups_centre_on_the_array``,
+       ``single_units_and_spares_are_point_symmetric``). ``vm_array`` places its units
+       in that order, and the layout check takes the spares' slots from it.
    * - R14
      - With the magnitude bits switching tails off, the gate capacitance of an off pair
        collapses and the load on the polyphase filter follows the code. In the schematic
@@ -484,13 +486,16 @@ decks on a model of the folded stack.
      - The quad is folded into the steering switches, each pair drain shares one
        diffusion with its switches, and the sizing carries a wiring capacitance on every
        node. See the plan, section Phase shifter, Topology and Layout.
-     - Partly covered. The unit cell has the folded stack, and the sizing carries a
-       routed wiring estimate on every pair drain, tail node, output node and phase
-       line. Its schematic .ac with that wiring in place keeps at least 1.42 dB of
-       gain_fs margin at all seven corners (worst ss_hot), against the least of 0.5 dB
-       (``make build/vm/vm.spice`` at commit 8c5ed31, the sizing document). The pair
-       drain does not share a diffusion with its switches yet, and there is no
-       extracted array to run the .ac with (``quevra:tile:vm``).
+     - Covered, with the aim missed. In ``vm_unit`` each pair drain is one diffusion
+       with the sources of its switches (a stepped Activ, checked by
+       ``tests/tile_vm.rs``), and ``signoff run`` passes DRC, LVS, PEX and LEF on
+       ``vm_unit`` and ``vm_array``. The sizing carries the extracted wiring of every
+       pair drain, tail node, output node and phase line (``specs/vm_wiring.toml``,
+       ``make wiring`` at commit 7cf709d), and its schematic .ac with that wiring keeps
+       0.60 dB of gain_fs margin at ss_hot, above the least of 0.5 dB and short of the
+       1.0 dB aim (commit ea7b9db, the sizing document, ``quevra:tile:vm:wiring``).
+       The .ac and the states bench with the extracted array in place are in the
+       layout document.
    * - L2
      - The 30 fF aims for each output node and phase line cannot be met: each such net
        crosses the array, about 230 um, and at 60 fF on both gain_fs at ss_hot is about
@@ -499,10 +504,14 @@ decks on a model of the folded stack.
      - The budgets come from a routed estimate and then from the extracted array, the
        sizing holds its margin on a .ac with that wiring, and the long lines run on
        upper metal at wide spacing.
-     - Partly covered. The routed estimate gives 48.1 fF on each output node and
-       36.7 fF on each phase line, on Metal5 at 8 um space, and the sizing holds its
-       margin on a .ac with those capacitors (commit 8c5ed31, the sizing document).
-       The extracted array does not exist yet (``quevra:tile:vm``).
+     - Covered, with the wiring above the estimate. The extracted array carries
+       78.9 and 83.2 fF on the outputs and 73.5 to 75.2 fF on the phase lines, on
+       Metal4 buses and Metal5 runs at a 2.12 um pitch, against 52.7 and 41.3 fF in
+       the routed estimate at the spec's 4 um space (``make wiring``, commit 7cf709d).
+       The sizing holds 0.60 dB on its .ac with these values (commit ea7b9db). The
+       figures and their causes are in the layout document, and the misses of the
+       margin aim and of the 2 percent symmetry aims are open as
+       ``quevra:tile:vm:wiring`` and ``quevra:tile:vm:symmetry``.
    * - L3
      - The wake bench alone would use most of CI: 739 MOSFETs, 330 of them in dummies
        and spares, 8.7 s for an operating point and a one-point .ac at ss_hot, and about
@@ -517,15 +526,23 @@ decks on a model of the folded stack.
        states run takes 47 s against 105 s on the quad stack. The states, supply,
        p1db and noise benches fit and run in CI. The wake bench, at its 18 ps step
        and about 80 s a run, does not, and stays outside CI
-       (``quevra:bench:wake_ci``). The dummy tiles are not drawn yet
-       (``quevra:tile:vm``).
+       (``quevra:bench:wake_ci``). The dummy tiles are drawn with the unit's rows and
+       every terminal on ``vss``. Each of their devices is a shorted dummy, which LVS
+       drops on both sides, so every netlist that quevra writes leaves them out
+       (commit ea7b9db) and the benches no longer spend time on the 270 MOSFETs of the
+       dummy and spare tiles.
    * - L4
      - A tile with no ring and no tap fails the latch-up rule LU.b when signed off on
        its own, and tap strips between rows would break abutment.
      - serious
      - Every tile has a ``vss`` tap strip along one edge, shared by abutment, and the
        closed guard ring stays around the array.
-     - Not built yet. ``vm_unit`` still has its own guard ring (``quevra:tile:vm``).
+     - Covered. ``vm_unit`` and ``vm_dummy`` carry a ``vss`` tap strip along their
+       top edge, across the whole tile, and no guard ring. ``signoff run`` passes DRC
+       on ``vm_unit`` alone and on ``vm_array``, which holds ``vm_dummy`` in its
+       ring and spare slots inside the closed guard ring (commit 7cf709d).
+       ``quevra layoutcheck vm`` fails on a missing dummy or an open guard ring, and
+       two planted faults check it.
    * - L5
      - The wake budget still said R_b of 4.5 kohm with 4 pF (27 ns with 6 pF), and an
        18 ns time constant leaves 43 percent of the droop after 15 ns.

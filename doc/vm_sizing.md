@@ -42,7 +42,7 @@ These steps run for unit currents from the spec's value down to half of it, and 
 
 ## Wiring
 
-The wiring is a routed estimate until the array is drawn. Each value is the length of the tracks that the array needs, from the active grid (4 rows by 8 columns), the spec's tile pitch (8 um by 12.5 um) and the spec's layers, times the capacitance per um of that layer from the kit's Magic extraction rules. A line's capacitance per um counts its area, its fringe on both edges and a neighbour on each side at the given spacing, with the neighbours taken as ground.
+`make` sizes the block on the wiring of the drawn array (next section). Without `--wiring` the sizing makes a routed estimate instead, and with it the estimate is kept for comparison. Each value of the estimate is the length of the tracks that the array needs, from the active grid (4 rows by 8 columns), the spec's tile pitch (8 um by 12.5 um) and the spec's layers, times the capacitance per um of that layer from the kit's Magic extraction rules. A line's capacitance per um counts its area, its fringe on both edges and a neighbour on each side at the given spacing, with the neighbours taken as ground.
 
 | node | track | capacitance |
 |---|---|---|
@@ -51,7 +51,7 @@ The wiring is a routed estimate until the array is drawn. Each value is the leng
 | each output node | along each active row, 9 tiles of 8 um, and a spine of 5 tiles of 12.5 um, on Metal5 0.5 um wide at 8 um space (71.9 aF/um), with a 2 um Metal2 stub at each of 30 units | 48.1 fF |
 | each phase line | the same track, with stubs at its 15 units | 36.7 fF |
 
-The sizing file holds each value with the text that says how it was made (`[block.wiring]`), and the tile and tracks that the search kept (`[block.layout]`), so the drawn array can be held to the 8 um spacing that the margin needs. `quevra size vm --wiring FILE` reads extracted values instead, once the array is drawn.
+The sizing file holds each value with the text that says how it was made (`[block.wiring]`), and the tile and tracks of the spec (`[block.layout]`). The drawn array is not 8 by 12.5 um tiles with lines at 8 um space. Its tiles are 10.2 by 8.48 um, and its phase lines run on Metal5 0.3 um wide at a pitch of 2.12 um, so the estimate is a comparison only. The table above is for the spec's 4 um space, with which the kept sizes give 52.7 fF on each output and 41.3 fF on each phase line.
 
 ### Extracted wiring
 
@@ -70,93 +70,106 @@ With `--wiring`, `quevra size vm` also makes the routed estimate. After the sear
 
 `make wiringcheck` extracts the array again into `build/vm/wiring.toml` and fails when any of the four values differs from `specs/vm_wiring.toml` by more than 3 percent.
 
+The drawn array of commit 7cf709d gives these values (`make wiring`, `specs/vm_wiring.toml`), with the routed estimate of the same sizes beside them:
+
+| node | extracted | routed estimate at 4 um space |
+|---|---|---|
+| largest pair drain (mean of 60) | 4.86 fF (4.27 fF) | 3.06 fF |
+| largest tail node (mean of 30) | 6.26 fF (6.13 fF) | 1.53 fF |
+| output node, outp and outn | 78.9 and 83.2 fF | 52.7 fF |
+| phase line, ph0, ph90, ph180 and ph270 | 73.5, 74.8, 75.2 and 75.1 fF | 41.3 fF |
+
+Most of the difference lies in what the estimate leaves out. The Metal1 strips of each unit's sources and drains stand 0.3 um apart beside the Activ, so each output strip couples about 1 fF to the pair drains and the tail of its unit, 30 fF on each output in all. Each phase line runs 0.3 um wide at 2.12 um pitch next to two other phase lines, and crosses every output bus and Metal3 line of its row. `doc/vm_layout.md` gives the layout and each net's share.
+
 ## The search
 
-The model steers the search and ngspice holds the margin. For each candidate `quevra size vm` writes the block's netlist with the wiring as capacitors and runs a schematic .ac at full-scale code. Starting from the model's choice, it tries each change of four steps at the worst corner first. When that corner rises by 0.02 dB or more it runs all seven corners, and it keeps the change only if the least gain over the corners rises by 0.02 dB or more too; the next change then follows the new worst corner. Commit 9c8af1c, `make build/vm/vm.spice`:
+The model steers the search and ngspice holds the margin. For each candidate `quevra size vm` writes the block's netlist with the wiring as capacitors and runs a schematic .ac at full-scale code. Starting from the model's choice, it tries each change of the steps at the worst corner first. When that corner rises by 0.02 dB or more it runs all seven corners, and it keeps the change only if the least gain over the corners rises by 0.02 dB or more too. The next change then follows the new worst corner. With the extracted wiring the line-spacing step is not tried, because the drawn lines do not follow the spec's spacing.
+
+When the model misses gain_fs alone, the search starts from the model's best sizing and lets the .ac decide, because the .ac holds that figure. With the extracted wiring the model's best choice misses gain_fs at ss_hot, ff_hot and fs (-3.03, -3.63 and -3.08 dB), and the .ac at the start agrees within 0.21 dB. Commit ea7b9db, `quevra size vm --spec specs/vm.toml --wiring specs/vm_wiring.toml` (the recipe of `make build/vm/sizing.toml`):
 
 | step | change | worst corner's .ac | kept |
 |---|---|---|---|
-| start | the spec (switch gm/ID 10, 4 um line space, 0.4 pF, 100 uA) | ff_hot -2.71 dB (ss_hot -2.44 dB, tt -2.09 dB) | |
-| switch gm/ID | 10 to 9 | -2.21 dB | yes |
-| switch gm/ID | 9 to 8 | -1.94 dB, and ss_hot becomes the worst at -2.07 dB | yes |
-| switch gm/ID | 8 to 7 | ss_hot -2.34 dB | no |
-| line spacing | 4 um to 6 um | ss_hot -2.00 dB | yes |
-| line spacing | 6 um to 8 um | -1.96 dB | yes |
-| filter capacitance | 0.4 pF to 0.5 pF | -1.73 dB | yes |
-| filter capacitance | 0.5 pF to 0.6 pF | -1.58 dB | yes |
-| unit current | 100 uA to 110 uA | -1.57 dB | no |
+| start | the spec (switch gm/ID 10, 0.4 pF, 100 uA) | ff_hot -3.61 dB (ss_hot -3.24 dB, tt -2.94 dB) | |
+| switch gm/ID | 10 to 9 | -3.20 dB | yes |
+| switch gm/ID | 9 to 8 | -2.95 dB | yes |
+| switch gm/ID | 8 to 7 | ff_hot -2.85 dB, but ss_hot -3.19 dB | no |
+| filter capacitance | 0.4 pF to 0.5 pF | ss_hot becomes the worst at -2.67 dB | yes |
+| filter capacitance | 0.5 pF to 0.6 pF | -2.49 dB | yes |
+| unit current | 100 uA to 110 uA | -2.40 dB | yes |
+| unit current | 110 uA to 120 uA | -2.44 dB | no |
 
-A lower switch gm/ID makes the switch narrower (1.6 um at gm/ID 8 against 2.53 um at 10), which takes drain capacitance off the outputs and source capacitance off the pair drains. The .ac with the wiring in place then keeps this margin over the -3 dB limit:
+The .ac with the extracted wiring in place then keeps this margin over the -3 dB limit, beside the margin that the same sizes keep with the routed estimate at the spec's 4 um space (`[block.wiring_compare]`):
 
 | corner | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|---|
-| gain_fs, dB | -0.88 | -1.58 | -0.01 | -1.36 | -0.17 | -0.58 | -1.08 |
-| margin, dB | 2.12 | 1.42 | 2.99 | 1.64 | 2.83 | 2.42 | 1.92 |
+| gain_fs, dB | -1.77 | -2.40 | -0.95 | -2.32 | -1.00 | -1.46 | -1.98 |
+| margin, dB | 1.23 | 0.60 | 2.05 | 0.68 | 2.00 | 1.54 | 1.02 |
+| margin with the estimate, dB | 2.10 | 1.41 | 2.98 | 1.63 | 2.79 | 2.40 | 1.90 |
 
-The least margin is 1.42 dB at ss_hot, against the least of 0.5 dB and the aim of 1.0 dB. The sizing keeps a unit current of 100 uA at tt.
+The least margin is 0.60 dB at ss_hot, above the least of 0.5 dB and short of the aim of 1.0 dB (`quevra:tile:vm:wiring` in `signoff/pending`). The sizing keeps a unit current of 110 uA at the spec's point (104 uA at tt). Before the array was drawn, the same search on the routed estimate with lines at 8 um space kept switch gm/ID 8, 0.6 pF and 100 uA, with 1.42 dB at ss_hot (commit 9c8af1c).
 
 ## Predicted figures
 
-Commits 8c5ed31 and 9c8af1c (the same sizing), `make build/vm/vm.spice`, which runs `quevra size vm --spec specs/vm.toml`:
+Commit ea7b9db, `quevra size vm --spec specs/vm.toml --wiring specs/vm_wiring.toml`:
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|---|
-| filter gain, dB | -7.18 | -7.30 | -7.06 | -6.98 | -7.43 | -7.19 | -7.18 |
-| VGA gain, dB | 6.38 | 5.88 | 7.16 | 5.61 | 7.26 | 6.74 | 6.19 |
-| gain_fs, dB | -0.80 | -1.42 | 0.10 | -1.36 | -0.17 | -0.46 | -0.99 |
-| I/Q balance, dB | -0.029 | -0.027 | -0.021 | -0.028 | -0.036 | -0.029 | -0.029 |
-| I/Q quadrature, deg | 90.27 | 89.59 | 89.17 | 89.34 | 89.74 | 90.27 | 90.26 |
-| core current (diode leg), uA | 0.90 | 0.97 | 0.57 | 1.09 | 1.01 | 0.88 | 0.92 |
+| filter gain, dB | -7.48 | -7.61 | -7.36 | -7.26 | -7.74 | -7.49 | -7.48 |
+| VGA gain, dB | 5.72 | 5.33 | 6.49 | 4.86 | 6.69 | 6.09 | 5.53 |
+| gain_fs, dB | -1.76 | -2.28 | -0.87 | -2.40 | -1.05 | -1.40 | -1.95 |
+| I/Q balance, dB | -0.020 | -0.021 | -0.014 | -0.017 | -0.028 | -0.021 | -0.020 |
+| I/Q quadrature, deg | 90.26 | 89.57 | 89.16 | 89.33 | 89.72 | 90.26 | 90.25 |
+| core current (diode leg), uA | 0.90 | 0.97 | 0.57 | 1.09 | 1.01 | 0.88 | 0.91 |
 | converter current, uA | 0.90 | 1.02 | 0.81 | 0.84 | 0.99 | 0.93 | 0.87 |
 | tail-VDS target, V | 0.238 | 0.245 | 0.233 | 0.245 | 0.233 | 0.245 | 0.230 |
-| gate bias, V | 0.791 | 0.840 | 0.878 | 0.690 | 0.765 | 0.835 | 0.745 |
-| gate-bias droop when disabled, V | 0.128 | 0.141 | 0.107 | 0.137 | 0.116 | 0.126 | 0.127 |
-| unit current, uA | 100.1 | 112.9 | 89.6 | 93.4 | 110.2 | 103.9 | 96.6 |
-| LSB pair gm, mS | 0.754 | 0.771 | 0.768 | 0.661 | 0.864 | 0.786 | 0.733 |
-| tail VDS at 15, 15, V | 0.241 | 0.250 | 0.241 | 0.244 | 0.232 | 0.250 | 0.231 |
-| pair VDS at 15, 15, V | 0.235 | 0.184 | 0.179 | 0.302 | 0.259 | 0.198 | 0.274 |
-| switch VDS at 15, 15, V | 0.295 | 0.325 | 0.361 | 0.212 | 0.282 | 0.306 | 0.281 |
-| output common mode at 15, 15, V | 0.771 | 0.759 | 0.782 | 0.759 | 0.774 | 0.755 | 0.786 |
-| output-node capacitance, fF | 165.0 | 164.8 | 165.1 | 165.3 | 165.9 | 165.0 | 165.1 |
-| gate load of an I phase, fF | 271.1 | 268.2 | 279.0 | 261.4 | 288.5 | 273.2 | 270.5 |
-| gate load of a Q phase (units dumped), fF | 270.6 | 267.6 | 279.0 | 261.7 | 287.0 | 272.6 | 270.1 |
-| supply current, mA | 3.14 | 3.53 | 2.81 | 2.93 | 3.45 | 3.25 | 3.02 |
-| disabled current, uA | 5.05 | 5.36 | 3.81 | 6.60 | 6.01 | 5.12 | 5.00 |
+| gate bias, V | 0.787 | 0.836 | 0.874 | 0.687 | 0.762 | 0.832 | 0.742 |
+| gate-bias droop when disabled, V | 0.127 | 0.140 | 0.106 | 0.136 | 0.115 | 0.125 | 0.126 |
+| unit current, uA | 104.4 | 117.5 | 93.6 | 97.4 | 115.1 | 108.3 | 100.8 |
+| LSB pair gm, mS | 0.786 | 0.806 | 0.804 | 0.689 | 0.902 | 0.821 | 0.765 |
+| tail VDS at 15, 15, V | 0.238 | 0.247 | 0.239 | 0.242 | 0.230 | 0.248 | 0.229 |
+| pair VDS at 15, 15, V | 0.239 | 0.188 | 0.183 | 0.306 | 0.263 | 0.202 | 0.277 |
+| switch VDS at 15, 15, V | 0.293 | 0.324 | 0.359 | 0.211 | 0.281 | 0.305 | 0.280 |
+| output common mode at 15, 15, V | 0.771 | 0.759 | 0.781 | 0.759 | 0.773 | 0.755 | 0.786 |
+| output-node capacitance, fF | 203.2 | 202.9 | 203.2 | 203.4 | 204.1 | 203.2 | 203.3 |
+| gate load of an I phase, fF | 317.0 | 314.2 | 325.3 | 306.5 | 335.3 | 319.3 | 316.2 |
+| gate load of a Q phase (units dumped), fF | 317.4 | 314.3 | 326.1 | 307.9 | 334.8 | 319.5 | 316.8 |
+| supply current, mA | 3.27 | 3.68 | 2.93 | 3.05 | 3.60 | 3.39 | 3.16 |
+| disabled current, uA | 5.05 | 5.37 | 3.81 | 6.66 | 6.01 | 5.12 | 5.00 |
 
-The gate loads are the capacitive parts of the complex loads. The unit cell is a tail of 4.38 um in 2 fingers at L = 0.5 um, a pair of 8.64 um in 4 fingers and switches of 1.6 um in one finger, both at L = 0.13 um. The filter capacitors are 0.6 pF. The decoded lines' load is 77 fF, which the drivers (NMOS 0.3 um, PMOS 0.54 um, NOR PMOS 1.08 um) swing well inside 0.5 ns. The state table's radius is 14.174, with ideal RMS errors of 0.875 degrees and 0.162 dB.
+The gate loads are the capacitive parts of the complex loads, and they and the output-node capacitance include the extracted wiring. The unit cell is a tail of 4.58 um in 2 fingers at L = 0.5 um, a pair of 9.02 um in 4 fingers and switches of 1.675 um in one finger, both at L = 0.13 um. The sizing now draws the pair in an even number of fingers and each switch in one finger, as the array tile needs. The filter capacitors are 0.6 pF. The decoded lines' load is 117 fF, which the drivers (NMOS 0.375 um, PMOS 0.825 um, NOR PMOS 1.65 um) swing well inside 0.5 ns. The state table's radius is 14.174, with ideal RMS errors of 0.875 degrees and 0.162 dB.
 
 The bias resistors are large: Rt is 333 kohm in each of two legs, and the converter's two resistors add up to 866 kohm, about 3 mm of 0.5 um rppd in all. Their area counts against the area stretch row once the block is drawn.
 
 ## Against ngspice
 
-Commit 9c8af1c, `quevra opcheck vm`: 768 figures at tt, ss_cold, ss_hot and ff_hot, all within 10 percent. They include every tail current, the LSB pair's gm, the VDS of the tail, the pair and the switch that is on, and the level of every decoded line, each in the states 15, 15, full scale, and 15, 15 with both signs set. The largest difference is the disabled supply current at ff_hot, 5.85 percent above the prediction. The measured stack of one LSB unit:
+Commit ea7b9db, `quevra opcheck vm`: 768 figures at tt, ss_cold, ss_hot and ff_hot, all within 10 percent. They include every tail current, the LSB pair's gm, the VDS of the tail, the pair and the switch that is on, and the level of every decoded line, each in the states 15, 15, full scale, and 15, 15 with both signs set. The largest difference is the disabled supply current at ff_hot, 6.08 percent above the prediction. The measured stack of one LSB unit:
 
 | corner | code | tail VDS, V | pair VDS, V | switch VDS, V |
 |---|---|---|---|---|
-| tt | 15, 15 | 0.240 | 0.238 | 0.296 |
-| tt | full scale | 0.241 | 0.252 | 0.494 |
-| ss_cold | 15, 15 | 0.243 | 0.182 | 0.366 |
-| ss_hot | 15, 15 | 0.248 | 0.192 | 0.332 |
-| ss_hot | full scale | 0.249 | 0.205 | 0.531 |
-| ff_hot | 15, 15 | 0.239 | 0.308 | 0.210 |
+| tt | 15, 15 | 0.238 | 0.241 | 0.294 |
+| tt | full scale | 0.239 | 0.255 | 0.492 |
+| ss_cold | 15, 15 | 0.241 | 0.185 | 0.363 |
+| ss_hot | 15, 15 | 0.246 | 0.195 | 0.330 |
+| ss_hot | full scale | 0.247 | 0.208 | 0.529 |
+| ff_hot | 15, 15 | 0.237 | 0.310 | 0.208 |
 
-The gate-bias droop when disabled is 0.136 V at tt, 0.111 V at ss_cold, 0.154 V at ss_hot and 0.149 V at ff_hot. At ss_hot it is above the plan's 0.15 V, although the sizing predicted 0.141 V, and `signoff/pending` keeps it open.
+The gate-bias droop when disabled is 0.131 V at tt, 0.108 V at ss_cold, 0.145 V at ss_hot and 0.140 V at ff_hot, within the plan's 0.15 V at every corner. The sizing predicted 0.140 V at ss_hot. Before the array was drawn the droop at ss_hot was 0.154 V (commit 9c8af1c). No check in `make check` holds the measured droop to 0.15 V yet, so `signoff/pending` keeps the row open.
 
 ## The model against ngspice, and the quad stack
 
-Commit 8c5ed31, `quevra study vm`, which runs a schematic .ac at full-scale code at every corner of the wired netlist, and of the same netlist with a commutating quad of switch-sized devices at the pair drains under one steering and one dump switch on each side. Both carry the same wiring, the quad's inner nodes the pair drain's:
+Commit ea7b9db, `quevra study vm`, which runs a schematic .ac at full-scale code at every corner of the wired netlist, and of the same netlist with a commutating quad of switch-sized devices at the pair drains under one steering and one dump switch on each side. Both carry the same extracted wiring, the quad's inner nodes the pair drain's:
 
 | corner | predicted gain_fs, dB | folded stack .ac, dB | model less .ac, dB | quad stack .ac, dB |
 |---|---|---|---|---|
-| tt | -0.80 | -0.88 | 0.08 | -1.87 |
-| ss_hot | -1.42 | -1.58 | 0.16 | -3.68 |
-| ss_cold | 0.10 | -0.01 | 0.11 | -1.47 |
-| ff_hot | -1.36 | -1.36 | -0.01 | -2.26 |
-| ff_cold | -0.17 | -0.17 | 0.00 | -1.01 |
-| sf | -0.46 | -0.58 | 0.12 | -1.91 |
-| fs | -0.99 | -1.08 | 0.09 | -1.93 |
+| tt | -1.76 | -1.77 | 0.01 | -2.94 |
+| ss_hot | -2.28 | -2.40 | 0.12 | -4.58 |
+| ss_cold | -0.87 | -0.95 | 0.08 | -2.55 |
+| ff_hot | -2.40 | -2.32 | -0.08 | -3.46 |
+| ff_cold | -1.05 | -1.00 | -0.05 | -2.00 |
+| sf | -1.40 | -1.46 | 0.06 | -2.93 |
+| fs | -1.95 | -1.98 | 0.03 | -3.04 |
 
-The model reads within 0.16 dB of the .ac at every corner. The folded stack leads the quad stack by 0.84 to 2.10 dB, most at ss_hot, where the quad devices at this switch gm/ID have the least overdrive and the quad's second node costs the most.
+The model reads within 0.12 dB of the .ac at every corner. The folded stack leads the quad stack by 1.00 to 2.18 dB, most at ss_hot, where the quad devices at this switch gm/ID have the least overdrive and the quad's second node costs the most. On the routed estimate of commit 8c5ed31 the model read within 0.16 dB and the folded stack led by 0.84 to 2.10 dB.
 
 The model came to this by a split of the .ac. An earlier form of the gain chain, with a one-node pair drain, a purely capacitive gate load and shared drains counted twice, read 1.70 to 2.48 dB above the .ac of the same wired netlist. A probe on a copy of the crate, whose code is not kept, split that .ac at tt, ss_hot and ff_hot into the filter, 15 pair gm, the share of the pair current that reaches the output and the output node, and found these terms:
 
