@@ -85,9 +85,14 @@ def judge(row, value):
     return min(margins)
 
 
-def check(limits_path, names, roots):
-    """Judge each row at each corner; return the table rows and the worst corner of each row"""
+def check(limits_path, names, roots, only=None):
+    """Judge each row at each corner, or at the corners of only; return the table rows and the worst corner of each row"""
     corners, rows = read_limits(limits_path, names)
+    if only is not None:
+        unknown = [corner for corner in only if corner not in corners]
+        if unknown or not only:
+            raise CheckError(f"{limits_path}: no corner named {', '.join(unknown) or 'in an empty list'}")
+        corners = [corner for corner in corners if corner in only]
     table = []
     worst = {}
     for row in rows:
@@ -111,12 +116,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="binding rows at every corner")
     parser.add_argument("--limits", default="signoff/vm.limits.toml", help="limits file with the corners and rows")
     parser.add_argument("--rows", required=True, help="row names, separated by commas")
+    parser.add_argument("--corners", help="judge these corners of the limits file alone, separated by commas")
     parser.add_argument("runs", nargs="+", help="folders holding BENCH/CORNER run folders, searched in order")
     arguments = parser.parse_args(argv)
 
     try:
         names = [name for name in arguments.rows.split(",") if name]
-        table, worst = check(Path(arguments.limits), names, [Path(root) for root in arguments.runs])
+        only = None if arguments.corners is None else [corner for corner in arguments.corners.split(",") if corner]
+        table, worst = check(Path(arguments.limits), names, [Path(root) for root in arguments.runs], only)
     except CheckError as error:
         report(f"error: {error}")
         return 1
@@ -132,7 +139,7 @@ def main(argv=None):
     if missed:
         print(f"corner check FAIL: {', '.join(missed)} missed at a corner")
         return 1
-    print(f"corner check PASS: {len(worst)} rows at every corner")
+    print(f"corner check PASS: {len(worst)} rows at every corner judged")
     return 0
 
 

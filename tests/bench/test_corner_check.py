@@ -70,6 +70,24 @@ def test_missing_corner_fails(tmp_path, capsys):
     assert "no run of bench states at ss_hot" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("gain_fs, status", [(-2.99, 0), (-3.01, 1)])
+def test_one_corner_alone(tmp_path, capsys, gain_fs, status):
+    arguments = runs(tmp_path, {"tt": gain_fs}, {"tt": 3.0})
+    assert corner_check.main(["--corners", "tt"] + arguments) == status
+    out = capsys.readouterr().out
+    print(out)
+    assert "ss_hot" not in out
+    assert ("missed at a corner" in out) == (status == 1)
+
+
+def test_unknown_or_empty_corner_list_fails(tmp_path, capsys):
+    arguments = runs(tmp_path, {"tt": -1.0}, {"tt": 3.0})
+    assert corner_check.main(["--corners", "ff_hot"] + arguments) == 1
+    assert "no corner named ff_hot" in capsys.readouterr().err
+    assert corner_check.main(["--corners", ","] + arguments) == 1
+    assert "empty list" in capsys.readouterr().err
+
+
 def test_missing_figure_fails(tmp_path, capsys):
     arguments = runs(tmp_path, {"tt": -1.0, "ss_hot": -1.0}, {"tt": 3.0, "ss_hot": 3.0})
     (tmp_path / "runs" / "supply" / "tt" / "run.log").write_text("Total iterations = 120\n")
