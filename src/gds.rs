@@ -74,19 +74,7 @@ pub fn library(placement: &Placement, cells: &BTreeMap<String, Placement>) -> Re
     lib.units = GdsUnits::new(1e-3, 1e-9);
 
     // write each cell below the top once, leaves first
-    let mut order: Vec<&Placement> = Vec::new();
-    let mut pending = vec![placement];
-    while let Some(current) = pending.pop() {
-        for instance in &current.instances {
-            let Part::Cell(name) = &instance.part else { continue };
-            let cell = cells.get(name).ok_or_else(|| format!("{}: {} places {name}, which is not drawn", current.cell, instance.name))?;
-            if !order.iter().any(|c| c.cell == cell.cell) {
-                order.push(cell);
-                pending.push(cell);
-            }
-        }
-    }
-    for cell in order.iter().rev() {
+    for cell in placement.cells_under(cells)? {
         lib.structs.push(structure(cell)?);
     }
     lib.structs.push(structure(placement)?);

@@ -239,6 +239,26 @@ impl Placement {
         bounding_box(shapes.iter().map(|s| &s.rect)).ok_or_else(|| format!("{}: the cell draws nothing", self.cell))
     }
 
+    /// Every cell placed under this one, once each, leaves first
+    ///
+    /// A reference to a cell that `cells` does not hold is refused.
+    pub fn cells_under<'a>(&self, cells: &'a BTreeMap<String, Placement>) -> Result<Vec<&'a Placement>, String> {
+        let mut order: Vec<&'a Placement> = Vec::new();
+        let mut pending: Vec<&Placement> = vec![self];
+        while let Some(current) = pending.pop() {
+            for instance in &current.instances {
+                let Part::Cell(name) = &instance.part else { continue };
+                let cell = cells.get(name).ok_or_else(|| format!("{}: {} places {name}, which quevra has not drawn", current.cell, instance.name))?;
+                if !order.iter().any(|c| c.cell == cell.cell) {
+                    order.push(cell);
+                    pending.push(cell);
+                }
+            }
+        }
+        order.reverse();
+        Ok(order)
+    }
+
     /// Parts that are listed but not drawn
     pub fn undrawn(&self) -> Vec<&Instance> {
         self.instances.iter().filter(|i| i.at.is_none()).collect()

@@ -1,6 +1,6 @@
 // Tiling a cell into its views
 
-use crate::place::{Part, Placement};
+use crate::place::Placement;
 use crate::{gds, lef, netlist};
 use std::collections::BTreeMap;
 use std::fs;
@@ -8,20 +8,8 @@ use std::path::{Path, PathBuf};
 
 /// Subcircuits of every cell under the placement, leaves first, then its own
 pub fn netlist(placement: &Placement, cells: &BTreeMap<String, Placement>) -> Result<String, String> {
-    let mut order: Vec<&Placement> = Vec::new();
-    let mut pending = vec![placement];
-    while let Some(current) = pending.pop() {
-        for instance in &current.instances {
-            let Part::Cell(name) = &instance.part else { continue };
-            let cell = cells.get(name).ok_or_else(|| format!("{}: {} places {name}, which quevra has not drawn", current.cell, instance.name))?;
-            if !order.iter().any(|c| c.cell == cell.cell) {
-                order.push(cell);
-                pending.push(cell);
-            }
-        }
-    }
     let mut text = String::new();
-    for cell in order.iter().rev() {
+    for cell in placement.cells_under(cells)? {
         text += &netlist::spice(cell);
         text += "\n";
     }
