@@ -77,3 +77,32 @@ That left 4 minutes. To widen the margin, three steps were then made cheaper, ea
 | `quevra fftcheck vm` | 8 periods of settling instead of 12 | 103 s to 78 s | the four codes move by 0.0001 dB or less |
 | p1db bench | 4 periods of reference and 3 periods a step instead of 8 and 4 | 45 s to 29 s a run | ip1db moved by +0.07 dB at tt (-6.19 to -6.12 dBm) and +0.05 dB at ss_cold, because each step now settles for 2 periods before the period that is measured |
 
+## The states bench on the extracted array
+
+Once the block is drawn, signoff will run the benches on its extracted netlist. These runs show what the extracted array alone costs, with the rest of the block from its schematic. Each ran as `signoff sim CONFIG states --corner CORNER --samples 0 --schematic -j 1 --out DIR`, pinned to one core with `taskset`, from a configuration under `build/` that points the cell `vm` at the netlist (`doc/vm_layout.md`, section The benches on the extracted array). Up to three other simulations of other work ran on the 8-core machine at the same time, so the times may read a little high. The extracted array is that of commit 7cf709d, which ea7b9db keeps, joined to the schematic of ea7b9db by `benches/vm/extracted_array.py`.
+
+| netlist | MOSFETs | corner | one run | a code |
+|---|---|---|---|---|
+| schematic of commit 69aa5ed | 662, 270 of them shorted dummies | tt | 74 s | 1.1 s |
+| | | ss_hot | 69 s | 1.0 s |
+| schematic of commit ea7b9db, which leaves the shorted dummies out | 392 | tt | 23.5 s | 0.36 s |
+| | | ss_hot | 25.2 s | 0.38 s |
+| extracted array (with R and C), the rest from the schematic of ea7b9db | 1082, 480 of them in the dummy and spare tiles, with 8188 capacitors and 4031 resistors | tt | 3326 s | 50 s |
+| | | ss_hot | 3202 s | 48.5 s |
+
+The four runs of commit 69aa5ed ran at once on four cores. The two runs of the extracted array ran at once on two cores, beside the probes below and the schematic runs of ea7b9db on two others. A first pair of runs on the extracted array of commit 69aa5ed was stopped by signoff's 30-minute limit on one run after 24 and 25 of the 66 codes (about 75 s a code, four runs at once), so the configuration gives the bench `minutes = 240`. The two-code I/Q copy of the deck took 119 s at tt and 89 s at ss_hot on the extracted array, and 4 s on the schematic.
+
+At 50 s a code, 47 states runs would take about 43 hours of CPU, 22 hours on 2 cores, against the 60 minutes of the whole CI run and the aim of 0.5 s a code. The states bench cannot run on this netlist in CI as it stands. To find where the time goes, one code (I = 15, Q = 0) was run at tt on copies of the joined netlist, changed as the table says. The copies are not kept.
+
+| array netlist | one run | gain_fs at tt |
+|---|---|---|
+| as extracted | 72 s | -2.01 dB |
+| without the 480 devices that have every terminal on vss | 53 s | -2.01 dB |
+| without the dummies, and the pieces of ph0 to ph270 joined (their 140 resistors dropped) | 29 s | -1.85 dB |
+| the same with the pieces of outp and outn joined instead (150 resistors) | 28.5 s | -1.89 dB |
+| the same with the pieces of the 90 stack nodes joined instead (510 resistors) | 11.6 s | -1.94 dB |
+| the same with the pieces of vss, vdd and vtail joined instead (2891 resistors) | 12.5 s | -1.88 dB |
+| capacitors only, every resistor dropped and its pieces joined | 4.6 s | -1.52 dB |
+| capacitors only, without the dummies | 3.4 s | -1.52 dB |
+
+The resistors cost most of the time, and leaving out the dummies saves about a quarter of it. A netlist with capacitors alone runs at the schematic's speed, but it reads 0.49 dB more gain, which the four groups of resistors share (0.16 dB on the phase lines, 0.12 dB on the outputs, 0.07 dB on the stack nodes and 0.13 dB on the supplies). It therefore cannot stand in for the extracted netlist at sign-off.
