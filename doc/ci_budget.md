@@ -57,7 +57,21 @@ The supply and wake benches step the sources 64 times instead of 32, because the
 
 ## Measured run of CI
 
-`.ci/run` on a clean clone of commit 74724aa (the folded stack), with an empty HOME and `taskset -c 0,1` to hold it to 2 cores of the 8-core machine, passed in 28 min 17 s (52 min of user CPU). The log gives these parts: building quevra 1 min 50 s, characterising on 2 workers 106 s, `quevra fftcheck vm` 38 s, DRC of `vm_unit` 63 s and the spec check of `signoff run signoff/vm.toml` 1197 s, which holds the 47 states runs. The rest (fetching, the tests, sizing with its .ac search, drawing, opcheck, the TIA's sign-off and `make corners`) took about 3 minutes together.
+`.ci/run` on a clean clone of commit a0d1245 (the drawn array, with the shorted dummies left out of the netlists and the array's four faults), with an empty HOME and `taskset -c 6,7` to hold it to 2 cores of the 8-core machine, passed in 23 min 41 s. Two simulations of other work ran on other cores for its first half. The log gives these parts:
+
+| part | wall time |
+|---|---|
+| building quevra | 1 min 59 s |
+| characterising on 2 workers | 99 s |
+| `quevra fftcheck vm` | 16 s |
+| DRC of `vm_unit` and `vm_array` | 38 s |
+| PEX of both | 52 s |
+| the spec check of `signoff run signoff/vm.toml`, which holds the 47 states runs | 778 s |
+| the faults check: the two layout faults and the two phase faults at tt | 175 s |
+
+The rest (fetching, the tests, sizing with its .ac search on the extracted wiring, drawing, opcheck, the layout and wiring checks, the TIA's sign-off and `make corners`) took about 2.5 minutes together. The two phase faults at every sample would add about 40 minutes (`quevra:tool:spec_faults` in `signoff/pending`), so they run with `--release` only.
+
+The earlier runs follow. `.ci/run` on a clean clone of commit 74724aa (the folded stack), with an empty HOME and `taskset -c 0,1` to hold it to 2 cores of the 8-core machine, passed in 28 min 17 s (52 min of user CPU). The log gives these parts: building quevra 1 min 50 s, characterising on 2 workers 106 s, `quevra fftcheck vm` 38 s, DRC of `vm_unit` 63 s and the spec check of `signoff run signoff/vm.toml` 1197 s, which holds the 47 states runs. The rest (fetching, the tests, sizing with its .ac search, drawing, opcheck, the TIA's sign-off and `make corners`) took about 3 minutes together.
 
 The run before the folded stack, on a clean clone of commit c425c4c, passed in 56 min 2 s (108 min of user CPU). Its parts:
 

@@ -10,6 +10,21 @@ These are the figures of the phase shifter's schematic, `build/vm/vm.spice` as `
 | D | `build/venv/bin/python benches/vm/states_cold_check.py build/signoff/vm/spec/states/ss_hot`, on run A's states run at ss_hot |
 | E | `quevra fftcheck vm` |
 
+The tables below are those of commit 8c5ed31. Since then the sizing holds its margin on the wiring of the drawn array, which raised the unit current to 110 uA, and the netlists leave the shorted dummy devices out. `.ci/run` on a clean clone of commit a0d1245 (runs A and B of that commit) gives these worst figures, on the schematic as before:
+
+| figure | limit | over the seven corners | over the 40 samples at tt |
+|---|---|---|---|
+| phase_rms_deg | 3.0 at most | 0.928 at ff_hot | 0.837 to 1.013 |
+| gain_rms_db | 0.8 at most | 0.146 at ss_cold | 0.136 to 0.156 |
+| gain_fs_db | -3.0 at least | -0.38 at ss_hot | -1.76 to 1.77 |
+| idd_ma | 6.0 at most | 3.62 at ff_cold | 2.28 to 4.22 |
+| idd_off_ua | 10 at most | 7.07 at ff_hot | 4.33 to 6.64 |
+| gain_range_db | 17 at least (stretch) | 23.08 at ff_hot | |
+| ip1db_dbm | -10 at least (stretch) | -6.23 at ss_cold | |
+| nf_db | 15 at most (stretch) | 17.74 at ff_hot, and 14.94 at ff_cold, the only corner that meets it | |
+
+The layout document gives the states bench with the extracted array in place of the schematic one.
+
 ## Corners
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | run |
