@@ -166,10 +166,13 @@ Findings
      - The check derives the dummy ring and the guard ring that must be there from the
        grid size in the sizing, not from the placement's list of dummies. See the plan,
        section Phase shifter, Layout.
-     - Not covered yet. The layout check does not exist, and neither do its two fault
-       patches (one in ``place`` and one in the GDS writer), each of which must fail it.
-       The pending rows ``quevra:layoutcheck`` and ``quevra:fault:drop_dummies`` hold it
-       open.
+     - Covered. ``quevra layoutcheck vm`` reads the written GDS and takes the grid from
+       ``[block.grid]`` of the sizing and the spares from the centroid order, never from
+       the placement. Two faults in ``signoff/vm.toml`` drop the dummies, one in the
+       placement (``drop_dummies_place``) and one in the GDS writer alone
+       (``drop_dummies_gds``), and the check fails on both (faults check of ``.ci/run``
+       on commit a0d1245). Its tests cut the ring on each side, remove it, and remove one
+       and two dummies and a spare (``tests/layoutcheck.rs``).
    * - R12
      - rppd moves -0.97 to +0.90 dB over the corners with temperature, because its
        contacts have -950 ppm/K. That leaves only 0.03 to 0.12 dB of the +-1 dB window

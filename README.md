@@ -283,4 +283,16 @@ The wake bench is kept out of `signoff/vm.toml`, and so out of CI, because its 4
 
 `make check` runs the Rust and Python tests, characterises, sizes and draws everything again from source, and runs `quevra opcheck vm`, `quevra fftcheck vm`, `quevra layoutcheck vm` and the wiring check. It then signs off, and holds the phase shifter's binding rows at every corner with `benches/vm/corner_check.py`. That last step stands in for signoff, which judges a row that has mismatch samples over those samples at tt alone (the `tool:` row in `signoff/pending`). The step runs the supply bench at the seven corners and reads the states runs that `signoff run` made at each corner.
 
+`signoff/vm.toml` plants the phase shifter's faults in copies of the project, each a patch under `tests/faults/` whose first lines say that it is a deliberate test bug:
+
+| fault | what the patch breaks | caught by |
+|---|---|---|
+| `drop_dummies_place` | the placement leaves out the ring of dummy tiles | `quevra layoutcheck vm` |
+| `drop_dummies_gds` | the GDS writer leaves out the dummy tiles, while the netlist keeps them | `quevra layoutcheck vm` |
+| `msb_half_width` | the I array's MSB units are drawn at half width | the phase_rms row at its 40 samples, with `signoff run --release` only |
+| `swap_quadrant` | the `p` and `n` lines of one I bit are swapped in the net assignment | the same |
+| `msb_half_width_tt`, `swap_quadrant_tt` | the same two patches | the phase_rms row at tt, judged by `benches/vm/corner_check.py --corners tt` on one states run |
+
+The two phase faults at every sample would add about 40 minutes to CI, because signoff simulates each of them and the clean design one job at a time, so CI holds them at tt (the `tool:` row `quevra:tool:spec_faults` in `signoff/pending`).
+
 `make signoff` runs `signoff run` on `signoff/vm.toml` and `signoff/tia.toml`. `signoff/vm.toml` lists the cells `vm_unit` and `vm_array` with their ports, so `signoff run` holds both to DRC, LVS, PEX and LEF. The block `vm` is listed without a layout (`layout = ""`), which signoff only notes. Each run writes its report to `build/signoff/NAME/report.json`, with each tool's script and log beside it. The specification's corners and rows are the locked copies `signoff/vm.limits.toml` and `signoff/tia.limits.toml`, which must stay equal to the project's locked specification.
