@@ -149,6 +149,23 @@ pub fn check(library: &GdsLibrary, grid: &Grid, file: &str) -> Result<Verdict, S
         ));
     }
 
+    // require the dummy to draw the unit's device rows, not only its outline
+    let mut rows_held = Vec::new();
+    for layer in [Layer::Activ, Layer::GatPoly] {
+        let (own, drawn) = (devices_drawn(unit, layer, file)?, devices_drawn(dummy, layer, file)?);
+        if own.is_empty() || own != drawn {
+            return Ok(Verdict {
+                held: Vec::new(),
+                findings: vec![format!(
+                    "{file}: {DUMMY_CELL} draws {} {layer:?} rectangles where {UNIT_CELL} draws {}, so it does not hold the unit's device rows",
+                    drawn.len(),
+                    own.len()
+                )],
+            });
+        }
+        rows_held.push(format!("{} {layer:?}", own.len()));
+    }
+
     // collect the references and the ring's layers at the top level
     let mut references = Vec::new();
     let mut activ = Vec::new();
@@ -205,6 +222,7 @@ pub fn check(library: &GdsLibrary, grid: &Grid, file: &str) -> Result<Verdict, S
     }
 
     let mut verdict = Verdict::default();
+    verdict.held.push(format!("layoutcheck: {DUMMY_CELL} draws the {} rectangles of {UNIT_CELL}'s device rows", rows_held.join(" and ")));
     let (rows, columns) = (grid.active_rows, grid.active_columns);
     let (origin, empty) = match lattice(&units, pitch, grid) {
         Ok(found) => found,
@@ -448,6 +466,20 @@ fn outline(cell: &GdsStruct, file: &str) -> Result<Option<Rect>, String> {
         [boundary] => rectangle(boundary).map(Some).ok_or_else(|| format!("{file}: {}: the prBoundary (189/4) outline is not a rectangle", cell.name)),
         more => Err(format!("{file}: {} has {} prBoundary (189/4) outlines, not one", cell.name, more.len())),
     }
+}
+
+/// Rectangles of one drawn layer in a tile, sorted; a shape that is not a rectangle is refused
+fn devices_drawn(cell: &GdsStruct, layer: Layer, file: &str) -> Result<Vec<Rect>, String> {
+    let mut rects = Vec::new();
+    for element in &cell.elems {
+        if let GdsElement::GdsBoundary(boundary) = element {
+            if (boundary.layer, boundary.datatype) == drawn(layer) {
+                rects.push(rectangle(boundary).ok_or_else(|| format!("{file}: {}: a {layer:?} boundary is not a rectangle", cell.name))?);
+            }
+        }
+    }
+    rects.sort();
+    Ok(rects)
 }
 
 /// Rectangle of a closed five-point boundary, or none if it has another shape

@@ -365,6 +365,7 @@ fn wiring_vm(netlist: &Path, out: &Path, against: Option<&Path>) -> Result<(), S
     if let Some(committed) = against {
         print!("{}", extracted::check_against(&figures.wiring(), committed)?);
         println!("quevra: every worst value is within {} % of {}", extracted::DRIFT_LIMIT_PCT, committed.display());
+        print!("quevra: {}", extracted::check_nets_against(out, committed)?);
     }
     Ok(())
 }
@@ -419,10 +420,23 @@ fn opcheck_vm(sizing: &Path, netlist: &Path, corners: &Path, out: &Path) -> Resu
                 "{corner:<8} {state:<9} stack VDS of ui0_0: tail {:.3} V, pair {:.3} V, switch {:.3} V (sized {tail:.3}, {pair:.3}, {switch:.3})",
                 measured["tail_vds_unit_v"], measured["pair_vds_v"], measured["switch_vds_v"]
             );
-        } else {
-            println!("{corner:<8} {state:<9} gate bias droop {:.3} V", prediction.bias.gate_bias_v - measured["gate_bias_v"]);
         }
         figures.extend(found);
+    }
+
+    // print the measured droop: the enabled gate bias at 15, 15 less the disabled one
+    for disabled in runs.iter().filter(|run| !run.enabled) {
+        let corner = &disabled.corner;
+        let enabled = runs.iter().find(|run| run.enabled && run.corner == *corner && run.state == "15,15");
+        let prediction = vm::prediction(&sizing, corner)?;
+        let sized = prediction.bias.gate_bias_v - prediction.bias.gate_bias_disabled_v;
+        match enabled {
+            Some(run) => println!(
+                "{corner:<8} gate bias droop {:.3} V measured (sized {sized:.3} V)",
+                run.measured["gate_bias_v"] - disabled.measured["gate_bias_v"]
+            ),
+            None => return Err(format!("opcheck at {corner}: no enabled run at 15, 15 to measure the gate-bias droop against")),
+        }
     }
     let verdict = opcheck::judge(figures, OPCHECK_LIMIT)?;
     print!("{}", verdict.report());

@@ -1,10 +1,5 @@
 // Placement of a cell
 
-// The placement is the one description of a cell that every writer reads: the
-// devices with the net on each terminal, the finger rows that draw them, the
-// ties and rings, the wires and vias with their nets, the port pins and the
-// cells placed inside it. The netlist, GDS and LEF are functions of it alone.
-
 use crate::layout::geom::{Rect, bounding_box};
 use crate::layout::leaf::{self, FingerRow, Nmos, RowPart};
 use crate::layout::rules::{Layer, Purpose};
@@ -110,6 +105,12 @@ pub struct Instance {
     pub at: Option<(i64, i64)>,
 }
 
+/// The one description of a cell that every writer reads
+///
+/// It holds the devices with the net on each terminal, the finger rows that
+/// draw them, the ties and rings, the wires and vias with their nets, the port
+/// pins and the cells placed inside it. The netlist, GDS and LEF are functions
+/// of it alone.
 #[derive(Clone, Debug, Serialize)]
 pub struct Placement {
     pub cell: String,
@@ -241,21 +242,22 @@ impl Placement {
 
     /// Every cell placed under this one, once each, leaves first
     ///
-    /// A reference to a cell that `cells` does not hold is refused.
+    /// Each cell comes after every cell that it places, however deep. A
+    /// reference to a cell that `cells` does not hold is refused.
     pub fn cells_under<'a>(&self, cells: &'a BTreeMap<String, Placement>) -> Result<Vec<&'a Placement>, String> {
-        let mut order: Vec<&'a Placement> = Vec::new();
-        let mut pending: Vec<&Placement> = vec![self];
-        while let Some(current) = pending.pop() {
-            for instance in &current.instances {
+        fn visit<'a>(cell: &Placement, cells: &'a BTreeMap<String, Placement>, order: &mut Vec<&'a Placement>) -> Result<(), String> {
+            for instance in &cell.instances {
                 let Part::Cell(name) = &instance.part else { continue };
-                let cell = cells.get(name).ok_or_else(|| format!("{}: {} places {name}, which quevra has not drawn", current.cell, instance.name))?;
-                if !order.iter().any(|c| c.cell == cell.cell) {
-                    order.push(cell);
-                    pending.push(cell);
+                let placed = cells.get(name).ok_or_else(|| format!("{}: {} places {name}, which quevra has not drawn", cell.cell, instance.name))?;
+                if !order.iter().any(|c| c.cell == placed.cell) {
+                    visit(placed, cells, order)?;
+                    order.push(placed);
                 }
             }
+            Ok(())
         }
-        order.reverse();
+        let mut order = Vec::new();
+        visit(self, cells, &mut order)?;
         Ok(order)
     }
 

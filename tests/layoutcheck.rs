@@ -400,3 +400,22 @@ fn grid_one_column_off_fails() {
     assert_fails(&gds, &case("wide.toml"), &["the spare slots are not known", "a 4 by 9 grid cannot be ordered"]);
     assert_fails(&gds, &case("narrow.toml"), &["vm_unit references do not form the 4 x 7 active grid", "lies outside the active grid"]);
 }
+
+#[test]
+fn dummy_without_its_device_rows_fails() {
+    // keep the dummy's outline and tap, and drop one gate of its rows, then every device
+    for drop_all in [false, true] {
+        let mut library = good_array();
+        let dummy = library.structs.iter_mut().find(|s| s.name == DUMMY_CELL).expect("library holds vm_dummy");
+        let gate = |e: &GdsElement| matches!(e, GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (5, 0) || (drop_all && (b.layer, b.datatype) == (1, 0) && b.xy[0].y < 8000));
+        let position = dummy.elems.iter().position(gate).expect("vm_dummy draws a gate");
+        if drop_all {
+            dummy.elems.retain(|e| !gate(e));
+        } else {
+            dummy.elems.remove(position);
+        }
+        println!("vm_dummy left with {} elements", dummy.elems.len());
+        let gds = save(if drop_all { "layoutcheck_empty_dummy" } else { "layoutcheck_dummy_gate" }, &library);
+        assert_fails(&gds, &case("grid.toml"), &["does not hold the unit's device rows"]);
+    }
+}

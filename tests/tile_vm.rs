@@ -160,7 +160,7 @@ fn tile_too_narrow_for_its_metal3_lines_is_refused() {
     // two pair fingers of 4.32 um take two gate pitches off each pair, and the
     // 8.16 um tile then holds 11 of the 13 lines that a column can need
     let text = edited("unit.pair", "fingers", "fingers", Some("2"));
-    assert_refused("tile_too_narrow_for_its_metal3_lines_is_refused", Some(&text), &["Metal3 lines", "holds only"]);
+    assert_refused("tile_too_narrow_for_its_metal3_lines_is_refused", Some(&text), &["Metal3 lines", "holds only", "unit.pair.fingers"]);
 }
 
 /// One device line of the netlist
@@ -405,16 +405,18 @@ fn pair_drains_share_one_diffusion_with_switch_sources() {
     // between a switch (1.6 um) and a pair finger (2.16 um) the Activ steps
     // Act.c = 230 nm from the wider gate, so the switch takes 380 - 230 = 150
     // nm at 1.6 um and the pair 230 nm at 2.16 um. A share's perimeter is
-    // twice its width plus the gate edge.
+    // twice its width plus the gate edge, and the wider share the step's edge.
     //   steer_ap source da, beside pair_p: as = 150 x 1600 = 240000 nm2, ps = 2 x 150 + 1600 = 1900 nm
     //   steer_ap drain outp, beside steer_bn: ad = 190 x 1600 = 304000 nm2, pd = 2 x 190 + 1600 = 1980 nm
     //   pair_p source tail, two strips of two 190 nm halves: as = 4 x 190 x 2160 = 1641600 nm2,
     //     ps = 4 x (2 x 190 + 2160) = 10160 nm
     //   pair_p drain da, two outer 230 nm shares and one strip of two 190 nm halves:
-    //     ad = (230 + 190 + 190 + 230) x 2160 = 1814400 nm2, pd = 2 x (2 x 230 + 2160) + 2 x (2 x 190 + 2160) = 10320 nm
+    //     ad = (230 + 190 + 190 + 230) x 2160 = 1814400 nm2,
+    //     pd = 2 x (2 x 230 + 2160) + 2 x (2 x 190 + 2160) + 2 x (2160 - 1600) = 11440 nm,
+    //     the last term the two edges where the Activ steps down to a switch
     // OUTER = 340 nm is the Activ edge to the first gate, which neither device touches.
     assert_eq!((OUTER_DIFFUSION, INNER_DIFFUSION, ACT_C), (340, 380, 230), "kit rules behind the hand values");
-    let hand: [(&str, i64, [i64; 4]); 2] = [("steer_ap", 1600, [240_000, 304_000, 1900, 1980]), ("pair_p", 2160, [1_641_600, 1_814_400, 10_160, 10_320])];
+    let hand: [(&str, i64, [i64; 4]); 2] = [("steer_ap", 1600, [240_000, 304_000, 1900, 1980]), ("pair_p", 2160, [1_641_600, 1_814_400, 10_160, 11_440])];
     let text = fs::read_to_string(out.join("vm_unit.spice")).unwrap();
     let cards = parse_netlist(&text);
     for (name, finger_w, expected) in hand {

@@ -320,3 +320,49 @@ fn least_margin_found_in_either_order() {
         assert!(result.is_err());
     }
 }
+
+/// Run the command on array_small.spice with one capacitor line changed, against a committed file
+fn against_with(test: &str, line: &str, changed: &str, committed: &Path) -> (bool, String) {
+    let folder = scratch(test);
+    let text = std::fs::read_to_string(case("array_small.spice")).unwrap();
+    assert!(text.contains(line), "array_small.spice has no line {line}");
+    let netlist = folder.join("changed.spice");
+    std::fs::write(&netlist, text.replace(line, changed)).unwrap();
+    let out = folder.join("wiring.toml");
+    quevra(&["wiring", "vm", "--netlist", netlist.to_str().unwrap(), "--out", out.to_str().unwrap(), "--against", committed.to_str().unwrap()])
+}
+
+#[test]
+fn every_net_is_held_to_the_committed_file() {
+    let committed = case("committed_small.toml");
+
+    // ph90 (9.5 fF, never the worst) 2.95 percent up holds, 3.16 percent up fails
+    let (passed, _) = against_with("nets_ph90_inside", "C3 ph90 0 8f", "C3 ph90 0 8.28f", &committed);
+    assert!(passed);
+    let (passed, text) = against_with("nets_ph90_past", "C3 ph90 0 8f", "C3 ph90 0 8.3f", &committed);
+    assert!(!passed && text.contains("nets.ph90_ff 9.8 extracted, 9.5 in"), "{text}");
+
+    // ph180, the least line, 0.67 percent up moves the phase asymmetry 0.99 points, 0.89 percent up 1.32
+    let (passed, _) = against_with("nets_asymmetry_inside", "C4 ph180 vss 9e-15", "C4 ph180 vss 9.06e-15", &committed);
+    assert!(passed);
+    let (passed, text) = against_with("nets_asymmetry_past", "C4 ph180 vss 9e-15", "C4 ph180 vss 9.08e-15", &committed);
+    assert!(!passed && text.contains("nets.phase_asymmetry_pct"), "{text}");
+}
+
+#[test]
+fn node_counts_and_a_missing_nets_table_fail() {
+    let folder = scratch("nets_counts");
+    let text = std::fs::read_to_string(case("committed_small.toml")).unwrap();
+
+    // a committed count one node off
+    let counted = folder.join("counted.toml");
+    std::fs::write(&counted, text.replace("pair_drain_nodes = 6", "pair_drain_nodes = 7")).unwrap();
+    let (passed, output) = against_with("nets_counts_run", "C3 ph90 0 8f", "C3 ph90 0 8f", &counted);
+    assert!(!passed && output.contains("nets.pair_drain_nodes 6 extracted, 7 in"), "{output}");
+
+    // a committed file without [nets]
+    let bare = folder.join("bare.toml");
+    std::fs::write(&bare, &text[..text.find("[nets]").unwrap()]).unwrap();
+    let (passed, output) = against_with("nets_bare_run", "C3 ph90 0 8f", "C3 ph90 0 8f", &bare);
+    assert!(!passed && output.contains("no [nets] table to compare"), "{output}");
+}

@@ -267,7 +267,7 @@ pub fn array(parts: &UnitDevices, grid: &Grid) -> Result<ArrayCells, String> {
     let top_edge = ring_outer.y1 + EDGE_GAP;
     let exit_x = |k: usize| (grid.active_columns as i64 / 2) * width + plan.risers[0] + (k as i64 - 1) * OUTPUT_EXIT_PITCH;
 
-    // give outp a vdd shield where outn has the inn riser, so both buses see one environment
+    // give outp a vdd shield where outn has the inn riser, so each bus has a neighbour at one distance on both sides
     let shield = plan.outputs[0] - (plan.risers[0] - plan.outputs[0]);
     if shield - OUTPUT_WIDTH / 2 < crate::layout::rules::MN_E {
         return Err(format!("vm_array: the vdd shield at x = {shield} nm leaves its tile"));

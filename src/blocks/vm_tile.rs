@@ -196,6 +196,9 @@ fn pad_x(placement: &Placement, device: &str) -> Result<i64, String> {
     Err(format!("{}: no gate pad of {device}", placement.cell))
 }
 
+/// The sizing keys that set the tile's width and where its strips and pads lie
+const PLACED_BY: &str = "the tile's width and the places of its pads and strips follow unit.pair.fingers, unit.tail.fingers and unit.*.l_um";
+
 /// The tile's plan: risers beside the pair pads, buses beside their strips, Metal3 lines in the gaps
 ///
 /// Each riser and bus stands one stack offset to the left of what it serves,
@@ -211,11 +214,11 @@ pub fn plan(parts: &UnitDevices) -> Result<TilePlan, String> {
     for &x in &outputs {
         for &r in &risers {
             if (x - r).abs() < OUTPUT_WIDTH / 2 + TRACK_WIDTH / 2 + MN_E {
-                return Err(format!("vm_unit: a bus at x = {x} nm comes within Mn.e of a riser at {r} nm"));
+                return Err(format!("vm_unit: a bus at x = {x} nm comes within Mn.e of a riser at {r} nm; {PLACED_BY}"));
             }
         }
         if x - OUTPUT_WIDTH / 2 < MN_E || x + OUTPUT_WIDTH / 2 > width - MN_E {
-            return Err(format!("vm_unit: a bus at x = {x} nm comes within Mn.e of the tile's side"));
+            return Err(format!("vm_unit: a bus at x = {x} nm comes within Mn.e of the tile's side; {PLACED_BY}"));
         }
     }
 
@@ -233,7 +236,7 @@ pub fn plan(parts: &UnitDevices) -> Result<TilePlan, String> {
         }
     }
     if slots.len() < SLOTS {
-        return Err(format!("vm_unit: a tile {width} nm wide holds only {} of the {SLOTS} Metal3 lines", slots.len()));
+        return Err(format!("vm_unit: a tile {width} nm wide holds only {} of the {SLOTS} Metal3 lines; {PLACED_BY}", slots.len()));
     }
     Ok(TilePlan { width, risers, outputs, slots })
 }

@@ -56,7 +56,6 @@ const _: () = assert!(PAD_LENGTH >= BAR_HEIGHT);
 const _: () = assert!(GAT_A1 + INNER_DIFFUSION - BAR_HEIGHT - GRID >= GAT_B);
 const _: () = assert!(GAT_A1 + INNER_DIFFUSION - PAD_LENGTH - GRID >= M1_B);
 
-
 /// Size that a device refused
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum SizeField {
@@ -309,7 +308,8 @@ impl FingerRow {
     ///
     /// A device takes the diffusion from a gate to the strip's step, or the
     /// whole strip at an end of the row. Its perimeter counts the part's top and
-    /// bottom and the gate edge, and the outer edge at an end of the row.
+    /// bottom and the gate edge, the outer edge at an end of the row, and the
+    /// step's edge when its gate is the wider of the two.
     pub fn shares(&self) -> Vec<StripShare> {
         let last = self.gates.len() - 1;
         let mut shares = Vec::new();
@@ -318,8 +318,11 @@ impl FingerRow {
             let left = if i == 0 { 0 } else { self.step(i) };
             let right = if i == last { self.width() } else { self.step(i + 1) };
             let h = g.finger_w;
-            for (strip, width, whole) in [(i, gate.x0 - left, i == 0), (i + 1, right - gate.x1, i == last)] {
-                let perimeter = 2 * width + if whole { 2 * h } else { h };
+            let neighbours = [i.checked_sub(1).map(|k| self.gates[k].finger_w), self.gates.get(i + 1).map(|n| n.finger_w)];
+            for ((strip, width, whole), neighbour) in [(i, gate.x0 - left, i == 0), (i + 1, right - gate.x1, i == last)].into_iter().zip(neighbours) {
+                // the wider gate's share also takes the edge where the Activ steps
+                let step = neighbour.map_or(0, |n| (h - n).max(0));
+                let perimeter = 2 * width + if whole { 2 * h } else { h } + step;
                 shares.push(StripShare { device: g.device, strip, area: width * h, perimeter });
             }
         }

@@ -17,6 +17,9 @@ pub const OUTPUTS: [&str; 2] = ["outp", "outn"];
 /// Largest drift of a worst value from the committed wiring, percent
 pub const DRIFT_LIMIT_PCT: f64 = 3.0;
 
+/// Largest move of an asymmetry of the [nets] table, in percentage points
+pub const ASYMMETRY_LIMIT_POINTS: f64 = 1.0;
+
 /// Keys of the [nets] table of an extracted wiring file
 pub const NET_KEYS: [&str; 16] = [
     "ph0_ff",
@@ -420,6 +423,53 @@ pub fn check_against(found: &Wiring, committed_path: &Path) -> Result<String, St
         Ok(report)
     } else {
         Err(format!("the extracted wiring drifts more than {DRIFT_LIMIT_PCT} % from {shown}:\n  {}", drifted.join("\n  ")))
+    }
+}
+
+/// Every figure of the [nets] tables of two wiring files, held to each other
+///
+/// Node counts must agree exactly, capacitances within the drift limit and
+/// asymmetries within their limit in points. A file without a [nets] table
+/// is refused, because its figures cannot be compared.
+pub fn check_nets_against(found_path: &Path, committed_path: &Path) -> Result<String, String> {
+    let nets = |path: &Path| -> Result<toml::Table, String> {
+        let shown = path.display();
+        wiring::read_extracted(path)?;
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{shown}: {e}"))?;
+        let table: toml::Table = toml::from_str(&text).map_err(|e| format!("{shown}: {}", e.to_string().trim_end()))?;
+        match table.get("nets") {
+            Some(toml::Value::Table(nets)) => Ok(nets.clone()),
+            _ => Err(format!("{shown}: no [nets] table to compare")),
+        }
+    };
+    let (now, before) = (nets(found_path)?, nets(committed_path)?);
+    let number = |table: &toml::Table, key: &str| match table.get(key) {
+        Some(toml::Value::Float(value)) => *value,
+        Some(toml::Value::Integer(value)) => *value as f64,
+        _ => f64::NAN,
+    };
+    let shown = committed_path.display();
+    let mut moved = Vec::new();
+    for key in NET_KEYS {
+        let (a, b) = (number(&now, key), number(&before, key));
+        let held = if key.ends_with("_nodes") {
+            a == b
+        } else if key.ends_with("_pct") {
+            (a - b).abs() <= ASYMMETRY_LIMIT_POINTS
+        } else {
+            b > 0.0 && ((a - b) / b * 100.0).abs() <= DRIFT_LIMIT_PCT
+        };
+        if !held {
+            moved.push(format!("nets.{key} {a} extracted, {b} in {shown}"));
+        }
+    }
+    if moved.is_empty() {
+        Ok(format!("every figure of [nets] is within its limit of {shown}\n"))
+    } else {
+        Err(format!(
+            "the extracted nets move past their limits ({DRIFT_LIMIT_PCT} % a capacitance, {ASYMMETRY_LIMIT_POINTS} point an asymmetry, counts exactly) from {shown}:\n  {}",
+            moved.join("\n  ")
+        ))
     }
 }
 

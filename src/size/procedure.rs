@@ -554,6 +554,15 @@ fn worst_gain(sizing: &VmSizing) -> f64 {
     sizing.block.as_ref().map(|b| b.corners.iter().map(|p| p.gain_fs_db).fold(f64::INFINITY, f64::min)).unwrap_or(f64::NEG_INFINITY)
 }
 
+/// Figure of a miss that the search's .ac holds instead of the model
+pub const GAIN_FIGURE: &str = "gain_fs_db";
+
+/// Rank of a sizing: one that meets every figure, then one that misses gain_fs
+/// alone, which the search's .ac decides, then the more gain at the worst corner
+fn preference(misses: &[Miss], worst_gain_db: f64) -> (bool, bool, f64) {
+    (misses.is_empty(), misses.iter().all(|m| m.figure == GAIN_FIGURE), worst_gain_db)
+}
+
 /// Try each unit current and keep the one with the most gain at its worst corner
 pub fn size(inputs: &Inputs, progress: &mut dyn FnMut(&str)) -> Result<Outcome, String> {
     let mut best: Option<(VmSizing, Vec<Miss>)> = None;
@@ -570,9 +579,7 @@ pub fn size(inputs: &Inputs, progress: &mut dyn FnMut(&str)) -> Result<Outcome, 
         progress(&format!("unit current {unit_ua:.1} uA: worst gain_fs {:.2} dB, {} figures miss", worst_gain(&sizing), missed.len()));
         let better = match &best {
             None => true,
-            Some((kept, kept_misses)) => {
-                (missed.is_empty(), worst_gain(&sizing)) > (kept_misses.is_empty(), worst_gain(kept))
-            }
+            Some((kept, kept_misses)) => preference(&missed, worst_gain(&sizing)) > preference(kept_misses, worst_gain(kept)),
         };
         if better {
             best = Some((sizing, missed));
@@ -650,4 +657,30 @@ pub fn report(spec: &VmSpec, sizing: &VmSizing) -> Result<String, String> {
     let table = &block.states;
     writeln!(out, "state table: radius {:.3}, ideal RMS errors {:.3} deg and {:.3} dB", table.radius, table.phase_rms_deg, table.gain_rms_db).unwrap();
     Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::{GAIN_FIGURE, Miss, preference};
+
+    fn miss(figure: &str) -> Miss {
+        Miss { corner: "ss_hot".to_string(), figure: figure.to_string(), value: 0.0, limit: String::new() }
+    }
+
+    #[test]
+    fn a_miss_of_gain_alone_outranks_more_gain_with_another_miss() {
+        let gain_only = vec![miss(GAIN_FIGURE)];
+        let gain_and_supply = vec![miss(GAIN_FIGURE), miss("idd_ma")];
+
+        // check both orders of the two candidates
+        for (first, second) in [(&gain_only, &gain_and_supply), (&gain_and_supply, &gain_only)] {
+            let (a, b) = (preference(first, -3.2), preference(second, -3.1));
+            let kept = if b > a { second } else { first };
+            println!("{first:?} at -3.2 dB against {second:?} at -3.1 dB: keeps {} misses", kept.len());
+        }
+        assert!(preference(&gain_only, -3.3) > preference(&gain_and_supply, -3.1));
+        assert!(preference(&[], -2.9) > preference(&gain_only, -2.0));
+        assert!(preference(&gain_only, -3.05) > preference(&gain_only, -3.15));
+        assert!(preference(&gain_and_supply, -3.05) > preference(&gain_and_supply, -3.15));
+    }
 }

@@ -6,7 +6,7 @@
 // while the .ac at the worst corner rises.
 
 use super::passives::Corner;
-use super::procedure::{self, Inputs, Outcome};
+use super::procedure::{self, GAIN_FIGURE, Inputs, Outcome};
 use super::vm::{AcCheck, VmSizing};
 use super::wiring::{ExtractionRules, Grid, Wiring};
 use crate::blocks;
@@ -27,9 +27,6 @@ const LINE_SPACE_STEPS: [f64; 2] = [1.5, 2.0];
 
 /// Filter capacitance tried, as multiples of the spec's; its resistors scale down
 const FILTER_STEPS: [f64; 2] = [1.25, 1.5];
-
-/// Figure of the model's misses that the .ac holds instead
-const GAIN_FIGURE: &str = "gain_fs_db";
 
 /// Unit current tried above the spec's, as multiples of it
 const CURRENT_STEPS: [f64; 3] = [1.1, 1.2, 1.3];

@@ -70,3 +70,19 @@ def test_garbled_extraction_fails(tmp_path, capsys, extracted, says):
     print(error)
     assert says in error
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_cells_of_a_hierarchical_extraction_are_kept(tmp_path):
+    unit = ".subckt vm_unit inp inn vss\nX0 a inp b vss sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    array = EXTRACTED.replace("C0 ph0 vss 1.5f", "Xu0 ph0 ph180 vss vm_unit")
+    assert extracted_array.main(write(tmp_path, extracted=unit + array)) == 0
+    text = (tmp_path / "out.spice").read_text()
+    print(text)
+    assert text.count(".subckt vm_unit") == 1 and "X0 a inp b vss" in text
+    assert ".subckt vm_dummy" not in text
+
+
+def test_instance_of_an_undefined_cell_fails(tmp_path, capsys):
+    array = EXTRACTED.replace("C0 ph0 vss 1.5f", "Xu0 ph0 ph180 vss vm_unit")
+    assert extracted_array.main(write(tmp_path, extracted=array)) == 1
+    assert "places vm_unit, which no .subckt defines" in capsys.readouterr().err

@@ -200,7 +200,7 @@ The tile draws the pair in an even number of fingers, so that both ends of each 
 
 Each active column carries vertical Metal3 lines for `vtail` and for the decoded lines of the bits in that column, and each line drops through Via2 onto the matching Metal2 track of every unit that takes its net. Below the array one Metal4 bar per net joins the columns. The decoded lines leave on their bars at the right edge, and `vtail` leaves on Metal5 at the left edge, toward the bias.
 
-The phase lines run on Metal5 across every active row, a quarter of the tile height apart in the order ph0, ph90, ph180 and ph270, so each line has its quadratures for neighbours. Each phase line starts from its own Metal4 spine over the left dummy column, and every run of every line has the same length. Each unit's Metal4 risers reach its two phase lines through Via4. The outputs and `vdd` rise on Metal4 over every active column to Metal5 bars over the top dummy row, and leave on Metal4 at the top edge. `outp` has a `vdd` bus beside it where `outn` has the `inn` riser, so both outputs see the same neighbours.
+The phase lines run on Metal5 across every active row, a quarter of the tile height apart in the order ph0, ph90, ph180 and ph270, so each line has its quadratures for neighbours. Each phase line starts from its own Metal4 spine over the left dummy column, and every run of every line has the same length. Each unit's Metal4 risers reach its two phase lines through Via4. The outputs and `vdd` rise on Metal4 over every active column to Metal5 bars over the top dummy row, and leave on Metal4 at the top edge. `outp` has a `vdd` bus beside it where `outn` has the `inn` riser, so each output bus has a neighbour at the same distance on both sides. The nets beside them differ, so their couplings are not equal (the layout document gives them).
 
 | port | direction | pin | place |
 |---|---|---|---|
@@ -224,6 +224,7 @@ The command reads the written GDS of the array back (`--gds`, default `build/vm/
 | check | passes when |
 |---|---|
 | active grid | the `vm_unit` references fill every active slot at the tile pitch, except the spare slots of the centroid order |
+| dummy tile | `vm_dummy` draws the same Activ and GatPoly rectangles as `vm_unit`, so it holds the unit's device rows |
 | dummies | every slot of the ring around the active grid and every spare slot holds exactly one `vm_dummy`, no dummy lies in an active slot, outside the grid or off its lattice, and no other cell covers a ring slot |
 | guard ring | the p+ diffusion (Activ under pSD) at the top level of `vm_array` closes around the whole grid without overlapping it |
 
@@ -289,6 +290,7 @@ The wake bench is kept out of `signoff/vm.toml`, and so out of CI, because its 4
 |---|---|---|
 | `drop_dummies_place` | the placement leaves out the ring of dummy tiles | `quevra layoutcheck vm` |
 | `drop_dummies_gds` | the GDS writer leaves out the dummy tiles, while the netlist keeps them | `quevra layoutcheck vm` |
+| `empty_dummy` | the dummy tile draws its outline, tracks and tap but not its device rows, which LVS cannot see because it drops shorted dummies | `quevra layoutcheck vm` |
 | `msb_half_width` | the I array's MSB units are drawn at half width | the phase_rms row at its 40 samples, with `signoff run --release` only |
 | `swap_quadrant` | the `p` and `n` lines of one I bit are swapped in the net assignment | the same |
 | `msb_half_width_tt`, `swap_quadrant_tt` | the same two patches | the phase_rms row at tt, judged by `benches/vm/corner_check.py --corners tt` on one states run |

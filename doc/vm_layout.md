@@ -1,6 +1,6 @@
 # Phase shifter array layout
 
-`quevra tile vm --out build/vm` draws the VGA array of the phase shifter from two tiles. `vm_unit` holds one unit cell, `vm_dummy` has the same outline with every device on `vss`, and `vm_array` places 30 units and 30 dummies on a 6 by 10 grid inside a closed guard ring, with the straps that feed them. This page describes the array as drawn, its tracks and area, the wiring that signoff extracts from it, and what that wiring does to the sizing and the benches. The rest of the block (filter, coupling capacitors, load, bias and logic) is not drawn yet. The README gives the ports of each cell and the checks that `quevra layoutcheck vm` makes.
+`quevra tile vm --out build/vm` draws the VGA array of the phase shifter from two tiles. `vm_unit` holds one unit cell, `vm_dummy` has the same outline with every device on `vss`, and `vm_array` places 30 units and 30 dummies on a 6 by 10 grid inside a closed guard ring, with the straps that feed them. The rest of the block (filter, coupling capacitors, load, bias and logic) is not drawn yet. The README gives the ports of each cell and the checks that `quevra layoutcheck vm` makes.
 
 Unless a figure names another commit, it comes from the working tree on top of commit ea7b9db, whose `signoff/vm.toml` listed `vm_array`. The array is that of commit 7cf709d, and `quevra tile vm` at commit 20d520c writes the same views. `doc/vm_layout_png.py` generates both pictures on this page from the written GDS:
 
@@ -102,7 +102,7 @@ Both area aims are met, the tile by 13 um2 and the array by 824 um2. The guard r
 | pair drains (60) | least 3.66, mean 4.27, largest 4.86 fF | 3.06 fF | 1.59 (largest) |
 | tails (30) | least 5.98, mean 6.13, largest 6.26 fF | 1.53 fF | 4.10 (largest) |
 
-Every node carries more wiring than the estimate, against the aim that each should carry what the sizing first assumed or less. The estimate assumed a tile of 8 um by 12.5 um and Metal5 lines at 4 um spacing. The drawn tile is 10.2 um wide, so each run is 86 um long, and the phase runs lie 1.82 um apart. Between 34 and 41 percent of each phase line's capacitance is coupling to the other phase lines (ph90 has 14.3 fF to each of ph0 and ph180). The tail node has a Metal2 track of 7.5 um just under the tap strip and the Metal1 strips up to it, where the estimate counted 4 um of Metal2.
+Every node carries more wiring than the estimate, against the aim that each should carry what the sizing first assumed or less. The estimate assumed a tile of 8 um by 12.5 um and Metal5 lines at 4 um spacing. The drawn tile is 10.2 um wide, so each run is 86 um long, and the phase runs lie 1.82 um apart. Between 33 and 41 percent of each phase line's capacitance is coupling to the other phase lines (ph90 has 14.3 fF to each of ph0 and ph180). The tail node has a Metal2 track of 7.5 um just under the tap strip and the Metal1 strips up to it, where the estimate counted 4 um of Metal2.
 
 | symmetry | extracted | aim | result |
 |---|---|---|---|
