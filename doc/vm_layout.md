@@ -2,7 +2,7 @@
 
 `quevra tile vm --out build/vm` draws the VGA array of the phase shifter from two tiles. `vm_unit` holds one unit cell, `vm_dummy` has the same outline with every device on `vss`, and `vm_array` places 30 units and 30 dummies on a 6 by 10 grid inside a closed guard ring, with the straps that feed them. The rest of the block (filter, coupling capacitors, load, bias and logic) is not drawn yet. The README gives the ports of each cell and the checks that `quevra layoutcheck vm` makes.
 
-Unless a figure names another commit, it comes from the working tree on top of commit ea7b9db, whose `signoff/vm.toml` listed `vm_array`. The array is that of commit 7cf709d, and `quevra tile vm` at commit 20d520c writes the same views. `doc/vm_layout_png.py` generates both pictures on this page from the written GDS:
+Unless a figure names another commit, it comes from the working tree on top of commit ea7b9db, whose `signoff/vm.toml` listed `vm_array`. The array is that of commit 7cf709d, and `quevra tile vm` at commit 3c744b2 writes the same layout. That commit adds the edge where the Activ steps to the pair devices' `ps` and `pd` in the netlists, and the sizing on the extracted wiring keeps the same sizes and the same 0.60 dB at ss_hot. `doc/vm_layout_png.py` generates both pictures on this page from the written GDS:
 
 ```
 $PYTHON_EXE doc/vm_layout_png.py

@@ -85,18 +85,18 @@ Most of the difference lies in what the estimate leaves out. The Metal1 strips o
 
 The model steers the search and ngspice holds the margin. For each candidate `quevra size vm` writes the block's netlist with the wiring as capacitors and runs a schematic .ac at full-scale code. Starting from the model's choice, it tries each change of the steps at the worst corner first. When that corner rises by 0.02 dB or more it runs all seven corners, and it keeps the change only if the least gain over the corners rises by 0.02 dB or more too. The next change then follows the new worst corner. With the extracted wiring the line-spacing step is not tried, because the drawn lines do not follow the spec's spacing.
 
-When the model misses gain_fs alone, the search starts from the model's best sizing and lets the .ac decide, because the .ac holds that figure. With the extracted wiring the model's best choice misses gain_fs at ss_hot, ff_hot and fs (-3.03, -3.63 and -3.08 dB), and the .ac at the start agrees within 0.21 dB. Commit ea7b9db, `quevra size vm --spec specs/vm.toml --wiring specs/vm_wiring.toml` (the recipe of `make build/vm/sizing.toml`):
+When the model misses gain_fs alone, the search starts from the model's best sizing and lets the .ac decide, because the .ac holds that figure. With the extracted wiring the model's best choice misses gain_fs at ss_hot, ff_hot and fs (-3.06, -3.66 and -3.11 dB), and the .ac at the start agrees within 0.21 dB. Commit 3c744b2, `quevra size vm --spec specs/vm.toml --wiring specs/vm_wiring.toml` (the recipe of `make build/vm/sizing.toml`):
 
 | step | change | worst corner's .ac | kept |
 |---|---|---|---|
-| start | the spec (switch gm/ID 10, 0.4 pF, 100 uA) | ff_hot -3.61 dB (ss_hot -3.24 dB, tt -2.94 dB) | |
-| switch gm/ID | 10 to 9 | -3.20 dB | yes |
-| switch gm/ID | 9 to 8 | -2.95 dB | yes |
-| switch gm/ID | 8 to 7 | ff_hot -2.85 dB, but ss_hot -3.19 dB | no |
+| start | the spec (switch gm/ID 10, 0.4 pF, 100 uA) | ff_hot -3.64 dB (ss_hot -3.27 dB, tt -2.98 dB) | |
+| switch gm/ID | 10 to 9 | -3.21 dB | yes |
+| switch gm/ID | 9 to 8 | -2.96 dB | yes |
+| switch gm/ID | 8 to 7 | ff_hot -2.85 dB, but ss_hot -3.20 dB | no |
 | filter capacitance | 0.4 pF to 0.5 pF | ss_hot becomes the worst at -2.67 dB | yes |
 | filter capacitance | 0.5 pF to 0.6 pF | -2.49 dB | yes |
 | unit current | 100 uA to 110 uA | -2.40 dB | yes |
-| unit current | 110 uA to 120 uA | -2.44 dB | no |
+| unit current | 110 uA to 120 uA | -2.45 dB | no |
 
 The .ac with the extracted wiring in place then keeps this margin over the -3 dB limit, beside the margin that the same sizes keep with the routed estimate at the spec's 4 um space (`[block.wiring_compare]`):
 
@@ -104,7 +104,7 @@ The .ac with the extracted wiring in place then keeps this margin over the -3 dB
 |---|---|---|---|---|---|---|---|
 | gain_fs, dB | -1.77 | -2.40 | -0.95 | -2.32 | -1.00 | -1.46 | -1.98 |
 | margin, dB | 1.23 | 0.60 | 2.05 | 0.68 | 2.00 | 1.54 | 1.02 |
-| margin with the estimate, dB | 2.10 | 1.41 | 2.98 | 1.63 | 2.79 | 2.40 | 1.90 |
+| margin with the estimate, dB | 2.10 | 1.41 | 2.98 | 1.62 | 2.79 | 2.40 | 1.90 |
 
 The least margin is 0.60 dB at ss_hot, above the least of 0.5 dB and short of the aim of 1.0 dB (`quevra:tile:vm:wiring` in `signoff/pending`). The sizing keeps a unit current of 110 uA at the spec's point (104 uA at tt). Before the array was drawn, the same search on the routed estimate with lines at 8 um space kept switch gm/ID 8, 0.6 pF and 100 uA, with 1.42 dB at ss_hot (commit 9c8af1c).
 
