@@ -1,5 +1,6 @@
-# committed wiring of array_small.spice, its four worst values and every
-# net, summed by hand from its capacitor lines
+# committed wiring of array_small.spice: the four worst values are the sums of
+# its capacitor lines that the tests spell out, and the [nets] table is the
+# one that quevra wiring vm writes for it
 source = "hand sums of array_small.spice"
 pair_drain_ff = 3.75
 tail_ff = 1.75
