@@ -362,7 +362,7 @@ fn node_counts_and_a_missing_nets_table_fail() {
 
     // a committed file without [nets]
     let bare = folder.join("bare.toml");
-    std::fs::write(&bare, &text[..text.find("[nets]").unwrap()]).unwrap();
+    std::fs::write(&bare, &text[..text.find("\n[nets]\n").unwrap()]).unwrap();
     let (passed, output) = against_with("nets_bare_run", "C3 ph90 0 8f", "C3 ph90 0 8f", &bare);
     assert!(!passed && output.contains("no [nets] table to compare"), "{output}");
 }
