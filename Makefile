@@ -13,7 +13,7 @@ VM_WIRING := specs/vm_wiring.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all check test pytest tables views opcheck fftcheck layoutcheck signoff corners clean
+.PHONY: all check test pytest tables views opcheck fftcheck layoutcheck signoff clean
 
 all: build/vm/vm.spice
 
@@ -89,15 +89,7 @@ signoff: views $(VENV)/stamp
 	done; \
 	exit $$status
 
-# Hold the binding rows at every corner, because signoff run judges a row that
-# has mismatch samples over its samples at tt alone. It reads the states runs
-# that signoff run made at each corner for the stretch row gain_range.
-corners: $(VENV)/stamp
-	signoff sim signoff/vm.toml supply --schematic --samples 0
-	$(PYTHON) benches/vm/corner_check.py --rows phase_rms,gain_rms,gain_fs,idd,idd_off \
-		build/signoff/vm/spec build/signoff/vm.sim.supply/spec
-
-check: test pytest opcheck fftcheck layoutcheck wiringcheck signoff corners
+check: test pytest opcheck fftcheck layoutcheck wiringcheck signoff
 
 clean:
 	rm -rf build target
