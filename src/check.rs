@@ -153,15 +153,11 @@ pub fn check(library: &GdsLibrary, grid: &Grid, file: &str) -> Result<Verdict, S
     let mut rows_held = Vec::new();
     for layer in [Layer::Activ, Layer::GatPoly] {
         let (own, drawn) = (devices_drawn(unit, layer, file)?, devices_drawn(dummy, layer, file)?);
-        if own.is_empty() || own != drawn {
-            return Ok(Verdict {
-                held: Vec::new(),
-                findings: vec![format!(
-                    "{file}: {DUMMY_CELL} draws {} {layer:?} rectangles where {UNIT_CELL} draws {}, so it does not hold the unit's device rows",
-                    drawn.len(),
-                    own.len()
-                )],
-            });
+        if own.is_empty() {
+            return Ok(Verdict { held: Vec::new(), findings: vec![format!("{file}: {UNIT_CELL} draws no {layer:?} rectangles, so it has no device rows to check")] });
+        }
+        if own != drawn {
+            return Ok(Verdict { held: Vec::new(), findings: vec![rows_finding(layer, &own, &drawn, file)] });
         }
         rows_held.push(format!("{} {layer:?}", own.len()));
     }
@@ -480,6 +476,47 @@ fn devices_drawn(cell: &GdsStruct, layer: Layer, file: &str) -> Result<Vec<Rect>
     }
     rects.sort();
     Ok(rects)
+}
+
+/// Finding of a dummy whose rectangles on one layer differ from the unit's
+///
+/// The counts are given when they differ, then the first rectangle of each
+/// cell that the other lacks, both lists sorted.
+fn rows_finding(layer: Layer, own: &[Rect], drawn: &[Rect], file: &str) -> String {
+    // walk both sorted lists for the first rectangle each lacks
+    let (mut missing, mut extra) = (None, None);
+    let (mut i, mut j) = (0, 0);
+    while i < own.len() || j < drawn.len() {
+        match (own.get(i), drawn.get(j)) {
+            (Some(a), Some(b)) if a == b => (i, j) = (i + 1, j + 1),
+            (Some(a), b) if b.is_none_or(|b| a < b) => {
+                missing = missing.or(Some(*a));
+                i += 1;
+            }
+            (_, b) => {
+                extra = extra.or(b.copied());
+                j += 1;
+            }
+        }
+    }
+
+    let mut parts = Vec::new();
+    if own.len() != drawn.len() {
+        let noun = if drawn.len() == 1 { "rectangle" } else { "rectangles" };
+        parts.push(format!("{DUMMY_CELL} draws {} {layer:?} {noun} where {UNIT_CELL} draws {}", drawn.len(), own.len()));
+    }
+    for (rect, cell, other) in [(missing, UNIT_CELL, DUMMY_CELL), (extra, DUMMY_CELL, UNIT_CELL)] {
+        if let Some(rect) = rect {
+            parts.push(format!("{layer:?} {} of {cell} has no match in {other}", corners(&rect)));
+        }
+    }
+    format!("{file}: {}, so {DUMMY_CELL} does not hold the unit's device rows", parts.join(", and "))
+}
+
+/// Corners of a rectangle in um, to the nanometre
+fn corners(rect: &Rect) -> String {
+    let at = |nm: i64| format!("{:.3}", nm as f64 / 1000.0);
+    format!("{},{} to {},{} um", at(rect.x0), at(rect.y0), at(rect.x1), at(rect.y1))
 }
 
 /// Rectangle of a closed five-point boundary, or none if it has another shape
@@ -824,6 +861,27 @@ mod tests {
             let error = placed(tile, &reference, "test.gds").unwrap_err();
             println!("placed: {angle} degrees, magnification {mag:?} refused: {error}");
             assert!(error.starts_with("test.gds: vm_array: the reference of vm_dummy"), "{error}");
+        }
+    }
+
+    #[test]
+    fn first_unmatched_rectangle_of_each_cell_is_named() {
+        let own = [Rect::new(0, 0, 130, 1980), Rect::new(2950, 2900, 3080, 4880), Rect::new(5000, 0, 5130, 1980)];
+        let moved = [own[0], Rect::new(2955, 2900, 3085, 4880), own[2]];
+        let cases = [
+            (
+                &moved[..],
+                "GatPoly 2.950,2.900 to 3.080,4.880 um of vm_unit has no match in vm_dummy, and GatPoly 2.955,2.900 to 3.085,4.880 um of vm_dummy has no match in vm_unit, so",
+            ),
+            (&own[..1], "vm_dummy draws 1 GatPoly rectangle where vm_unit draws 3, and GatPoly 2.950,2.900 to 3.080,4.880 um of vm_unit"),
+            (&own[..2], "vm_dummy draws 2 GatPoly rectangles where vm_unit draws 3, and GatPoly 5.000,0.000 to 5.130,1.980 um of vm_unit has no match in vm_dummy, so"),
+            (&[own[0], own[0], own[1], own[2]][..], "draws 4 GatPoly rectangles where vm_unit draws 3, and GatPoly 0.000,0.000 to 0.130,1.980 um of vm_dummy has no match in vm_unit, so"),
+        ];
+        for (drawn, words) in cases {
+            let finding = rows_finding(Layer::GatPoly, &own, drawn, "test.gds");
+            println!("rows: {} dummy rectangles: {finding}", drawn.len());
+            assert!(finding.starts_with("test.gds: ") && finding.contains(words), "{finding}");
+            assert!(finding.ends_with("so vm_dummy does not hold the unit's device rows"), "{finding}");
         }
     }
 

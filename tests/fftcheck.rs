@@ -23,20 +23,29 @@ fn log_text(gain_db: &str, phase_deg: &str) -> String {
     format!("Circuit: vm fftcheck at tt k 8 (45 deg)\n\nNo. of Data Rows : 1\nac_gain_db = {gain_db}\nac_phase_deg = {phase_deg}\n")
 }
 
+/// Times of the check's record: the grid after the settling, with one point past its end
+fn grid_times() -> Vec<f64> {
+    let period_s = 1.0 / vm::FREQUENCY_HZ;
+    let step_s = period_s / f64::from(TRAN.steps_per_period);
+    let start_s = f64::from(TRAN.settle_periods) * period_s;
+    (0..=TRAN.samples()).map(|n| start_s + n as f64 * step_s).collect()
+}
+
 /// Raw file of a record at the check's grid: vin = 1 mV cos(wt), vout = 0.5 mV cos(wt - 40 deg)
 ///
 /// With `bad`, point 5 of vin is written as that text.
 fn raw_text(bad: Option<&str>) -> String {
-    let period_s = 1.0 / vm::FREQUENCY_HZ;
-    let step_s = period_s / f64::from(TRAN.steps_per_period);
-    let start_s = f64::from(TRAN.settle_periods) * period_s;
-    let points = TRAN.samples() + 1;
+    raw_record(&grid_times(), bad)
+}
+
+/// Raw file of a record at the given times, with the signals of `raw_text`
+fn raw_record(times: &[f64], bad: Option<&str>) -> String {
     let mut text = format!(
-        "Title: vm fftcheck\nDate: today\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: {points}\n\
-         Variables:\n\t0\ttime\ttime\n\t1\tvin\tnotype\n\t2\tvout\tnotype\nValues:\n"
+        "Title: vm fftcheck\nDate: today\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: {}\n\
+         Variables:\n\t0\ttime\ttime\n\t1\tvin\tnotype\n\t2\tvout\tnotype\nValues:\n",
+        times.len()
     );
-    for n in 0..points {
-        let t = start_s + n as f64 * step_s;
+    for (n, &t) in times.iter().enumerate() {
         let phase = 2.0 * PI * vm::FREQUENCY_HZ * t;
         let vin = match bad {
             Some(token) if n == 5 => token.to_string(),
@@ -93,6 +102,48 @@ fn refuses_missing_garbled_and_nan_files() {
         let result = read(&folder);
         println!("{what}: {result:?}");
         assert!(result.unwrap_err().contains(named), "{what} does not name {named}");
+        fs::remove_dir_all(&folder).unwrap();
+    }
+}
+
+#[test]
+fn refuses_a_record_off_its_start_or_grid() {
+    let step_s = 1.0 / vm::FREQUENCY_HZ / f64::from(TRAN.steps_per_period);
+    let grid = grid_times();
+    let moved = |point: usize, steps: f64| {
+        let mut times = grid.clone();
+        times[point] += steps * step_s;
+        times
+    };
+    let shifted = |steps: f64| grid.iter().map(|t| t + steps * step_s).collect::<Vec<f64>>();
+
+    // Keep the settling in one record, and move the start or point 100 by 1.1
+    // and 0.9 thousandths of a step either way, because the reader allows one.
+    let kept_settling: Vec<f64> = (0..=(TRAN.settle_periods + TRAN.record_periods) * TRAN.steps_per_period).map(|n| f64::from(n) * step_s).collect();
+    let cases = [
+        ("kept_settling", kept_settling, Some("the record starts at 0 s, not after the settling at")),
+        ("late_start", shifted(1.1e-3), Some("not after the settling at")),
+        ("early_start", shifted(-1.1e-3), Some("not after the settling at")),
+        ("late_point", moved(100, 1.1e-3), Some("is off the uniform grid")),
+        ("early_point", moved(100, -1.1e-3), Some("is off the uniform grid")),
+        ("late_start_inside", shifted(0.9e-3), None),
+        ("early_start_inside", shifted(-0.9e-3), None),
+        ("late_point_inside", moved(100, 0.9e-3), None),
+        ("early_point_inside", moved(100, -0.9e-3), None),
+    ];
+    for (what, times, refusal) in cases {
+        let folder = run_folder(what, Some(log_text("-6.02060e+00", "-4.000000e+01")), Some(raw_record(&times, None)));
+        let result = read(&folder);
+        println!("{what}: record of {} points from {:e} s: {result:?}", times.len(), times[0]);
+        match refusal {
+            Some(words) => {
+                let message = result.unwrap_err();
+                assert!(message.contains(folder.join(fftcheck::RAW).to_str().unwrap()), "{what} does not name the raw file");
+                assert!(message.contains(words), "{what} does not say '{words}'");
+                assert!(!what.ends_with("_point") || message.contains("point 100 at"), "{what} does not name point 100");
+            }
+            None => assert!(result.unwrap().within(), "{what} does not read the tone"),
+        }
         fs::remove_dir_all(&folder).unwrap();
     }
 }

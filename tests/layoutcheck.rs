@@ -193,13 +193,14 @@ fn layoutcheck(gds: &Path, sizing: &Path) -> (Output, String) {
     (output, text)
 }
 
-/// Run the check and expect it to fail cleanly with every one of `words`
-fn assert_fails(gds: &Path, sizing: &Path, words: &[&str]) {
+/// Run the check and expect it to fail cleanly with every one of `words`, and return its output
+fn assert_fails(gds: &Path, sizing: &Path, words: &[&str]) -> String {
     let (output, text) = layoutcheck(gds, sizing);
     assert_eq!(output.status.code(), Some(1), "the check passed or crashed");
     for word in words {
         assert!(text.contains(word), "no '{word}' in the output");
     }
+    text
 }
 
 #[test]
@@ -409,6 +410,8 @@ fn dummy_without_its_device_rows_fails() {
         let dummy = library.structs.iter_mut().find(|s| s.name == DUMMY_CELL).expect("library holds vm_dummy");
         let gate = |e: &GdsElement| matches!(e, GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (5, 0) || (drop_all && (b.layer, b.datatype) == (1, 0) && b.xy[0].y < 8000));
         let position = dummy.elems.iter().position(gate).expect("vm_dummy draws a gate");
+        let GdsElement::GdsBoundary(dropped) = &dummy.elems[position] else { unreachable!("the gate is a boundary") };
+        let dropped = bounds(dropped);
         if drop_all {
             dummy.elems.retain(|e| !gate(e));
         } else {
@@ -416,6 +419,104 @@ fn dummy_without_its_device_rows_fails() {
         }
         println!("vm_dummy left with {} elements", dummy.elems.len());
         let gds = save(if drop_all { "layoutcheck_empty_dummy" } else { "layoutcheck_dummy_gate" }, &library);
-        assert_fails(&gds, &case("grid.toml"), &["does not hold the unit's device rows"]);
+        if drop_all {
+            assert_fails(&gds, &case("grid.toml"), &["Activ rectangle where vm_unit draws", "does not hold the unit's device rows"]);
+            continue;
+        }
+
+        // name the counts and the dropped gate
+        let count = gates(&library, UNIT_CELL).len();
+        let finding = format!(
+            "{}: vm_dummy draws {} GatPoly rectangles where vm_unit draws {count}, and GatPoly {} of vm_unit has no match in vm_dummy, so vm_dummy does not hold the unit's device rows",
+            gds.display(),
+            count - 1,
+            corners(dropped)
+        );
+        println!("expect: {finding}");
+        assert_fails(&gds, &case("grid.toml"), &[&finding]);
     }
+}
+
+/// Corners of a boundary as x0, y0, x1, y1
+fn bounds(boundary: &GdsBoundary) -> [i32; 4] {
+    let (xs, ys): (Vec<i32>, Vec<i32>) = boundary.xy.iter().map(|p| (p.x, p.y)).unzip();
+    [*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap()]
+}
+
+/// Corners of x0, y0, x1, y1 in um, to the nanometre
+fn corners(rect: [i32; 4]) -> String {
+    let at = |nm: i32| format!("{:.3}", f64::from(nm) / 1000.0);
+    format!("{},{} to {},{} um", at(rect[0]), at(rect[1]), at(rect[2]), at(rect[3]))
+}
+
+/// GatPoly rectangles of a cell, as x0, y0, x1, y1
+fn gates(library: &GdsLibrary, cell: &str) -> Vec<[i32; 4]> {
+    let strukt = library.structs.iter().find(|s| s.name == cell).expect("library holds the cell");
+    strukt
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (5, 0) => Some(bounds(b)),
+            _ => None,
+        })
+        .collect()
+}
+
+/// Move the gate of a cell that has the given corners
+fn move_gate(library: &mut GdsLibrary, cell: &str, gate: [i32; 4], dx: i32, dy: i32) {
+    let strukt = library.structs.iter_mut().find(|s| s.name == cell).expect("library holds the cell");
+    let boundary = strukt
+        .elems
+        .iter_mut()
+        .find_map(|e| match e {
+            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (5, 0) && bounds(b) == gate => Some(b),
+            _ => None,
+        })
+        .expect("the cell draws the gate");
+    for point in &mut boundary.xy {
+        point.x += dx;
+        point.y += dy;
+    }
+    println!("moved the {cell} gate at {gate:?} by {dx}, {dy} nm");
+}
+
+#[test]
+fn dummy_gate_moved_by_5_nm_fails() {
+    // Move a gate inside the box of all the dummy's gates, so that the count
+    // and the box stay the same and only the rectangle itself tells.
+    let library = good_array();
+    let drawn = gates(&library, DUMMY_CELL);
+    let x0 = drawn.iter().map(|g| g[0]).min().unwrap();
+    let y0 = drawn.iter().map(|g| g[1]).min().unwrap();
+    let x1 = drawn.iter().map(|g| g[2]).max().unwrap();
+    let y1 = drawn.iter().map(|g| g[3]).max().unwrap();
+    let gate = *drawn.iter().find(|g| g[0] > x0 + 5 && g[1] > y0 + 5 && g[2] < x1 - 5 && g[3] < y1 - 5).expect("a gate inside the box");
+    let count = drawn.len();
+    println!("vm_dummy draws {count} gates within x = {x0} to {x1}, y = {y0} to {y1} nm");
+
+    // move it in the dummy alone, along x and along y
+    for (dx, dy) in [(5, 0), (0, -5)] {
+        let mut library = good_array();
+        move_gate(&mut library, DUMMY_CELL, gate, dx, dy);
+        let gds = save(&format!("layoutcheck_gate_{dx}_{dy}"), &library);
+        let moved = [gate[0] + dx, gate[1] + dy, gate[2] + dx, gate[3] + dy];
+        let finding = format!(
+            "{}: GatPoly {} of vm_unit has no match in vm_dummy, and GatPoly {} of vm_dummy has no match in vm_unit, so vm_dummy does not hold the unit's device rows",
+            gds.display(),
+            corners(gate),
+            corners(moved)
+        );
+        println!("expect: {finding}");
+        let text = assert_fails(&gds, &case("grid.toml"), &[&finding]);
+        assert!(!text.contains("rectangles where"), "equal counts of {count} are given");
+    }
+
+    // move the same gate in the unit too
+    let mut library = good_array();
+    move_gate(&mut library, DUMMY_CELL, gate, 5, 0);
+    move_gate(&mut library, UNIT_CELL, gate, 5, 0);
+    let gds = save("layoutcheck_gate_both", &library);
+    let (output, text) = layoutcheck(&gds, &case("grid.toml"));
+    assert!(output.status.success(), "the same move in both cells failed");
+    assert!(text.contains("vm_dummy draws the") && text.contains("GatPoly rectangles of vm_unit's device rows"));
 }

@@ -350,6 +350,40 @@ fn every_net_is_held_to_the_committed_file() {
 }
 
 #[test]
+fn net_falling_past_the_limit_fails() {
+    let committed = case("committed_small.toml");
+
+    // lower ph90 (9.5 fF) 2.95 percent, which holds, then 3.16 percent, which fails
+    let (passed, _) = against_with("nets_ph90_down_inside", "C3 ph90 0 8f", "C3 ph90 0 7.72f", &committed);
+    assert!(passed);
+    let (passed, text) = against_with("nets_ph90_down_past", "C3 ph90 0 8f", "C3 ph90 0 7.7f", &committed);
+    assert!(!passed && text.contains("nets.ph90_ff 9.2 extracted, 9.5 in"), "{text}");
+}
+
+// Hand figures of an asymmetry that rises, from committed_small.toml
+// (phase 50.000 %, output 10.526 %):
+//   C0 10.089f: ph0 = 13.589, phase (13.589 - 9) / 9 = 50.989 %, up 0.989 point
+//   C0 10.091f: ph0 = 13.591, phase (13.591 - 9) / 9 = 51.011 %, up 1.011 point
+//   C7 20.188f: outp = 21.188, output (21.188 - 19) / 19 = 11.516 %, up 0.990 point
+//   C7 20.192f: outp = 21.192, output (21.192 - 19) / 19 = 11.537 %, up 1.011 point
+// ph0 and outp, the largest lines, move 0.67 and 0.91 percent, inside the 3 percent drift.
+#[test]
+fn asymmetry_rising_past_the_limit_fails() {
+    let committed = case("committed_small.toml");
+    for (test, line, inside, past, moved) in [
+        ("phase", "C0 ph0 vss 10f", "C0 ph0 vss 10.089f", "C0 ph0 vss 10.091f", "nets.phase_asymmetry_pct 51.011 extracted, 50 in"),
+        ("output", "C7 outp vss 0.02p", "C7 outp vss 20.188f", "C7 outp vss 20.192f", "nets.output_asymmetry_pct 11.537 extracted, 10.526 in"),
+    ] {
+        println!("wiring: {test} asymmetry up 0.99 point, then 1.01");
+        let (passed, text) = against_with(&format!("nets_{test}_up_inside"), line, inside, &committed);
+        assert!(passed, "{text}");
+        let (passed, text) = against_with(&format!("nets_{test}_up_past"), line, past, &committed);
+        assert!(!passed && text.contains(moved), "{text}");
+        assert_eq!(text.matches("\n  nets.").count(), 1, "another figure moved: {text}");
+    }
+}
+
+#[test]
 fn node_counts_and_a_missing_nets_table_fail() {
     let folder = scratch("nets_counts");
     let text = std::fs::read_to_string(case("committed_small.toml")).unwrap();

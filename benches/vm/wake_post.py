@@ -115,6 +115,13 @@ def errors_from(gain, reference):
     return amplitude, np.degrees(np.angle(ratio))
 
 
+def final_offset(centres, gain, ac_gain, end):
+    """Return the mean gain over the last FINAL_SPAN_S before end against the .ac gain, in dB and degrees"""
+    final = centres >= end - FINAL_SPAN_S
+    amplitude, phase = errors_from(gain[final].mean(), ac_gain)
+    return float(amplitude), float(phase)
+
+
 def last_after(mask, centres, start):
     """Return the last centre after start where mask holds, less start"""
     late = mask & (centres > start)
@@ -149,8 +156,7 @@ def measure(folder):
 
     # check the final value against the .ac gain
     failures = []
-    final = centres >= time[-1] - FINAL_SPAN_S
-    final_amplitude, final_phase = errors_from(gain[final].mean(), ac_gain)
+    final_amplitude, final_phase = final_offset(centres, gain, ac_gain, time[-1])
     report(f"final value {final_amplitude:+.3f} dB and {final_phase:+.3f} deg from the .ac gain")
     if abs(final_amplitude) > FINAL_AMPLITUDE_DB or abs(final_phase) > FINAL_PHASE_DEG:
         failures.append(f"final value over the last {FINAL_SPAN_S * 1e9:g} ns is {final_amplitude:+.3f} dB and "

@@ -16,8 +16,11 @@ import wake_post
 
 AMPLITUDE_LIMIT_DB = 0.1
 PHASE_LIMIT_DEG = 0.5
+SETTLED_AMPLITUDE_DB = 0.05
+SETTLED_PHASE_DEG = 0.3
 WOKEN_DB = 3.0
-TRAN_LINE = re.compile(r"^tran (\S+) 57n 0 (\S+)$", re.MULTILINE)
+TRAN_LINE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.MULTILINE)
+RUN_FILES = ("wake.dat", "wake_ac.dat", "run.log")
 LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 
 
@@ -31,7 +34,7 @@ def report(message):
 
 
 def trajectory(folder):
-    """Return t50, window centres, the sliding gain and the .ac gain of one run"""
+    """Return one run as (t50, window centres, sliding gain, .ac gain) and its settled offset in dB and degrees"""
     try:
         time, enable, vin, vout = wake_post.read_wake(folder / "wake.dat")
         frequency, reference = wake_post.read_ac(folder / "wake_ac.dat")
@@ -39,7 +42,7 @@ def trajectory(folder):
         centres, gain = wake_post.sliding_gain(folder / "wake.dat", time, vin, vout, frequency)
     except wake_post.PostError as error:
         raise StudyError(str(error)) from None
-    return start, centres, gain, reference
+    return (start, centres, gain, reference), wake_post.final_offset(centres, gain, reference, time[-1])
 
 
 def compare(reference_run, run):
@@ -85,14 +88,37 @@ def within(difference):
     return abs(difference["amplitude_db"]) <= AMPLITUDE_LIMIT_DB and abs(difference["phase_deg"]) <= PHASE_LIMIT_DEG
 
 
+def settled_within(offset):
+    """Whether a settled offset from the .ac gain lies inside both limits"""
+    amplitude, phase = offset
+    return abs(amplitude) <= SETTLED_AMPLITUDE_DB and abs(phase) <= SETTLED_PHASE_DEG
+
+
+def largest_passing(steps, verdicts):
+    """Return the step before the first that fails, or None when the smallest fails"""
+    largest = None
+    for step, passes in zip(steps, verdicts):
+        if not passes:
+            break
+        largest = step
+    return largest
+
+
 def write_step_deck(run_folder, step_ps):
-    """Copy the run's deck with every step of its .tran set to step_ps"""
+    """Copy the run's deck with every step of its .tran set to step_ps, keeping its stop time"""
     deck = (run_folder / "run.sp").read_text()
     if len(TRAN_LINE.findall(deck)) != 1:
-        raise StudyError(f"{run_folder / 'run.sp'}: no single 'tran STEP 57n 0 STEP' line")
+        raise StudyError(f"{run_folder / 'run.sp'}: no single 'tran STEP STOP 0 STEP' line")
     folder = run_folder / f"step_{step_ps:g}ps"
     folder.mkdir(exist_ok=True)
-    (folder / "run.sp").write_text(TRAN_LINE.sub(f"tran {step_ps:g}p 57n 0 {step_ps:g}p", deck))
+
+    # Remove the files of an earlier run, so that a failed run is never judged on them.
+    for name in RUN_FILES:
+        (folder / name).unlink(missing_ok=True)
+
+    # write the deck and its cells
+    deck = TRAN_LINE.sub(lambda match: f"tran {step_ps:g}p {match.group(2)} 0 {step_ps:g}p", deck)
+    (folder / "run.sp").write_text(deck)
     shutil.copy(run_folder / "cells.spice", folder / "cells.spice")
     return folder
 
@@ -111,7 +137,7 @@ def run_deck(folder, spice):
 
 
 def main(argv=None):
-    """Run the wake deck at several steps and compare each with the smallest; return the exit status"""
+    """Run the wake deck at several steps and find the largest that passes; return the exit status"""
     parser = argparse.ArgumentParser(description="vm wake step study")
     parser.add_argument("run_folder", help="finished signoff run folder of the wake bench")
     parser.add_argument("--steps", default="10,18,20,40", help="maximum steps in ps, smallest first")
@@ -134,24 +160,40 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=max(arguments.workers, 1)) as pool:
             list(pool.map(lambda folder: run_deck(folder, spice), folders))
 
-        # compare each with the smallest step
-        reference = trajectory(folders[0])
-        results = [(step, compare(reference, trajectory(folder))) for step, folder in zip(steps[1:], folders[1:])]
+        # read every run and compare each with the smallest step
+        reference, reference_offset = trajectory(folders[0])
+        results = []
+        for folder in folders[1:]:
+            run, offset = trajectory(folder)
+            results.append((offset, compare(reference, run)))
     except (StudyError, OSError, ValueError) as error:
         report(f"error: {error}")
         return 1
 
-    # print each step and the largest that holds
-    largest = steps[0]
-    for step, difference in results:
-        verdict = "within" if within(difference) else "outside"
-        print(f"step {step:g} ps against {steps[0]:g} ps from {difference['from_ns']:.2f} ns: "
+    # judge the smallest step on its settled offset alone
+    verdicts = [settled_within(reference_offset)]
+    print(f"step {steps[0]:g} ps settles {reference_offset[0]:+.4f} dB {reference_offset[1]:+.4f} deg "
+          f"from the .ac gain, {'passes' if verdicts[0] else 'fails'}")
+
+    # judge each larger step on its settled offset and against the smallest
+    for step, (offset, difference) in zip(steps[1:], results):
+        verdicts.append(settled_within(offset) and within(difference))
+        print(f"step {step:g} ps settles {offset[0]:+.4f} dB {offset[1]:+.4f} deg from the .ac gain; "
+              f"against {steps[0]:g} ps from {difference['from_ns']:.2f} ns: "
               f"{difference['amplitude_db']:+.4f} dB at {difference['amplitude_at_ns']:.2f} ns, "
               f"{difference['phase_deg']:+.4f} deg at {difference['phase_at_ns']:.2f} ns, "
-              f"at the end {difference['end_amplitude_db']:+.4f} dB {difference['end_phase_deg']:+.4f} deg, {verdict}")
-        if within(difference):
-            largest = max(largest, step)
-    print(f"largest step within {AMPLITUDE_LIMIT_DB} dB and {PHASE_LIMIT_DEG} deg of the {steps[0]:g} ps run: {largest:g} ps")
+              f"at the end {difference['end_amplitude_db']:+.4f} dB {difference['end_phase_deg']:+.4f} deg, "
+              f"{'passes' if verdicts[-1] else 'fails'}")
+
+    # stop at the first step that fails
+    largest = largest_passing(steps, verdicts)
+    if largest is None:
+        report(f"error: the {steps[0]:g} ps run settles outside {SETTLED_AMPLITUDE_DB} dB and "
+               f"{SETTLED_PHASE_DEG} deg of the .ac gain, so no step passes")
+        return 1
+    print(f"largest step with every step up to it settled within {SETTLED_AMPLITUDE_DB} dB and "
+          f"{SETTLED_PHASE_DEG} deg of the .ac gain and within {AMPLITUDE_LIMIT_DB} dB and "
+          f"{PHASE_LIMIT_DEG} deg of the {steps[0]:g} ps run: {largest:g} ps")
     return 0
 
 

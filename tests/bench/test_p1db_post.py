@@ -30,12 +30,12 @@ def compression_curve(top_db):
     return shape * top_db / shape[-1]
 
 
-def write_sweep(folder, compression_db, steps_dbm=STEPS_DBM, seed=1):
+def write_sweep(folder, compression_db, steps_dbm=STEPS_DBM, seed=1, last_periods=STEP_PERIODS):
     """Write a synthetic p1db.txt with the given compression at each step"""
     rng = np.random.default_rng(seed)
     powers = [REFERENCE_DBM] + list(steps_dbm)
     compressions = [0.0] + list(compression_db)
-    spans = [REFERENCE_PERIODS] + [STEP_PERIODS] * len(steps_dbm)
+    spans = [REFERENCE_PERIODS] + [STEP_PERIODS] * (len(steps_dbm) - 1) + [last_periods]
     edges = np.concatenate([[0.0], np.cumsum(spans) * PERIOD])
 
     # build a non-uniform time axis with a sample on each step edge
@@ -141,6 +141,39 @@ def test_too_few_steps_fails(tmp_path):
     assert code != 0
     assert out == ""
     assert "fewer than" in err
+
+
+@pytest.mark.parametrize("steps_dbm", [
+    [-16.0, -14.0, -12.0, -10.0, -6.0, -8.0, -4.0, -2.0, 0.0, 2.0],
+    [-16.0, -14.0, -12.0, -10.0, -8.0, -6.0, -4.0, -2.0, 2.0, 1.99],
+], ids=["-6 dBm before -8 dBm", "2 dBm before 1.99 dBm"])
+def test_falling_power_fails(tmp_path, steps_dbm):
+    print(f"steps {steps_dbm} dBm", file=sys.stderr)
+    write_sweep(tmp_path, compression_curve(5.23), steps_dbm=steps_dbm)
+    code, out, err = run_post(tmp_path)
+    assert code != 0
+    assert out == ""
+    assert "step powers do not rise" in err
+
+
+# Each step must last one period to settle and one to measure. The last step ends on
+# the record's last sample, so its span is exactly the periods written.
+LAST_SPANS = {"1.99 periods": (1.99, False), "2.01 periods": (2.01, True)}
+
+
+@pytest.mark.parametrize("case", list(LAST_SPANS))
+def test_settle_span(tmp_path, figures_of, case):
+    print(f"last step of {case}", file=sys.stderr)
+    periods, passes = LAST_SPANS[case]
+    write_sweep(tmp_path, compression_curve(5.23), last_periods=periods)
+    code, out, err = run_post(tmp_path)
+    if passes:
+        assert code == 0, err
+        assert abs(figures_of(out)["ip1db_dbm"] - hand_p1db(-8.0, 0.66, -6.0, 1.04)) < TOLERANCE_DB
+    else:
+        assert code != 0
+        assert out == ""
+        assert "lasts 1.99 periods, not 2" in err
 
 
 def test_missing_file_fails(tmp_path):

@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import os
 
 import pytest
 
@@ -161,3 +162,39 @@ def test_main_exit_status(tmp_path, capsys, monkeypatch, gain_db, status):
     assert result == status
     assert len([line for line in out.splitlines() if line.startswith("code ")]) == ROWS
     assert f"worst gain difference: code 12 at {gain_db:+.5f} dB" in out
+
+
+# Pair a fake ngspice's last line with the exit status the check must give and a piece of its output.
+COLD_RUNS = {
+    "clean run": ("exit 0", 0, "pass: all 66 codes"),
+    "exit status 1": ("exit 1", 1, "ngspice exited with status 1"),
+    "error in the log": ("echo 'Error: unknown subckt: xvm'", 1, "'Error: unknown subckt: xvm' in"),
+}
+
+
+@pytest.mark.parametrize("case", list(COLD_RUNS))
+def test_failed_cold_run_fails(tmp_path, capsys, monkeypatch, case):
+    # make a run folder with spice/.spiceinit three levels up
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("* start-up\n")
+    run_folder = tmp_path / "runs" / "ss_hot" / "states"
+    run_folder.mkdir(parents=True)
+    (run_folder / "run.sp").write_text(DECK)
+    (run_folder / "cells.spice").write_text("* cells\n")
+    write_table(run_folder / "states.dat", fast_gains())
+
+    # put a fake ngspice that copies the fast table first on PATH
+    last_line, status, expected = COLD_RUNS[case]
+    (tmp_path / "bin").mkdir()
+    fake = tmp_path / "bin" / "ngspice"
+    fake.write_text(f"#!/bin/sh\ncp {run_folder / 'states.dat'} states.dat\n{last_line}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+
+    # run the check
+    result = states_cold_check.main([str(run_folder)])
+    captured = capsys.readouterr()
+    lines = (captured.err + captured.out).strip().splitlines()
+    print(f"{case}: status {result}, {lines[-1]}")
+    assert result == status
+    assert expected in captured.err + captured.out

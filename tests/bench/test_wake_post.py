@@ -39,13 +39,13 @@ def time_points(seed=1):
     return np.append(time[time < END], END)
 
 
-def write_run(folder, amplitude, phase_deg, start=DELAY, end=END, enable_level=VDD):
+def write_run(folder, amplitude, phase_deg, start=DELAY, end=END, enable_level=VDD, enable_start=0.0):
     """Write wake.dat and wake_ac.dat with vout = A_ac a(x) cos(wt + angle + phase(x)), x = t - start"""
 
     # ramp en across 2 ns
     time = time_points()
     time = np.append(time[time < end], end)
-    enable = np.interp(time, [0.0, 1.95e-9, 2.05e-9, END], [0.0, 0.0, enable_level, enable_level])
+    enable = np.interp(time, [0.0, 1.95e-9, 2.05e-9, END], [enable_start, enable_start, enable_level, enable_level])
 
     # build the tone and the waking output
     omega = 2 * math.pi * FREQUENCY
@@ -141,6 +141,30 @@ def test_never_settles(tmp_path, capsys):
     assert status != 0
     assert out == ""
     assert "never settles" in err
+
+
+# Step the phase in the last 1 ns only, so the mean over the last 5 ns stays near
+# 0.34 deg, inside the 1 deg final-value limit, and the last window alone sees the step
+# against the 2 deg settling limit.
+LAST_PHASES = {"2.02 deg": (2.02, False), "1.98 deg": (1.98, True)}
+
+
+@pytest.mark.parametrize("case", list(LAST_PHASES))
+def test_never_settles_in_phase(tmp_path, capsys, case):
+    # step the phase 1 ns before the end
+    phase_deg, passes = LAST_PHASES[case]
+    write_run(tmp_path, settled, lambda x: np.where(x > END - DELAY - 1e-9, phase_deg, 0.0))
+    status, out, err = run(tmp_path, capsys)
+    print(f"{case}: {err.strip()}")
+
+    # judge pass or fail
+    if passes:
+        assert status == 0, err
+        assert out.startswith("t_wake_ns = ")
+    else:
+        assert status != 0
+        assert out == ""
+        assert "never settles" in err and "final value over" not in err
 
 
 # Hold the amplitude (dB) or phase (deg) at a constant offset after t0. The flag says
@@ -286,6 +310,28 @@ def test_record_length(tmp_path, capsys, case):
         assert status != 0
         assert out == ""
         assert "record ends" in err
+
+
+# en must start below half of its final value, 0.6 V
+ENABLE_STARTS = {"0.61 V": (0.61, False), "0.59 V": (0.59, True)}
+
+
+@pytest.mark.parametrize("case", list(ENABLE_STARTS))
+def test_enable_start(tmp_path, capsys, case):
+    # start en either side of half its final value
+    level, passes = ENABLE_STARTS[case]
+    write_run(tmp_path, settled, no_phase_error, enable_start=level)
+    status, out, err = run(tmp_path, capsys)
+    print(f"{case}: {err.strip()}")
+
+    # judge pass or fail
+    if passes:
+        assert status == 0, err
+        assert out.startswith("t_wake_ns = ")
+    else:
+        assert status != 0
+        assert out == ""
+        assert "en starts above half" in err
 
 
 # en must end above 0.3 V to count as raised
