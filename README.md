@@ -18,6 +18,8 @@ You need the following on the machine:
 | `signoff` | the project's sign-off command |
 | Python 3 with venv and pip | the benches' post-processing (numpy, matplotlib) and its tests (pytest), installed into `build/venv` |
 
+`.ci/run` installs the Debian packages that the build uses (make, git, patch, gcc, libc6-dev and python3-venv) with apt-get where one is missing. The other tools of the table must already be on the machine.
+
 On a fresh clone, two commands do everything:
 
 ```
@@ -228,7 +230,7 @@ The command reads the written GDS of the array back (`--gds`, default `build/vm/
 | dummies | every slot of the ring around the active grid and every spare slot holds exactly one `vm_dummy`, no dummy lies in an active slot, outside the grid or off its lattice, and no other cell covers a ring slot |
 | guard ring | the p+ diffusion (Activ under pSD) at the top level of `vm_array` closes around the whole grid without overlapping it |
 
-The command prints one line for each check that holds and one line for each finding, and fails on any finding. A finding names the file and the place. An empty or wrongly filled slot is named by its row and column, counted from 0 at the bottom left tile of the dummy ring, and every missing dummy and every empty spare slot has its own line. An open guard ring is named by the side and the span of each gap in um. When the `vm_unit` references do not form the active grid, the dummy ring and the guard ring are not checked, and that is a finding too. A GDS that cannot be read or parsed, a database unit other than 1 nm, a tile without one prBoundary rectangle, a tile placed by an array reference (AREF), and a sizing without `[block.grid]` stop the check with an error.
+The command prints one line for each check that holds and one line for each finding, and fails on any finding. A finding names the file and the place. An empty or wrongly filled slot is named by its row and column, counted from 0 at the bottom left tile of the dummy ring, and every missing dummy and every empty spare slot has its own line. An open guard ring is named by the side and the span of each gap in um. A dummy tile that differs from the unit tile is named by the first rectangle of each tile that the other lacks, by layer and corners in um. When the `vm_unit` references do not form the active grid, the dummy ring and the guard ring are not checked, and that is a finding too. A GDS that cannot be read or parsed, a database unit other than 1 nm, a tile without one prBoundary rectangle, a tile placed by an array reference (AREF), and a sizing without `[block.grid]` stop the check with an error.
 
 ## The array's wiring
 
@@ -258,7 +260,7 @@ With `--against FILE` the command then compares the four worst values with that 
 
 ## The phase shifter's benches
 
-The benches in `benches/vm` are plain ngspice decks that `signoff` runs at every corner, and at 40 mismatch samples for the binding rows. Each drives the block with the interface conditions of the plan: a 1.2 V supply, a 100 ohm differential source (50 ohm from each input to an ideal source), 50 fF from each output to ground, and the gain taken as v(outp,outn) over v(inp,inn) at the input pins. Each prints its figures as `name = value`, either from the deck or from its post-processing script.
+The benches in `benches/vm` are plain ngspice decks that `signoff` runs at every corner, and over 40 mismatch samples at tt for the binding rows. Each drives the block with the interface conditions of the plan: a 1.2 V supply, a 100 ohm differential source (50 ohm from each input to an ideal source), 50 fF from each output to ground, and the gain taken as v(outp,outn) over v(inp,inn) at the input pins. Each prints its figures as `name = value`, either from the deck or from its post-processing script.
 
 | bench | analysis | figures | post-processing |
 |---|---|---|---|
@@ -272,6 +274,8 @@ The states bench reads the 64 codes from `build/vm/state_table.spice`, which `qu
 
 Every deck finds its operating point by source stepping alone, in 32 steps, with ngspice's transient fallback switched off (`optran 0 0 32 0 0 0`). The supply and wake benches take 64 steps, because their operating point with `en` low did not converge at ss_cold in 32. ngspice's default search fails its first Newton attempt on this block and then steps gmin through about 420 iterations, while 32 source steps need about 120. With 16 steps some mismatch samples failed at every code, and the transient fallback ended at an operating point that was not settled. `benches/vm/states_cold_check.py` reruns a finished states run with the default search and compares every code.
 
+`benches/vm/wake_step_study.py RUN_FOLDER` chooses the wake bench's time step. It reruns the deck of a finished wake run at each step of `--steps` (10, 18, 20 and 40 ps by default) and keeps the deck's stop time. Every step must settle within 0.05 dB and 0.3 degrees of the .ac gain, taken as the mean over the last 5 ns as `wake_post.py` takes it, and each step above the smallest must also stay within 0.1 dB and 0.5 degrees of the smallest step's run from the moment that run comes within 3 dB of its .ac gain. The study reports the largest step before the first one that fails, and it exits non-zero when the smallest step fails or ngspice fails. Each step's folder is emptied of an earlier run's files before its run.
+
 The post-processing runs in the Python environment `build/venv`, which `make build/venv/stamp` makes from `benches/requirements.txt`. To run one bench at one corner on the schematic:
 
 ```
@@ -282,7 +286,7 @@ The wake bench is kept out of `signoff/vm.toml`, and so out of CI, because its 4
 
 ## Signing off
 
-`make check` runs the Rust and Python tests, characterises, sizes and draws everything again from source, and runs `quevra opcheck vm`, `quevra fftcheck vm`, `quevra layoutcheck vm` and the wiring check. It then signs off, and holds the phase shifter's binding rows at every corner with `benches/vm/corner_check.py`. That last step stands in for signoff, which judges a row that has mismatch samples over those samples at tt alone (the `tool:` row in `signoff/pending`). The step runs the supply bench at the seven corners and reads the states runs that `signoff run` made at each corner.
+`make check` runs the Rust and Python tests, characterises, sizes and draws everything again from source, and runs `quevra opcheck vm`, `quevra fftcheck vm`, `quevra layoutcheck vm` and the wiring check. It then signs off both blocks. The specification holds each binding row of the phase shifter twice: once at the seven corners (`phase_rms`, say) and once over 40 fixed-seed mismatch samples at tt (`phase_rms_mc`), so `signoff run` judges both.
 
 `signoff/vm.toml` plants the phase shifter's faults in copies of the project, each a patch under `tests/faults/` whose first lines say that it is a deliberate test bug:
 
@@ -291,10 +295,9 @@ The wake bench is kept out of `signoff/vm.toml`, and so out of CI, because its 4
 | `drop_dummies_place` | the placement leaves out the ring of dummy tiles | `quevra layoutcheck vm` |
 | `drop_dummies_gds` | the GDS writer leaves out the dummy tiles, while the netlist keeps them | `quevra layoutcheck vm` |
 | `empty_dummy` | the dummy tile draws its outline, tracks and tap but not its device rows, which LVS cannot see because it drops shorted dummies | `quevra layoutcheck vm` |
-| `msb_half_width` | the I array's MSB units are drawn at half width | the phase_rms row at its 40 samples, with `signoff run --release` only |
+| `msb_half_width` | the I array's MSB units are drawn at half width | the phase_rms row at the seven corners |
 | `swap_quadrant` | the `p` and `n` lines of one I bit are swapped in the net assignment | the same |
-| `msb_half_width_tt`, `swap_quadrant_tt` | the same two patches | the phase_rms row at tt, judged by `benches/vm/corner_check.py --corners tt` on one states run |
 
-The two phase faults at every sample would add about 40 minutes to CI, because signoff simulates each of them and the clean design one job at a time, so CI holds them at tt (the `tool:` row `quevra:tool:spec_faults` in `signoff/pending`).
+For each phase fault, signoff runs the states bench on the damaged copy at the seven corners, and it runs the clean design's states bench once more at every corner and sample. `doc/ci_budget.md` gives what that costs.
 
 `make signoff` runs `signoff run` on `signoff/vm.toml` and `signoff/tia.toml`. `signoff/vm.toml` lists the cells `vm_unit` and `vm_array` with their ports, so `signoff run` holds both to DRC, LVS, PEX and LEF. The block `vm` is listed without a layout (`layout = ""`), which signoff only notes. Each run writes its report to `build/signoff/NAME/report.json`, with each tool's script and log beside it. The specification's corners and rows are the locked copies `signoff/vm.limits.toml` and `signoff/tia.limits.toml`, which must stay equal to the project's locked specification.
