@@ -621,3 +621,151 @@ stack at more corners, scaled its currents and timed its operating points.
        model, rebuilt after a split of that .ac, reads within 0.16 dB of it at every
        corner (``quevra study vm``, the sizing document). The extracted netlist does
        not exist yet (``quevra:tile:vm``).
+
+Bias review
+-----------
+
+A third review measured the drawn array and the schematic of the folded stack before the
+bias, the logic and the top cell were drawn. It traced the wake bench's internal nodes to
+300 ns on copies of the deck, ran the states bench over 40 samples on a seed that CI does
+not use, timed the extracted array's operating points with both of ngspice's solvers,
+and read the project's pending rows against ``signoff help``. The changes to the plan were
+then read by one more reviewer with only the requirements and the changed plan (the P
+rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - B1
+     - The wake is set by the PMOS mirror gate line, not by the replica loop. When the
+       drain-side enable switches close, the mirror drains fall about 0.55 V and pull the
+       gate line down about 40 mV (85 fC into 2.1 pF at tt), and the converter amplifier
+       restores it at about 0.25 mV/ns. The mirrors run about 45 percent high and the
+       output stands +2.2 dB and +3 degrees from its final value at 57 ns. With the gate
+       line held by a diagnostic source, tt woke in 8.7 ns.
+     - serious
+     - The bias holds the mirror gate line against the enable kick with no current while
+       disabled: a cancelling capacitor from a buffered enable with a hold capacitor, a
+       MOS hold capacitor, cascoded mirror drains or fewer mirror fingers, chosen by the
+       wake at every corner, the disabled current and the area.
+     - Not covered yet. The bias is unchanged, and the wake bench is outside
+       ``signoff/vm.toml``. Open as ``quevra:review:vr_wake``, ``vm:spec:wake`` and
+       ``vm:spec:wake_mc``.
+   * - B2
+     - The tail currents spread about 18 percent (one standard deviation) over 40
+       samples at tt, and gain_fs spreads 0.96 dB. With the 2.4 dB that the extracted
+       array takes, the worst sample would stand near -4.5 dB against -3 dB.
+     - serious
+     - The bias holds the unit current within 2 percent (one standard deviation) over
+       the samples (P5), with its mirrors, master and converter in strong inversion at
+       the area that the kit's mismatch asks for, and the sizing states each device
+       group's share.
+     - Not covered yet. ``signoff run signoff/vm.toml`` now judges ``idd_mc`` and
+       ``gain_fs_mc`` over the 40 samples, and both are met on the schematic, but the
+       spread stands (``quevra:review:vr_mismatch``, figures in the datasheet).
+   * - B3
+     - A 57 ns window cannot show that the output stays inside its limits: on the first
+       bias the output came inside 0.5 dB at 100 to 150 ns at tt and then left again.
+     - serious
+     - The wake bench prints how far each bias node stands from its enabled operating
+       point at the end of the window, and the window is long enough that none can move
+       the output by more than 0.05 dB or 0.2 degrees.
+     - Not covered yet. The bench does not print the bias nodes yet. Open as
+       ``quevra:bench:wake_ci`` and ``vm:spec:wake``.
+   * - B4
+     - Fully settled, the transient sat 0.06 to 0.17 dB and 0.4 to 0.9 degrees from the
+       .ac value, most of the final-value check's 0.2 dB and 1 degree.
+     - minor
+     - The step or the integration method keeps that offset under 0.05 dB and 0.3
+       degrees at one corner.
+     - Partly covered. ``benches/vm/wake_step_study.py`` now fails every step, the
+       smallest too, whose settled offset lies outside 0.05 dB and 0.3 degrees, with
+       tests in ``tests/bench/test_wake_step_study.py``. It has not been run on a bias
+       that settles, because none does yet (``quevra:review:vr_wake``).
+   * - B5
+     - A binding row with samples is judged over its samples at tt alone, so the locked
+       table left the six binding rows unjudged at the other six corners. The project's
+       corner script that stood in passed a figure printed twice, a negative figure under
+       a lone max, an empty row list and runs older than the netlist.
+     - serious
+     - The locked table holds each binding row twice, a corner row and a ``NAME_mc`` row
+       with 40 samples, so signoff judges both. The phase faults name the corner row.
+       The project's corner script goes.
+     - Covered. ``signoff/vm.limits.toml`` is the locked table, and
+       ``benches/vm/corner_check.py`` and ``make corners`` are gone. In ``.ci/run`` on a
+       clean clone of commit 667c6f2, ``signoff run signoff/vm.toml`` judged each corner row
+       at the seven corners and each ``_mc`` row over the 40 samples (1236 s on 2
+       cores), and its faults check caught ``msb_half_width`` (8.11 to 8.63 degrees) and
+       ``swap_quadrant`` (7.44 degrees) at all seven corners of ``phase_rms``, against
+       3 degrees (617 s with the three layout faults).
+   * - B6
+     - With the extracted array the states bench takes about 50 s a code with ngspice's
+       default solver, 100 times the aim. KLU takes 8 s with the same answer.
+     - serious
+     - The benches use KLU and the per-bench aims of the CI section, measured on the
+       extracted netlist before each bench enters CI.
+     - Not covered yet. No bench sets KLU, and the timed runs on the extracted array are
+       those of the CI budget document. Open as ``quevra:bench:states_speed``.
+   * - B7
+     - The sizing holds its margin on an .ac with lumped wiring capacitors only. The
+       array's resistance takes another 0.49 dB at tt, so the states bench with the
+       extracted array kept 0.33 dB at ss_hot where the sizing's .ac kept 0.60 dB.
+     - serious
+     - After drawing, a check runs the .ac with the extracted array (R and C) at every
+       corner and prints the margin beside the sizing's (P3).
+     - Not covered yet. Open as ``quevra:tile:vm:wiring``.
+   * - P1
+     - The CI budget cannot hold with the first per-bench aims: 47 states runs on the
+       extracted array take 93 to 135 core-minutes, and 47 wake runs at 15 ps with KLU
+       about 540.
+     - serious
+     - The CI section gives measured costs and the levers to measure before they are
+       relied on. No corner, sample, row or fault is dropped, and a CI run past
+       60 minutes on 2 cores is named in the pending list with its measured time.
+     - Partly covered. The CI budget document gives the measured clean-clone time on 2
+       cores with every phase fault at the seven corners. The benches do not run on
+       an extracted block yet, so the extracted budget stays open
+       (``quevra:bench:states_speed``, ``quevra:bench:wake_ci``).
+   * - P2
+     - A reduction held on an .ac alone would ground the tail line's coupling, and the
+       tail line swings from 0 V to 0.57 V at tt in the wake bench.
+     - serious
+     - One netlist serves every bench, so only nets quiet in every bench may be
+       grounded, and each reduction is held to the unreduced netlist on every bench that
+       uses it, t_wake and the settled offset included.
+     - Not covered yet. No reduced netlist is written (``quevra:bench:states_speed``).
+   * - P3
+     - With the extracted array in place the .ac keeps 0.29 to 0.33 dB at ss_hot, under
+       the sizing's 0.5 dB refusal, so a sizing that held its margin on that .ac would
+       refuse and no row could reach the pending list.
+     - serious
+     - The sizing reads a committed wiring file and keeps its refusal on its own
+       lumped-wiring .ac. A check after drawing prints the margin on the just-extracted
+       array, and a margin under 0.5 dB there is a listed miss, not a failed build.
+     - Partly covered. ``quevra size vm`` reads the committed ``specs/vm_wiring.toml``
+       and ``make wiringcheck`` holds it to a fresh extraction. The check on the
+       extracted array with its resistance is not built (``quevra:tile:vm:wiring``).
+   * - P4
+     - A 10 pF cap_cmim hold capacitor takes the block past its 25,000 um2 aim, and a
+       PMOS capacitor on the mirror gate line sits near threshold.
+     - minor
+     - The area budget counts the bias and any hold capacitor, and a MOS capacitor is
+       sized at its real bias and corner.
+     - Not covered yet. The bias is not redesigned or drawn (``quevra:review:vr_wake``,
+       ``quevra:tile:vm``).
+   * - P5
+     - The plan's gain table described the first sizing, and a 3 percent current spread
+       leaves the worst of 40 samples about 0.35 dB under the mean, which misses the
+       1.0 dB worst-sample aim once extraction takes its 2.4 dB.
+     - minor
+     - The gain table gives today's schematic and extracted-array figures, and the
+       current-spread target is 2 percent.
+     - Not covered yet. Over the 40 samples of ``signoff run signoff/vm.toml`` the supply
+       current spreads 12.8 percent (one standard deviation) on the schematic
+       (``quevra:review:vr_mismatch``).

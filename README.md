@@ -282,7 +282,7 @@ The post-processing runs in the Python environment `build/venv`, which `make bui
 signoff sim signoff/vm.toml states --schematic --corner tt --samples 0
 ```
 
-The wake bench is kept out of `signoff/vm.toml`, and so out of CI, because its 47 runs do not fit the CI budget yet (`doc/ci_budget.md`). `signoff/vm_wake.toml` adds it, so `signoff sim signoff/vm_wake.toml wake --schematic` runs it. `doc/vm_datasheet.md` lists the figures of every bench at every corner.
+The wake bench is kept out of `signoff/vm.toml`, and so out of CI, because the bias does not settle inside its window yet and its 47 runs do not fit the CI budget (`doc/ci_budget.md`). `signoff/vm_wake.toml` adds it, so `signoff sim signoff/vm_wake.toml wake --schematic` runs it. `doc/vm_datasheet.md` lists the figures of every bench at every corner.
 
 ## Signing off
 

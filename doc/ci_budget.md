@@ -1,32 +1,35 @@
 # CI budget
 
-CI must finish within 60 minutes on a 2-core machine. Most of that time goes to `signoff run signoff/vm.toml`, which runs every bench of the phase shifter at each corner and, for the binding rows, at 40 mismatch samples at tt. This page gives the time of one run of each bench, the projected total, and what was done to the benches to bring it down.
+CI must finish within 60 minutes on a 2-core machine. Most of that time goes to `signoff run signoff/vm.toml`, which runs every bench of the phase shifter at each corner and, for the binding rows, at 40 mismatch samples at tt. This page gives the measured CI run, the time of each bench in it, and what was done to the benches to bring it down.
 
-## One run of each bench
+## Measured run of CI
 
-Each bench was run once at tt with `signoff sim signoff/vm.toml BENCH --schematic --corner tt --samples 0`, alone on an idle 8-core machine, on the schematic `build/vm/vm.spice` of commit 8c5ed31 (the folded stack, 662 MOSFETs, 270 of them in the dummy and spare tiles). The times include signoff's own work around ngspice.
+`.ci/run` on a clean clone of commit 667c6f2, with an empty HOME and `taskset -c 6,7` to hold it to 2 cores of the 8-core machine, passed in 45 min 36 s (2736 s). Other simulations of this project ran on the other six cores for parts of it: seven wake runs and a states check during the build and the tests, and a mismatch study of about 4 minutes near the end of the spec check. The log gives these parts:
 
-| bench | runs in CI | one run | what takes the time |
-|---|---|---|---|
-| states | 47 (7 corners and 40 samples) | 47 s | 66 operating points and .ac points, about 0.7 s a code |
-| supply | 40 samples, and 7 corners in `make corners` | 4.7 s | two operating points, in 64 source steps |
-| p1db | 7 corners | 12 s | one .tran of 14.2 ns with the tone stepped in amplitude |
-| noise | 7 corners | 3.3 s | one operating point and one noise point |
-| wake | none (outside CI) | about 80 s | an .ac, then a .tran of 57 ns at an 18 ps step |
+| part | wall time |
+|---|---|
+| building quevra | 3 min 6 s |
+| characterising on 2 workers | 162 s |
+| `quevra fftcheck vm` | 37 s |
+| DRC of `vm_unit` and `vm_array` | 87 s |
+| PEX of both | 86 s |
+| the spec check of `signoff run signoff/vm.toml` | 1236 s |
+| the faults check: the three layout faults, and the two phase faults, each with the states bench at the seven corners | 617 s |
 
-On the quad stack of commit 6403373 (739 MOSFETs) the same benches took 105 s, 6 s, 29 s and 5 s, and the wake bench 115 s. The folded stack has one high-impedance node fewer on each side of every unit and 77 MOSFETs fewer, and its operating points converge in fewer iterations. Inside `signoff run` on 8 cores at once the states runs of commit 8c5ed31 took 62 s on average (48 to 75 s, run A of the datasheet document).
+The rest (fetching, the tests, sizing with its .ac search, drawing, opcheck, the layout and wiring checks, and the TIA's sign-off) took about 14 minutes together. This is the first CI run in which signoff judges each binding row at the seven corners and over the 40 samples itself, and in which the two phase faults run at the seven corners of the phase row.
 
-## Projected total on 2 cores
+The spec check ran these benches, two at a time. The time of each run is that from its deck's writing to its log's last change in `build/signoff/vm/spec`:
 
-| part | CPU time | on 2 cores |
-|---|---|---|
-| states, 47 runs | 37 min | 18.4 min |
-| supply, 47 runs | 3.7 min | 1.8 min |
-| p1db and noise, 7 runs each | 1.8 min | 0.9 min |
-| everything else in `make check`: building quevra, the Rust and Python tests, characterising, sizing with its .ac search, drawing, opcheck, fftcheck, DRC, LVS and PEX | | about 14 min |
-| total | | about 35 min |
+| bench | runs | mean | least | greatest | summed |
+|---|---|---|---|---|---|
+| states | 47 (7 corners and 40 samples) | 45.4 s | 30.3 s | 70.1 s | 2135 s |
+| supply | 47 (7 corners and 40 samples) | 3.8 s | 2.8 s | 4.7 s | 178 s |
+| p1db | 7 corners | 11.4 s | 9.8 s | 12.7 s | 80 s |
+| noise | 7 corners | 1.9 s | 1.6 s | 2.3 s | 13 s |
 
-The measured run of `.ci/run` is in the last section. The wake bench would add 47 runs of about 80 s, 63 minutes of CPU or 31 minutes on 2 cores, which would bring the measured 28 minutes to about 59, too close to the limit. It is kept out of CI (`signoff/vm_wake.toml`), and `signoff/pending` holds it open as `quevra:bench:wake_ci`.
+A states run alone on an idle machine takes about 24 s (the last section). Two at once on this machine take about twice as long each, so the 2 cores give little more than one core's throughput on these runs.
+
+The wake bench is still outside CI. At commit 667c6f2 one schematic run at its 18 ps step to 57 ns took 53 s at tt (seven corners at once on six cores, run C of the datasheet), so its 47 runs would take about 41 minutes of CPU, and at the states bench's slowdown under CI more than 20 minutes on 2 cores. That would take CI past 60 minutes, so `quevra:bench:wake_ci` stays in `signoff/pending`.
 
 ## What was done to the benches
 
@@ -49,29 +52,15 @@ The wake bench's step of 18 ps is the largest of 10, 18, 20 and 40 ps that repro
 | 20 ps | -0.060 dB | -0.56 degrees | outside |
 | 40 ps | -0.33 dB | -2.94 degrees | outside |
 
-The difference grows with the square of the step, which is the trapezoidal rule's phase error at 2.4 GHz.
+The difference grows with the square of the step, which is the trapezoidal rule's phase error at 2.4 GHz. That study ran under an earlier rule, which took the largest step within the limits wherever it stood. The study now stops at the first step that fails, and it also holds every step's settled offset, the smallest step's too, within 0.05 dB and 0.3 degrees of the .ac gain. It has not been run under that rule, because no corner settles yet (`quevra:review:vr_wake`).
 
 The states bench reached about 1.6 s a code on the quad stack and reaches about 0.7 s on the folded stack, against the aim of 0.5 s, and `signoff/pending` keeps that open as `quevra:bench:states_speed`. On the quad stack almost half of every Newton iteration was spent in the 330 MOSFETs of the dummy and spare tiles, whose terminals are all on `vss`: in one of the probes above, a copy of the netlist without those tiles took 5.3 ms an iteration against 9.8 ms with them (one operating point at ss_hot). The plan draws the dummy tiles so that they extract as few devices as their rows allow, which will cut that share once the array is drawn.
 
 The supply and wake benches step the sources 64 times instead of 32, because their operating point with `en` low did not converge at ss_cold in 32 on the folded stack. `quevra opcheck vm` takes 64 steps for the same reason.
 
-## Measured run of CI
+## Earlier runs of CI
 
-`.ci/run` on a clean clone of commit a0d1245 (the drawn array, with the shorted dummies left out of the netlists and the array's four faults), with an empty HOME and `taskset -c 6,7` to hold it to 2 cores of the 8-core machine, passed in 23 min 41 s. Two simulations of other work ran on other cores for its first half. The log gives these parts:
-
-| part | wall time |
-|---|---|
-| building quevra | 1 min 59 s |
-| characterising on 2 workers | 99 s |
-| `quevra fftcheck vm` | 16 s |
-| DRC of `vm_unit` and `vm_array` | 38 s |
-| PEX of both | 52 s |
-| the spec check of `signoff run signoff/vm.toml`, which holds the 47 states runs | 778 s |
-| the faults check: the two layout faults and the two phase faults at tt | 175 s |
-
-The rest (fetching, the tests, sizing with its .ac search on the extracted wiring, drawing, opcheck, the layout and wiring checks, the TIA's sign-off and `make corners`) took about 2.5 minutes together. The two phase faults at every sample would add about 40 minutes (`quevra:tool:spec_faults` in `signoff/pending`), so they run with `--release` only.
-
-The earlier runs follow. `.ci/run` on a clean clone of commit 74724aa (the folded stack), with an empty HOME and `taskset -c 0,1` to hold it to 2 cores of the 8-core machine, passed in 28 min 17 s (52 min of user CPU). The log gives these parts: building quevra 1 min 50 s, characterising on 2 workers 106 s, `quevra fftcheck vm` 38 s, DRC of `vm_unit` 63 s and the spec check of `signoff run signoff/vm.toml` 1197 s, which holds the 47 states runs. The rest (fetching, the tests, sizing with its .ac search, drawing, opcheck, the TIA's sign-off and `make corners`) took about 3 minutes together.
+`.ci/run` on a clean clone of commit a0d1245 (the drawn array, with the phase faults held at tt and the binding rows at the other corners by a script of the project) passed in 23 min 41 s on 2 cores, with 778 s in the spec check and 175 s in the faults check. `.ci/run` on a clean clone of commit 74724aa (the folded stack), with an empty HOME and `taskset -c 0,1` to hold it to 2 cores of the 8-core machine, passed in 28 min 17 s (52 min of user CPU). The log gives these parts: building quevra 1 min 50 s, characterising on 2 workers 106 s, `quevra fftcheck vm` 38 s, DRC of `vm_unit` 63 s and the spec check of `signoff run signoff/vm.toml` 1197 s, which holds the 47 states runs. The rest (fetching, the tests, sizing with its .ac search, drawing, opcheck, the TIA's sign-off and `make corners`) took about 3 minutes together.
 
 The run before the folded stack, on a clean clone of commit c425c4c, passed in 56 min 2 s (108 min of user CPU). Its parts:
 
