@@ -666,9 +666,10 @@ rows).
        the samples (P5), with its mirrors, master and converter in strong inversion at
        the area that the kit's mismatch asks for, and the sizing states each device
        group's share.
-     - Not covered yet. ``signoff run signoff/vm.toml`` now judges ``idd_mc`` and
-       ``gain_fs_mc`` over the 40 samples, and both are met on the schematic, but the
-       spread stands (``quevra:review:vr_mismatch``, figures in the datasheet).
+     - Not covered yet. ``signoff run signoff/vm.toml`` judges ``idd_mc`` and
+       ``gain_fs_mc`` over the 40 samples, and both are met on the schematic. With the
+       extracted array in place, ``gain_fs_mc`` fails (``quevra:review:vr_mismatch``,
+       figures in the datasheet).
    * - B3
      - A 57 ns window cannot show that the output stays inside its limits: on the first
        bias the output came inside 0.5 dB at 100 to 150 ns at tt and then left again.

@@ -61,7 +61,7 @@ Run A, 40 fixed-seed samples:
 | idd_ma | 6.0 at most | 2.28 | 4.22 | 3.24 | 0.41 |
 | idd_off_ua | 10 at most | 4.33 | 6.64 | 5.23 | 0.54 |
 
-Every sample meets every binding row. The supply current spreads 12.8 percent (one standard deviation) over the samples, and the full-scale gain follows it. This is the mismatch of the V/R bias (`quevra:review:vr_mismatch`).
+Every sample meets every binding row on the schematic. With the extracted array in place of the schematic one, the full-scale gain of some samples falls below the -3 dB limit, so gain_fs_mc fails. The supply current spreads 12.8 percent (one standard deviation) over the samples, and the full-scale gain follows it. This is the mismatch of the V/R bias (`quevra:review:vr_mismatch`).
 
 ## States at tt
 
